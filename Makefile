@@ -1,0 +1,74 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK = ihp-sg13g2
+
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS := comparator dac_array dac_switch cm_switch hold_cap bias_ref ref_buffer ref_divider
+NETLISTS := $(CELLS:%=build/cells/%.spice)
+
+.PHONY: all netlists cosim schematics convert logic check test clean
+
+all: netlists cosim convert
+
+netlists: $(NETLISTS)
+
+# xschem wants a .xschem folder in HOME, and parallel runs need the in-memory undo
+build/cells/%.spice: cells/%.sch cells/sym/nfet.sym cells/sym/pfet.sym
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/cells' \
+	  -o $(CURDIR)/$(@D) -N $(@F) $(CURDIR)/$<
+	@grep -q '^\*\*\.subckt $*\b' $@ || { echo "netlist $@ has no subckt $*"; rm -f $@; exit 1; }
+
+# vlnggen names its library after a .v file, so the .sv build is renamed
+cosim: build/cosim/pavoc_cosim.so
+
+build/cosim/pavoc_cosim.so: rtl/pavoc_cosim.sv rtl/sar_control.sv
+	@rm -rf build/cosim && mkdir -p build/cosim
+	cd build/cosim && ngspice vlnggen -- --top-module pavoc_cosim \
+	  $(CURDIR)/rtl/pavoc_cosim.sv $(CURDIR)/rtl/sar_control.sv > vlnggen.log 2>&1 \
+	  || { tail -20 vlnggen.log; exit 1; }
+	mv build/cosim/.so $@
+
+# the regular and the scripted schematics are committed beside their generators
+schematics:
+	python3 cells/dac_array.py > cells/dac_array.sch
+	python3 cells/ref_cells.py cells
+
+# eight levels at the typical corner, codes printed
+convert: netlists cosim
+	signoff sim signoff/pavoc.toml convert --corner tt
+
+# sar_control in Icarus around an ideal comparator, with the reset test
+build/tests/sar_control_tb: rtl/sar_control.sv tests/sar_control_tb.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+logic: build/tests/sar_control_tb
+	@timeout 300 vvp -n $< | tee build/tests/sar_control_tb.log | grep -v '^\$$finish\|finish called'
+
+# a listed miss in tests/known_misses is printed and does not fail the check
+check: build/tests/sar_control_tb
+	@mkdir -p build/schematics
+	python3 cells/dac_array.py > build/schematics/dac_array.sch
+	python3 cells/ref_cells.py build/schematics
+	@for sheet in dac_array bias_ref ref_buffer ref_divider; do \
+	  cmp -s build/schematics/$$sheet.sch cells/$$sheet.sch || { echo "cells/$$sheet.sch differs from its generator"; exit 1; }; \
+	done
+	verilator --lint-only -Wall rtl/sar_control.sv
+	verilator --lint-only -Wall --top-module pavoc_cosim rtl/pavoc_cosim.sv rtl/sar_control.sv
+	@timeout 300 vvp -n $< > build/tests/sar_control_tb.log; \
+	  grep '^FAIL' build/tests/sar_control_tb.log | grep -v -F -f tests/known_misses > build/tests/new_misses || true; \
+	  grep '^FAIL' build/tests/sar_control_tb.log | grep -F -f tests/known_misses | sed 's/^/known miss: /' || true; \
+	  grep -E '^[0-9]+ passed, [0-9]+ failed$$' build/tests/sar_control_tb.log || { echo "the logic testbench did not finish"; exit 1; }; \
+	  if [ -s build/tests/new_misses ]; then cat build/tests/new_misses; exit 1; fi
+
+test: netlists cosim check
+	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	  signoff run $$config || status=1; \
+	done; \
+	echo "open items in signoff/pending:"; grep -v '^#' signoff/pending | sed '/^$$/d'; \
+	exit $${status:-0}
+
+clean:
+	rm -rf build

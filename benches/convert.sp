@@ -1,0 +1,72 @@
+pavoc convert: eight dc levels at code centres and the two mid-scale codes, one conversion each
+.include ../spice/pavoc.spice
+.param lsb=3.125m
+
+* supplies and reference
+vdd vdd 0 {vdd}
+vddd vddd 0 {vdd}
+vref vref_src 0 {vref}
+rref vref_src vref_in 10k
+
+* input levels: codes 0 36 73 109 146 182 219 255, then 127 and 128, one conversion each;
+* each level is set while the conversion before it is cycling, so it has settled at its sample
+vin vin_src 0 pwl(0 {0.5*lsb} 64u {0.5*lsb} 65u {36.5*lsb} 88u {36.5*lsb} 89u {73.5*lsb}
++ 112u {73.5*lsb} 113u {109.5*lsb} 136u {109.5*lsb} 137u {146.5*lsb} 160u {146.5*lsb} 161u {182.5*lsb}
++ 184u {182.5*lsb} 185u {219.5*lsb} 208u {219.5*lsb} 209u {255.5*lsb} 232u {255.5*lsb} 233u {127.5*lsb}
++ 256u {127.5*lsb} 257u {128.5*lsb})
+rin vin_src vin 1k
+
+* clock 500 khz, reset released with pd low. The ten levels convert every 24 us after ready,
+* then one frame of the 10 ks/s rate (300 to 400 us) holds exactly one conversion.
+vclk clk_src 0 pulse(0 {vdd} 1u 5n 5n 995n 2u)
+rclk clk_src clk 100
+vstarts start_train 0 pulse(0 1 60u 5n 5n 1.99u 24u)
+vframe start_gate 0 pwl(0 1 302u 1 302.005u 0)
+bstart start_src 0 v={vdd}*v(start_train)*v(start_gate)
+rstart start_src start 1k
+vrst rst_src 0 pwl(0 0 4u 0 4.005u {vdd})
+rrst rst_src rst_n 1k
+vpd pd_src 0 0
+rpd pd_src pd 1k
+
+xadc vin vref_in clk rst_n start pd data7 data6 data5 data4 data3 data2 data1 data0 valid ready
++ vdd 0 vddd 0 pavoc
+cload7 data7 0 10f
+cload6 data6 0 10f
+cload5 data5 0 10f
+cload4 data4 0 10f
+cload3 data3 0 10f
+cload2 data2 0 10f
+cload1 data1 0 10f
+cload0 data0 0 10f
+cloadv valid 0 10f
+cloadr ready 0 10f
+
+* output word, read only by the measures
+bcode code 0 v=(v(data7)>{vdd/2})*128+(v(data6)>{vdd/2})*64+(v(data5)>{vdd/2})*32+(v(data4)>{vdd/2})*16
++ +(v(data3)>{vdd/2})*8+(v(data2)>{vdd/2})*4+(v(data1)>{vdd/2})*2+(v(data0)>{vdd/2})
+
+.save v(code) v(valid) v(ready) i(vdd) v(vin) v(xadc.xanalog.vrefp) v(xadc.xanalog.vcm)
+.tran 10n 400u 0 50n
+
+.meas tran ready_at when v(ready)={vdd/2} rise=1
+.meas tran ready_us param='ready_at*1e6'
+.meas tran code_0 find v(code) when v(valid)={vdd/2} fall=1
+.meas tran code_36 find v(code) when v(valid)={vdd/2} fall=2
+.meas tran code_73 find v(code) when v(valid)={vdd/2} fall=3
+.meas tran code_109 find v(code) when v(valid)={vdd/2} fall=4
+.meas tran code_146 find v(code) when v(valid)={vdd/2} fall=5
+.meas tran code_182 find v(code) when v(valid)={vdd/2} fall=6
+.meas tran code_219 find v(code) when v(valid)={vdd/2} fall=7
+.meas tran code_255 find v(code) when v(valid)={vdd/2} fall=8
+.meas tran code_127 find v(code) when v(valid)={vdd/2} fall=9
+.meas tran code_128 find v(code) when v(valid)={vdd/2} fall=10
+.meas tran max_error_lsb param='max(max(max(abs(code_0-0),abs(code_36-36)),max(abs(code_73-73),abs(code_109-109))),max(max(abs(code_146-146),abs(code_182-182)),max(abs(code_219-219),abs(code_255-255))))'
+.meas tran midscale_error_lsb param='max(abs(code_127-127),abs(code_128-128))'
+
+* one whole frame of the 10 ks/s rate
+.meas tran idd_avg avg i(vdd) from=300u to=400u
+.meas tran power_uw param='-idd_avg*vdd*1e6'
+.meas tran vrefp_v find v(xadc.xanalog.vrefp) at=298u
+.meas tran vcm_v find v(xadc.xanalog.vcm) at=298u
+.end

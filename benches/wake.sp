@@ -1,0 +1,63 @@
+pavoc wake: first conversion after power-down, with the clock stopped through the sleep
+.include ../spice/pavoc.spice
+.param lsb=3.125m
+.param t_sleep=70u t_wake=170u
+
+vdd vdd 0 {vdd}
+vddd vddd 0 {vdd}
+vref vref_src 0 {vref}
+rref vref_src vref_in 10k
+
+* full-scale level: the centre of code 255 needs the whole reference
+vin vin_src 0 {255.5*lsb}
+rin vin_src vin 1k
+
+* the host stops clk, raises pd, lowers it and restarts clk, with start already high
+vclk clk_free 0 pulse(0 1 1u 5n 5n 995n 2u)
+ven clk_en 0 pwl(0 1 60u 1 60.005u 0 171u 0 171.005u 1)
+bclk clk_src 0 v={vdd}*v(clk_free)*v(clk_en)
+rclk clk_src clk 100
+vrst rst_src 0 pwl(0 0 4u 0 4.005u {vdd})
+rrst rst_src rst_n 1k
+vpd pd_src 0 pwl(0 0 {t_sleep} 0 {t_sleep+5n} {vdd} {t_wake} {vdd} {t_wake+5n} 0)
+rpd pd_src pd 1k
+vstart start_src 0 pwl(0 0 {t_wake} 0 {t_wake+5n} {vdd})
+rstart start_src start 1k
+
+xadc vin vref_in clk rst_n start pd data7 data6 data5 data4 data3 data2 data1 data0 valid ready
++ vdd 0 vddd 0 pavoc
+cload7 data7 0 10f
+cload6 data6 0 10f
+cload5 data5 0 10f
+cload4 data4 0 10f
+cload3 data3 0 10f
+cload2 data2 0 10f
+cload1 data1 0 10f
+cload0 data0 0 10f
+cloadv valid 0 10f
+cloadr ready 0 10f
+
+bcode code 0 v=(v(data7)>{vdd/2})*128+(v(data6)>{vdd/2})*64+(v(data5)>{vdd/2})*32+(v(data4)>{vdd/2})*16
++ +(v(data3)>{vdd/2})*8+(v(data2)>{vdd/2})*4+(v(data1)>{vdd/2})*2+(v(data0)>{vdd/2})
+
+.save v(code) v(valid) v(ready) v(pd) v(xadc.xanalog.vrefp) v(xadc.xanalog.pd_a)
+.tran 10n 260u 0 50n
+
+* ready must have dropped in the sleep although the clock was stopped
+.meas tran ready_low find v(ready) at={t_wake}
+.meas tran asleep find v(xadc.xanalog.pd_a) at={t_wake}
+.meas tran release when v(pd)={vdd/2} fall=1
+.meas tran first_valid when v(valid)={vdd/2} rise=1 td={t_wake}
+.meas tran wake_code find v(code) when v(valid)={vdd/2} fall=1 td={t_wake}
+
+.control
+run
+let ok = abs(wake_code - 255) <= 1 & ready_low < 0.1 & asleep > 0.5
+if ok
+  let first_valid_us = (first_valid - release) * 1e6
+  print first_valid_us
+else
+  echo wake: the first code after power-down is wrong, or the macro never slept
+end
+.endc
+.end

@@ -1,0 +1,72 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the
+specification and the plan. They worked concrete cases by hand with the kit's
+model files and reported only faults that they could show. A second reading of
+the plan and the specification added the cases S1 to S5, which were checked by
+simulation as each part was built. No limit of the specification was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R1
+     - vcm as a live divider tap (400 kOhm on a 2 pF decoupling capacitor)
+       and the comparator reference while the top plate floats. The MSB trial
+       draws 0.39 pC from vrefp, vcm follows by -39 mV and settles 2.8 mV low,
+       and kickback bleeds off vcm but not off the top plate (-4.5 mV at tt,
+       -6 mV at ss_cold), so codes 127 and 128 read one code off.
+     - high
+     - cm_switch samples vcm onto hold_cap, matched to the top-plate node,
+       on the edge that opens the top plate. vcm has no decoupling.
+     - convert at every corner (levels, levels_typical, midscale_error_lsb);
+       offset prints kickback_mv
+   * - R2
+     - Gate leakage of the 30 um2 PMOS input pair discharges the floating top
+       plate by 1 to 2 mV at tt and 7 to 14 mV at ff_hot in a conversion while
+       the divider holds the other input.
+     - high
+     - Both comparator inputs are held floating nodes, so leakage at equal
+       gate voltages is common mode.
+     - convert at ff_hot (levels)
+   * - R3
+     - bias_start timed the reference to 95 % of the designed 100 nA, which
+       ss_cold (68 nA) never reaches and ff_hot (168 nA) passes before
+       start-up is shown.
+     - high
+     - The target is the current that the same deck finds at that corner
+       with the loop forced on.
+     - bias_start at every corner; the planted fault startup_open
+   * - R4
+     - Wake was counted only from a falling pd, so after a reset with pd low
+       ready never rose or the first frame sampled an unbiased reference.
+     - medium
+     - Reset release with pd low enters the same wake count as a pd fall. pd
+       raised during a conversion abandons it.
+     - convert starts from reset; wake starts from pd; tests/sar_control_tb.sv
+   * - R5
+     - The typical error budget summed to 2.48 mV against the 1.56 mV half
+       LSB, and the comparator sees only 0.85 of the margin.
+     - medium
+     - Budget re-split to 1.25 mV (offset, injection and kickback 0.2 mV each,
+       0.1 LSB settling, 0.03 % gain error, 0.1 mV leakage).
+     - convert at tt (levels_typical); buffer_loop prints loop_gain_db
+   * - R6
+     - The buffer could not settle the worst trial (0.49 pC) at ss_cold on
+       2.5 uA, and the vcm decoupling cut the feedback factor to 0.25.
+     - medium
+     - Output stage 3 uA at tt, no decoupling on vcm, phase margin held in
+       tracking and in conversion.
+     - buffer_loop at every corner; convert at ss_cold
+   * - R7
+     - The logic power line of 0.5 uW was low (35 fJ a clock for each of 40
+       flip-flops at 500 kHz is 0.7 uW).
+     - low
+     - Budget line corrected. No row is broken.
+     - the flow's power report (not built yet)

@@ -1,0 +1,123 @@
+module sar_control #(
+    parameter int WAKE_CYCLES = 24
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       start,
+    input  logic       pd,
+    input  logic       comp,
+    output logic       smp,
+    output logic       cm,
+    output logic       comp_clk,
+    output logic       pd_a,
+    output logic [7:0] dac,
+    output logic [7:0] data,
+    output logic       valid,
+    output logic       ready
+);
+
+  // pd acts without a clock, so the macro sleeps even if the host stops clk first;
+  // only the release of pd and rst_n is synchronised
+  logic awake_n;
+  assign awake_n = rst_n & ~pd;
+
+  logic [1:0] sleep_sync;
+  logic       asleep;
+
+  always_ff @(posedge clk or negedge awake_n) begin
+    if (!awake_n) sleep_sync <= 2'b11;
+    else sleep_sync <= {sleep_sync[0], 1'b0};
+  end
+
+  assign asleep = sleep_sync[1];
+
+  // wake count
+  logic [$clog2(WAKE_CYCLES)-1:0] wake_count;
+
+  always_ff @(posedge clk or negedge awake_n) begin
+    if (!awake_n) begin
+      wake_count <= '0;
+      ready      <= 1'b0;
+    end else if (!asleep && !ready) begin
+      if (wake_count == $bits(wake_count)'(WAKE_CYCLES - 1)) ready <= 1'b1;
+      else wake_count <= wake_count + 1'b1;
+    end
+  end
+
+  // conversion
+  logic       busy;
+  logic       pending;
+  logic       eval;
+  logic       cm_hold;
+  logic [3:0] step;
+  logic [7:0] code;
+  logic [2:0] decided;
+
+  // bit decided on this edge, 7 down to 0
+  assign decided = 3'(4'd8 - step);
+
+  always_ff @(posedge clk or negedge awake_n) begin
+    if (!awake_n) begin
+      busy    <= 1'b0;
+      pending <= 1'b0;
+      eval    <= 1'b0;
+      cm_hold <= 1'b1;
+      step    <= '0;
+      code    <= '0;
+      valid   <= 1'b0;
+    end else begin
+      valid <= 1'b0;
+      if (!busy) begin
+        if (ready && (start || pending)) begin
+          // sampling instant: the top plate leaves vcm, and the MSB trial waits behind smp
+          busy    <= 1'b1;
+          pending <= 1'b0;
+          cm_hold <= 1'b0;
+          step    <= '0;
+          code    <= 8'h80;
+        end else if (start) begin
+          pending <= 1'b1;
+        end
+      end else begin
+        step <= step + 1'b1;
+        if (step == 0) begin
+          eval <= 1'b1;
+        end else begin
+          // the top plate rises above vcm when the trial exceeds vin
+          code[decided] <= ~comp;
+          if (step == 4'd8) begin
+            busy    <= 1'b0;
+            eval    <= 1'b0;
+            cm_hold <= 1'b1;
+            valid   <= 1'b1;
+            code    <= '0;
+          end else begin
+            code[decided - 1'b1] <= 1'b1;
+          end
+        end
+      end
+    end
+  end
+
+  // data is held through sleep and cleared only by reset
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) data <= '0;
+    else if (busy && step == 4'd8) data <= {code[7:1], ~comp};
+  end
+
+  // the input gates open half a cycle after the top plate
+  logic smp_hold;
+
+  always_ff @(negedge clk or negedge awake_n) begin
+    if (!awake_n) smp_hold <= 1'b0;
+    else smp_hold <= !busy && !asleep;
+  end
+
+  // outputs
+  assign smp      = smp_hold;
+  assign cm       = cm_hold;
+  assign comp_clk = eval & ~clk;
+  assign pd_a     = asleep;
+  assign dac      = code;
+
+endmodule
