@@ -35,13 +35,13 @@ meas tran release when v(pd)=$halfpd fall=1
 let error = abs(ibias - target)/target
 meas tran entered when error=0.05 fall=last
 meas tran final find error at=44.9u
-if final > 0.05
-  echo "reference not within 5 % at the end of the run"
-  quit 1
-end
-let settle = (entered - release)*1e6
 let branch = target*1e9/2
-echo "settle_us = $&settle"
 echo "branch_na = $&branch"
+if final > 0.05
+  echo "reference not within 5 % at the end of the run, so settle_us has no value"
+else
+  let settle = (entered - release)*1e6
+  echo "settle_us = $&settle"
+end
 .endc
 .end

@@ -2,9 +2,9 @@ pavoc convert: eight dc levels at code centres and the two mid-scale codes, one 
 .include ../spice/pavoc.spice
 .param lsb=3.125m
 
-* supplies and reference
-vdd vdd 0 {vdd}
-vddd vddd 0 {vdd}
+* supplies ramp up, so the operating point at t = 0 has every node at 0 V
+vdd vdd 0 pwl(0 0 1u {vdd})
+vddd vddd 0 pwl(0 0 1u {vdd})
 vref vref_src 0 {vref}
 rref vref_src vref_in 10k
 

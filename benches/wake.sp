@@ -3,8 +3,9 @@ pavoc wake: first conversion after power-down, with the clock stopped through th
 .param lsb=3.125m
 .param t_sleep=70u t_wake=170u
 
-vdd vdd 0 {vdd}
-vddd vddd 0 {vdd}
+* supplies ramp up, so the operating point at t = 0 has every node at 0 V
+vdd vdd 0 pwl(0 0 1u {vdd})
+vddd vddd 0 pwl(0 0 1u {vdd})
 vref vref_src 0 {vref}
 rref vref_src vref_in 10k
 
@@ -40,20 +41,18 @@ cloadr ready 0 10f
 bcode code 0 v=(v(data7)>{vdd/2})*128+(v(data6)>{vdd/2})*64+(v(data5)>{vdd/2})*32+(v(data4)>{vdd/2})*16
 + +(v(data3)>{vdd/2})*8+(v(data2)>{vdd/2})*4+(v(data1)>{vdd/2})*2+(v(data0)>{vdd/2})
 
-.save v(code) v(valid) v(ready) v(pd) v(xadc.xanalog.vrefp) v(xadc.xanalog.pd_a)
-.tran 10n 260u 0 50n
+.save v(code) v(valid) v(ready) v(pd) v(xadc.xanalog.vrefp) v(xadc.pd_a)
 
-* ready must have dropped in the sleep although the clock was stopped
-.meas tran ready_low find v(ready) at={t_wake}
-.meas tran asleep find v(xadc.xanalog.pd_a) at={t_wake}
-.meas tran release when v(pd)={vdd/2} fall=1
-.meas tran first_valid when v(valid)={vdd/2} rise=1 td={t_wake}
-.meas tran wake_code find v(code) when v(valid)={vdd/2} fall=1 td={t_wake}
-
+* the figure is printed only when the first code after power-down is within 1 lsb of 255,
+* ready fell in the sleep and the analog part slept, all with the clock stopped
 .control
-run
-let ok = abs(wake_code - 255) <= 1 & ready_low < 0.1 & asleep > 0.5
-if ok
+tran 10n 260u 0 50n
+meas tran ready_low find v(ready) at=170u
+meas tran asleep find v(xadc.pd_a) at=170u
+meas tran release when v(pd)=0.5 fall=1
+meas tran first_valid when v(valid)=0.5 rise=1 td=170u
+meas tran wake_code find v(code) when v(valid)=0.5 fall=1 td=170u
+if (abs(wake_code - 255) le 1) and (ready_low lt 0.1) and (asleep gt 0.5)
   let first_valid_us = (first_valid - release) * 1e6
   print first_valid_us
 else
