@@ -47,11 +47,23 @@ Operating point of the whole circuit
 
 Run time of the convert bench
    Ten conversions at the 10 kS/s rate (1.03 ms) took about 27 CPU minutes at
-   one corner against the 6-minute budget. The levels now convert every 24 us
-   after ready, each its own conversion with its level settled before the
-   sample, and one 100 us frame at 10 kS/s follows for the active power. The
-   option xtrtol=7 restores ngspice's analog truncation tolerance, which it
-   tightens to 1 when XSPICE devices are present, and halves the time points.
+   one corner. The levels now convert every 24 us after ready, each its own
+   conversion with its level settled before the sample, and one 100 us frame
+   at 10 kS/s follows for the active power.
+
+Latch decisions and the time step
+   With ngspice's truncation tolerance raised (xtrtol=7, which halved the time
+   points of the whole circuit) and a 50 ns maximum step, the comparator's latch
+   could resolve inside one long step and land on the wrong side at 1.3 mV of
+   overdrive. The project keeps ngspice's XSPICE default (a truncation
+   tolerance of 1), and the offset bench adds reltol=1e-5, which resolves
+   decisions down to 0.1 mV.
+
+vref_in and the time step
+   The first whole-circuit run with the real comparator stopped with a time step
+   too small on vref_in, which reaches the buffer's input and output-cascode
+   gates through 10 kOhm and nothing else. The level above now carries an
+   estimated 50 fF wire load on the run from the pin to the buffer.
 
 Reference
 ---------
@@ -78,6 +90,22 @@ Tracking load on vcm
    While cm is high the top plate and the hold capacitor (about 4.6 pF) hang on
    vcm and cut the buffer's feedback factor above about 200 kHz, so tracking is
    the worst of the load states. buffer_loop includes it.
+
+Comparator
+----------
+
+Offset and gain of the first stage
+   The second stage's input pair first added 0.69 mV of offset sigma. Its common
+   source now sits on a diode-connected NMOS until the decision, so the latch
+   trips at about 0.65 V on the first-stage outputs instead of about 0.3 V, and
+   the first stage's gain ahead of it roughly doubles (0.40 mV).
+
+Kickback and energy
+   Two series PMOS in the first stage's tail, gated by the buffered latch nodes,
+   stop the first stage once either side decides, so the input pair never
+   reaches strong inversion. The common-mode kick at the end of evaluation is
+   1.5 mV at tt and 2.7 mV at ss_cold, and the differential kick stays within
+   35 uV.
 
 DAC and switches
 ----------------

@@ -70,3 +70,54 @@ simulation as each part was built. No limit of the specification was eased.
      - low
      - Budget line corrected. No row is broken.
      - the flow's power report (not built yet)
+   * - S1
+     - Kickback cannot cancel when vrefp has no decoupling. The units on
+       vrefp move with the buffer's output impedance during a decision, so at
+       trial code 128 about a third of the top plate's capacitance is lost
+       against the hold node, and a 10 mV common-mode kick leaves several mV
+       of differential residue.
+     - high
+     - No decoupling on vrefp: 10 pF still leaves 3.7 % lost and sags vrefp by
+       50 mV on the worst trial, which the buffer cannot restore in 1 us, and
+       2 % needs about 20 pF. The comparator instead stops its first stage at
+       the decision, so its common-mode kick is 1.5 mV at tt and 2.7 mV at
+       ss_cold, about 0.5 to 0.9 mV of residue by the same share. Still open
+       against the 0.2 mV budget line, and listed.
+     - convert (midscale_error_lsb, codes 127, 128 and 255); the direct
+       measurement at codes 128 and 255 is on the open list
+   * - S2
+     - A host that stops clk in sleep: if pd reaches the analog part directly,
+       the logic never sees pd high, ready stays high and the first code
+       after wake is wrong; if pd is registered, the analog part never sleeps.
+     - high
+     - pd clears the conversion, the wake count and ready without a clock and
+       powers the analog part down at once. Only its release is synchronised
+       to clk. Fixed.
+     - tests/sar_control_tb.sv (sleep with the clock stopped); wake, which
+       stops clk through the sleep
+   * - S3
+     - An offset search by alterparam and reset draws new mismatch at every
+       step and narrows the spread, so the sigma row passes on a comparator
+       that misses it.
+     - high
+     - The offset bench searches by successive approximation in one transient
+       (12 decisions) and repeats two points at plus and minus 25 uV, printing
+       repeat_ok. Fixed.
+     - offset (comparator_offset)
+   * - S4
+     - The wake figure took the first code within 1 LSB, so it could skip a
+       wrong first conversion, and at the centre of code 0 even a low vrefp
+       gives the right code.
+     - medium
+     - wake converts the centre of code 255 with start held from pd release,
+       takes the first valid pulse, and prints no figure when that code is
+       more than 1 LSB off. Fixed.
+     - wake (wake_time)
+   * - S5
+     - The phase-margin bench left out conversion at trial code 128 with the
+       top plate floating, where the load on vrefp is largest (0.56 pF).
+     - medium
+     - buffer_loop takes the smallest margin of tracking, an empty DAC, a full
+       DAC and code 128. Fixed. Tracking, where the top plate and the hold
+       capacitor hang on vcm, turned out to be the worst state.
+     - buffer_loop (buffer_phase_margin)

@@ -26,6 +26,8 @@ xhold hold vss hold_cap
 xcomparator comp_clk top hold comp vdd vss comparator
 
 xwires top hold vrefp vcm vin b7 b6 b5 b4 b3 b2 b1 b0 bd vss wire_loads
+* run from the vref_in pin to the buffer's input and cascode gates
+xwref vref_in vss cparasitic c=50f
 .ends pavoc_analog
 
 * sar_control runs in a Verilator build through d_cosim. Kit buffers take every

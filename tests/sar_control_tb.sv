@@ -59,21 +59,27 @@ module sar_control_tb;
     #1;
   endtask
 
-  task automatic convert(input int value, output int code, output bit seen);
-    level = value;
-    evaluations = 0;
-    @(negedge clk) start = 1'b1;
-    @(negedge clk) start = 1'b0;
+  // first code that comes with valid within a number of cycles, and ready then
+  task automatic first_valid(input int count, output int code, output bit seen);
     seen = 1'b0;
     code = -1;
-    repeat (14) begin
+    repeat (count) begin
       @(posedge clk);
       #1;
       if (valid && !seen) begin
         seen = 1'b1;
         code = data;
+        check(ready, "valid without ready");
       end
     end
+  endtask
+
+  task automatic convert(input int value, output int code, output bit seen);
+    level = value;
+    evaluations = 0;
+    @(negedge clk) start = 1'b1;
+    @(negedge clk) start = 1'b0;
+    first_valid(14, code, seen);
   endtask
 
   int code;
@@ -142,15 +148,7 @@ module sar_control_tb;
     @(negedge clk) start = 1'b1;
     @(negedge clk) start = 1'b0;
     check(!ready && dac == 0, "conversion began before ready");
-    seen = 1'b0;
-    repeat (40) begin
-      @(posedge clk);
-      #1;
-      if (valid) begin
-        seen = 1'b1;
-        code = data;
-      end
-    end
+    first_valid(40, code, seen);
     check(seen && code == 150, "the waiting start was lost or wrong");
 
     // sleep with the clock stopped: the logic must still see pd
@@ -166,16 +164,7 @@ module sar_control_tb;
     clk_run = 1'b1;
     level = 255;
     start = 1'b1;
-    seen = 1'b0;
-    repeat (45) begin
-      @(posedge clk);
-      #1;
-      if (valid && !seen) begin
-        seen = 1'b1;
-        code = data;
-        check(ready, "valid without ready");
-      end
-    end
+    first_valid(45, code, seen);
     start = 1'b0;
     check(seen && code == 255, $sformatf("first code after a stopped-clock sleep is %0d", code));
 
