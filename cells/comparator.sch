@@ -7,6 +7,10 @@ E {}
 T {clock inversion} 200 -340 0 0 0.4 0.4 {}
 T {first stage} 200 -130 0 0 0.4 0.4 {}
 T {the tail stops once either latch node falls, so the pair stays in weak inversion and kicks its inputs less} 200 -100 0 0 0.3 0.3 {}
+T {the clock switch sits above the limiter, so no precharged node is dumped onto the tail at the clock edge} 200 -80 0 0 0.3 0.3 {}
+T {tail capacitor slows the tail and holds it through reset, so the top plate kick stays small for the reference buffer} 880 -110 0 0 0.2 0.2 {}
+T {pair 8 um2 a side for 1.2 mV offset sigma and a third of the kick} 200 230 0 0 0.2 0.2 {}
+T {cascodes at vss keep the pair drains still while dm and dp rise} 880 230 0 0 0.2 0.2 {}
 T {second stage} 200 430 0 0 0.4 0.4 {}
 T {the foot sits one vgs up until a decision, so the latch trips later and its own mismatch counts less} 200 460 0 0 0.3 0.3 {}
 T {output latch, out high when inp is above inm} 200 1160 0 0 0.4 0.4 {}
@@ -30,7 +34,7 @@ C {sym/pfet.sym} 260 -20 0 0 {name=Mlimit w=0.15u l=10u ng=1 as=0.051p ad=0.051p
 C {devices/lab_pin.sym} 240 -20 0 0 {name=l9 lab=vss}
 C {devices/lab_pin.sym} 280 -50 0 1 {name=l10 lab=limit}
 C {devices/lab_pin.sym} 280 -20 0 1 {name=l11 lab=vdd}
-C {devices/lab_pin.sym} 280 10 0 1 {name=l12 lab=vdd}
+C {devices/lab_pin.sym} 280 10 0 1 {name=l12 lab=switched}
 C {sym/pfet.sym} 420 -20 0 0 {name=Mstop_x w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {devices/lab_pin.sym} 400 -20 0 0 {name=l13 lab=xb}
 C {devices/lab_pin.sym} 440 -50 0 1 {name=l14 lab=stop}
@@ -38,22 +42,22 @@ C {devices/lab_pin.sym} 440 -20 0 1 {name=l15 lab=vdd}
 C {devices/lab_pin.sym} 440 10 0 1 {name=l16 lab=limit}
 C {sym/pfet.sym} 580 -20 0 0 {name=Mstop_y w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {devices/lab_pin.sym} 560 -20 0 0 {name=l17 lab=yb}
-C {devices/lab_pin.sym} 600 -50 0 1 {name=l18 lab=feed}
+C {devices/lab_pin.sym} 600 -50 0 1 {name=l18 lab=tail}
 C {devices/lab_pin.sym} 600 -20 0 1 {name=l19 lab=vdd}
 C {devices/lab_pin.sym} 600 10 0 1 {name=l20 lab=stop}
 C {sym/pfet.sym} 740 -20 0 0 {name=Mtail w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {devices/lab_pin.sym} 720 -20 0 0 {name=l21 lab=clkb}
-C {devices/lab_pin.sym} 760 -50 0 1 {name=l22 lab=tail}
+C {devices/lab_pin.sym} 760 -50 0 1 {name=l22 lab=switched}
 C {devices/lab_pin.sym} 760 -20 0 1 {name=l23 lab=vdd}
-C {devices/lab_pin.sym} 760 10 0 1 {name=l24 lab=feed}
-C {sym/pfet.sym} 260 160 0 0 {name=Minm w=12u l=2u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u}
+C {devices/lab_pin.sym} 760 10 0 1 {name=l24 lab=vdd}
+C {sym/pfet.sym} 260 160 0 0 {name=Minm w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {devices/lab_pin.sym} 240 160 0 0 {name=l25 lab=inm}
-C {devices/lab_pin.sym} 280 130 0 1 {name=l26 lab=dm}
+C {devices/lab_pin.sym} 280 130 0 1 {name=l26 lab=drain_m}
 C {devices/lab_pin.sym} 280 160 0 1 {name=l27 lab=vdd}
 C {devices/lab_pin.sym} 280 190 0 1 {name=l28 lab=tail}
-C {sym/pfet.sym} 420 160 0 0 {name=Minp w=12u l=2u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u}
+C {sym/pfet.sym} 420 160 0 0 {name=Minp w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {devices/lab_pin.sym} 400 160 0 0 {name=l29 lab=inp}
-C {devices/lab_pin.sym} 440 130 0 1 {name=l30 lab=dp}
+C {devices/lab_pin.sym} 440 130 0 1 {name=l30 lab=drain_p}
 C {devices/lab_pin.sym} 440 160 0 1 {name=l31 lab=vdd}
 C {devices/lab_pin.sym} 440 190 0 1 {name=l32 lab=tail}
 C {sym/nfet.sym} 580 160 0 0 {name=Mreset_m w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
@@ -196,3 +200,16 @@ C {devices/lab_pin.sym} 880 1380 0 0 {name=l141 lab=qb}
 C {devices/lab_pin.sym} 920 1350 0 1 {name=l142 lab=out}
 C {devices/lab_pin.sym} 920 1380 0 1 {name=l143 lab=vss}
 C {devices/lab_pin.sym} 920 1410 0 1 {name=l144 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 900 -20 0 0 {name=Ctail model=cap_cmim w=10e-6 l=10e-6 spiceprefix=X}
+C {devices/lab_pin.sym} 900 -50 0 1 {name=l145 lab=tail}
+C {devices/lab_pin.sym} 900 10 0 1 {name=l146 lab=vdd}
+C {sym/pfet.sym} 900 160 0 0 {name=Mcascode_m w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {devices/lab_pin.sym} 880 160 0 0 {name=l147 lab=vss}
+C {devices/lab_pin.sym} 920 130 0 1 {name=l148 lab=dm}
+C {devices/lab_pin.sym} 920 160 0 1 {name=l149 lab=vdd}
+C {devices/lab_pin.sym} 920 190 0 1 {name=l150 lab=drain_m}
+C {sym/pfet.sym} 1060 160 0 0 {name=Mcascode_p w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {devices/lab_pin.sym} 1040 160 0 0 {name=l151 lab=vss}
+C {devices/lab_pin.sym} 1080 130 0 1 {name=l152 lab=dp}
+C {devices/lab_pin.sym} 1080 160 0 1 {name=l153 lab=vdd}
+C {devices/lab_pin.sym} 1080 190 0 1 {name=l154 lab=drain_p}

@@ -60,10 +60,14 @@ Latch decisions and the time step
    decisions down to 0.1 mV.
 
 vref_in and the time step
-   The first whole-circuit run with the real comparator stopped with a time step
-   too small on vref_in, which reaches the buffer's input and output-cascode
-   gates through 10 kOhm and nothing else. The level above now carries an
-   estimated 50 fF wire load on the run from the pin to the buffer.
+   Whole-circuit runs with the real comparator stopped with a time step too
+   small on vref_in, at tt near 186 us and at ss_cold near 240 us, each within
+   100 ns of a comparator evaluation. vref_in reached the buffer's input and
+   output-cascode gates through the bench's 10 kOhm and nothing else, so the
+   kick of each decision through vrefp and the cascode landed on a node of a few
+   tens of fF. A 50 fF wire load alone cured tt but not ss_cold. The level above
+   now feeds the buffer through a low-pass of its own (rhigh of about 100 kOhm
+   and a 0.94 pF cap_cmim), which also keeps those kicks off the reference pin.
 
 Reference
 ---------
@@ -106,6 +110,35 @@ Kickback and energy
    reaches strong inversion. The common-mode kick at the end of evaluation is
    1.5 mV at tt and 2.7 mV at ss_cold, and the differential kick stays within
    35 uV.
+
+Differential kick through vrefp
+   In the whole circuit the comparator kicked both inputs up by several mV at
+   the start of each evaluation, and the top plate, which reaches AC ground
+   partly through the units on vrefp, rose more than the hold node. At trial
+   255 the top rose 5.0 mV against 3.0 mV on hold, the last decision flipped,
+   and codes 182, 219 and 255 read one low at tt. Only the charge of the first
+   100 ns matters, while vrefp is still moving. The clock switch of the first
+   stage now sits above the current limiter, so no precharged node is dumped
+   onto the tail at the edge; a 152 fF cap_cmim slows the tail; the input pair
+   went from 12u/2u to 4u/2u; and PMOS cascodes with their gates at vss hold
+   the pair's drains still. The differential kick at trial 255 fell to 0.77 mV
+   at tt and 0.47 mV at ss_cold, and those codes convert correctly. It is still
+   above the 0.2 mV budget line.
+
+Tried and dropped for the kick
+   Capacitors from the inverted clock onto each input (2 and 4 fF) landed in
+   2 ns while the kick builds over 50 ns, so the peak stayed at 3.2 mV. A
+   smaller input pair alone let the precharged feed node jump a smaller tail
+   further. A longer limiter left the fast part, which comes from the edge,
+   unchanged. Clocked switches isolating the pair's drains in reset let the
+   tail leak up to vdd and kicked the inputs by 38 mV at reset.
+
+Cost of the lower kick
+   The offset sigma rose from 0.73 to 1.19 mV (40 samples at tt), the energy
+   from 79 to about 104 fJ a decision at tt, and the leakage with the clock low
+   from 0.4 to 2.6 nA at tt. The tail capacitor also carries a little history
+   from one decision to the next: one of the 40 offset samples repeated its
+   test point with about 20 uV of hysteresis (repeat_ok = 0). These stay open.
 
 DAC and switches
 ----------------

@@ -79,10 +79,11 @@ simulation as each part was built. No limit of the specification was eased.
      - high
      - No decoupling on vrefp: 10 pF still leaves 3.7 % lost and sags vrefp by
        50 mV on the worst trial, which the buffer cannot restore in 1 us, and
-       2 % needs about 20 pF. The comparator instead stops its first stage at
-       the decision, so its common-mode kick is 1.5 mV at tt and 2.7 mV at
-       ss_cold, about 0.5 to 0.9 mV of residue by the same share. Still open
-       against the 0.2 mV budget line, and listed.
+       2 % needs about 20 pF. The comparator instead keeps its kick small in
+       the first 100 ns, while vrefp still moves: the differential kick at
+       trial 255 is 0.77 mV at tt and 0.47 mV at ss_cold, and those codes
+       convert correctly. Still open against the 0.2 mV budget line, and
+       listed.
      - convert (midscale_error_lsb, codes 127, 128 and 255); the direct
        measurement at codes 128 and 255 is on the open list
    * - S2

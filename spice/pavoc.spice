@@ -2,9 +2,12 @@
 .include wire_loads.spice
 
 .subckt pavoc_analog vin vref_in smp cm comp_clk pd_a d7 d6 d5 d4 d3 d2 d1 d0 comp vdd vss
-* reference
+* reference. The buffer's input and cascode gates kick back when the output
+* swings, so vref_in reaches them through a 100 kohm, 1 pf low-pass of its own.
 xbias ibias pd_a vdd vss bias_ref
-xbuffer vref_in fb vrefp ibias pd_a vdd vss ref_buffer
+xfilter vref_in vref_f vss rhigh w=0.5e-6 l=36.8e-6 b=0 m=1
+xfilter_cap vref_f vss cap_cmim w=25e-6 l=25e-6 m=1
+xbuffer vref_f fb vrefp ibias pd_a vdd vss ref_buffer
 xdivider vrefp fb vcm vss ref_divider
 
 * capacitor dac, one switch a bottom plate
@@ -26,7 +29,7 @@ xhold hold vss hold_cap
 xcomparator comp_clk top hold comp vdd vss comparator
 
 xwires top hold vrefp vcm vin b7 b6 b5 b4 b3 b2 b1 b0 bd vss wire_loads
-* run from the vref_in pin to the buffer's input and cascode gates
+* run from the vref_in pin to the filter
 xwref vref_in vss cparasitic c=50f
 .ends pavoc_analog
 

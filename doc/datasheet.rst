@@ -1,0 +1,84 @@
+pavoc datasheet
+===============
+
+pavoc is an 8-bit successive-approximation ADC macro for IHP SG13G2. It
+converts 0 to 0.8 V at 10 kS/s from a 1.2 V supply and powers down between
+bursts of conversions. Offsets are untrimmed, since the macro has no trim.
+
+Operation
+---------
+
+The macro samples vin on the bottom plates of a binary-weighted array of 256
+cap_cmim units while the top plate and a matched hold capacitor sit on the
+0.4 V common mode. The rising clock edge that takes start opens both
+common-mode switches together, which is the sampling instant, and loads the
+MSB trial. The input gates open half a clock cycle later and the bottom plates
+go straight to the first trial. Each of the eight bits then takes one clock
+cycle: the trial is set on the rising edge, the comparator evaluates while the
+clock is low, and its latched decision is registered on the next rising edge.
+The code appears on data[7:0] with valid high for one cycle, ten cycles (20 us)
+after start, and tracking resumes.
+
+The full scale is the output of the reference buffer (vrefp), 1.6 times
+vref_in, and the common mode is half of it. A conversion draws its charge from
+vrefp, and the buffer restores it within the clock cycle.
+
+Power-down and wake
+-------------------
+
+pd high powers the analog part down at once, without a clock: the bias, the
+buffer and the comparator turn off, vrefp and the bottom plates go to vss, and
+ready falls. A conversion in progress is abandoned without valid. data[7:0]
+keeps the last code. After pd falls, or after rst_n rises with pd low, the
+logic waits 2 clock cycles to synchronise the release and 24 more for the
+bias, the buffer and the common mode to settle, then raises ready. A start
+that arrives earlier is held and taken once ready rises. The first conversion
+after wake is valid. The clock may be stopped while pd is high.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - analog supply, 1.08 to 1.32 V
+   * - vddd, vssd
+     - supply
+     - control logic supply, same level
+   * - vin
+     - input
+     - 0 to 0.8 V, from a source of up to 1 kOhm
+   * - vref_in
+     - input
+     - 0.5 V chip reference, a low-pass of 100 kOhm and 0.94 pF to the buffer
+   * - clk
+     - input
+     - 500 kHz
+   * - rst_n
+     - input
+     - reset, asynchronous assert
+   * - start
+     - input
+     - conversion request, sampled on the rising edge of clk
+   * - pd
+     - input
+     - power-down, high sleeps
+   * - data[7:0]
+     - output
+     - last code, held through sleep
+   * - valid
+     - output
+     - high for one cycle when data is new
+   * - ready
+     - output
+     - high once the wake time has elapsed
+
+Characteristics
+---------------
+
+CHARACTERISTICS
