@@ -46,7 +46,8 @@ bcode code 0 v=(v(data7)>{vdd/2})*128+(v(data6)>{vdd/2})*64+(v(data5)>{vdd/2})*3
 * the figure is printed only when the first code after power-down is within 1 lsb of 255,
 * ready fell in the sleep and the analog part slept, all with the clock stopped
 .control
-tran 10n 260u 0 50n
+* a 50 ns step let the time step collapse at ss_cold as the first trial lands
+tran 10n 260u 0 20n
 meas tran ready_low find v(ready) at=170u
 meas tran asleep find v(xadc.pd_a) at=170u
 meas tran release when v(pd)=0.5 fall=1

@@ -69,6 +69,13 @@ vref_in and the time step
    now feeds the buffer through a low-pass of its own (rhigh of about 100 kOhm
    and a 0.94 pF cap_cmim), which also keeps those kicks off the reference pin.
 
+Time step of the wake bench at ss_cold
+   At ss_cold the wake bench stopped with a time step too small (cause
+   unrecorded) 206 ns after the first conversion's input gates opened, in the
+   CI run. Tighter reltol and a second-order gear method did not help; a 20 ns
+   maximum step in place of 50 ns did, and the first code came out right
+   (71.0 us from pd release).
+
 Reference
 ---------
 
