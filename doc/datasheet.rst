@@ -81,4 +81,65 @@ Ports
 Characteristics
 ---------------
 
-CHARACTERISTICS
+The figures come from the schematic, in the signoff run of the CI on commit
+facd610 (2026-12-25), at the corners tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C,
+passives wcs) and ff_hot (1.32 V, 70 C, passives bcs). None comes from an
+extracted layout yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limit
+   * - Resolution
+     - 8 bit
+     -
+     -
+     -
+   * - Largest code error, eight levels at code centres
+     - 0 LSB
+     - 0 LSB
+     - 1 LSB
+     - 0 LSB at tt, 1 LSB at every corner
+   * - Analog power at 10 kS/s
+     - 4.69 uW
+     - 2.70 uW
+     - 9.45 uW
+     - 8 uW at tt
+   * - Analog supply current in power-down
+     - 12.8 nA
+     - 1.4 nA
+     - 156.6 nA
+     - 300 nA
+   * - pd release to the first valid code
+     - 71.0 us
+     - 71.0 us
+     - 71.0 us
+     - 100 us
+   * - Comparator offset, sigma of 40 samples
+     - 1.19 mV
+     -
+     -
+     - 2 mV
+   * - DAC DNL at the major carries, worst of 30 samples
+     - 0.13 LSB
+     -
+     -
+     - 0.5 LSB
+   * - Reference buffer phase margin, worst load state
+     - 72.0 deg
+     - 72.8 deg
+     - 70.1 deg
+     - 60 deg
+   * - Bias start-up to within 5 %
+     - 3.4 us
+     - 4.1 us
+     - 2.5 us
+     - 20 us
+
+The logic supply's power is not included. It will come from the library once
+the control logic is hardened, and the model's SNDR once the real-number model
+is built.

@@ -19,7 +19,27 @@ The input is sampled on the bottom plates of a binary-weighted DAC of 256 cap_cm
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (leaf netlists from xschem, estimated wire loads, no extracted layout), from `signoff run signoff/pavoc.toml` as `.ci/run` ran it on a clean clone of commit facd610 on 2026-12-25. The run took 946 s for the specification table on 8 cores.
+
+| row | limit | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|
+| levels_typical: largest code error of eight levels | 0 LSB at tt | 0 | | | met |
+| levels: largest code error of eight levels | 1 LSB | 0 | 0 | 1 (code 255 reads 254) | met |
+| midscale_error_lsb, codes 127 and 128 (design figure) | | 0 | 0 | 0 | |
+| active_power at 10 kS/s | 8 uW at tt | 4.69 uW | 2.70 uW | 9.45 uW | met |
+| comparator_offset, sigma of 40 samples | 2 mV | 1.188 mV | | | met |
+| comparator_offset_stretch | 1.2 mV | 1.188 mV | | | met (stretch) |
+| dac_major_carry, worst of 30 samples, schematic array | 0.5 LSB | 0.132 LSB | | | met on the schematic; the extracted array is not built |
+| wake_time, pd release to the first valid code | 100 us | 71.0 us | 71.0 us | 71.0 us | met |
+| sleep_current, analog supply | 300 nA | 12.8 nA | 1.4 nA | 156.6 nA | met |
+| buffer_phase_margin, smallest of four load states | 60 deg | 72.0 deg | 72.8 deg | 70.1 deg | met |
+| bias_startup, to within 5 % | 20 us | 3.37 us | 4.13 us | 2.55 us | met |
+| logic_bench, failed checks (Icarus, ideal comparator) | 0 | 0 | | | met |
+| logic_reset, unknown outputs after reset (Icarus) | 0 | 0 | | | met |
+| model_sndr, model_agreement | 45 dB, 1 LSB | | | | open: the model is not built |
+| flow_slack, flow_violations, logic_leakage | | | | | open: the flow is not built |
+
+The power at ss_cold and ff_hot is printed by the same bench; the row holds at tt only. The codes of the eight levels (0, 36, 73, 109, 146, 182, 219, 255) came out exactly at tt and ss_cold. The open items, each with its reason, are in signoff/pending, which `make test` prints.
 
 ## Ports
 
@@ -52,7 +72,22 @@ One bench at one corner runs with `signoff sim signoff/pavoc.toml BENCH --corner
 
 ## Verification
 
-VERIFICATION
+The benches are plain ngspice decks in benches/. Each drives vin through 1 kOhm, the clock and control inputs with 5 ns edges through a source resistance, and vref_in from the corner's vref through 10 kOhm, and ramps the supplies from 0 V so that the circuit powers up with rst_n low. Run times are wall-clock seconds of one ngspice thread in the CI run above.
+
+| bench | what it runs | runs | time a run |
+|---|---|---|---|
+| convert | whole ADC with sar_control through d_cosim: reset, wake, ten conversions 24 us apart (codes 0, 36, 73, 109, 146, 182, 219, 255, 127, 128), then one 100 us frame at 10 kS/s for the power | 3 corners | about 1000 s |
+| wake | whole ADC: sleep with the clock stopped, then pd release with start held, at the centre of code 255 | 3 corners | 240 to 340 s |
+| sleep | whole ADC in power-down, supply current averaged over 40 us of a transient | 3 corners | 120 to 170 s |
+| offset | comparator on the real DAC and hold loads, successive-approximation search in one transient, with kickback and decision time | 40 samples | about 20 s |
+| dac_dnl | dac_array alone, group capacitances by AC current, DNL at the major carries | 30 samples | under 1 s |
+| buffer_loop | loop gain of buffer, divider and load in four states | 3 corners | 2 to 3 s |
+| bias_start | bias_ref from pd release against a copy held on by nodeset | 3 corners | 5 to 7 s |
+| logic | sar_control testbench in Icarus (67 checks) | 1 | under 1 s |
+
+The convert bench takes about 17 minutes a corner against the plan's 6-minute budget, since every transistor of the nine dac_switch cells and the kit buffers is simulated with PSP models. The planted fault tests/faults/startup_open.patch, which disconnects the start-up device of bias_ref, fails bias_startup in the signoff faults check.
+
+Not simulated yet: the real-number model and its agreement with the transistors, the hardened control logic, the drawn and extracted DAC array, the differential kick through vrefp as a bench figure, and noise (.noise estimates). The crossings of the specification's ranges (slow and cold at high supply, fast and hot at low supply, passive corners against transistor corners) were run once for the comparator alone, not for the other blocks.
 
 ## Tree
 
