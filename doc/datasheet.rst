@@ -82,7 +82,7 @@ Characteristics
 ---------------
 
 The figures come from the schematic, in the signoff run of the CI on commit
-facd610 (2026-12-25), at the corners tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C,
+7f2c770 (2026-12-25), at the corners tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C,
 passives wcs) and ff_hot (1.32 V, 70 C, passives bcs). None comes from an
 extracted layout yet.
 

@@ -19,7 +19,7 @@ The input is sampled on the bottom plates of a binary-weighted DAC of 256 cap_cm
 
 ## Results
 
-Every figure below comes from the schematic (leaf netlists from xschem, estimated wire loads, no extracted layout), from `signoff run signoff/pavoc.toml` as `.ci/run` ran it on a clean clone of commit facd610 on 2026-12-25. The run took 946 s for the specification table on 8 cores.
+Every figure below comes from the schematic (leaf netlists from xschem, estimated wire loads, no extracted layout), from `signoff run signoff/pavoc.toml` as `.ci/run` ran it on a clean clone of commit 7f2c770 on 2026-12-25. The run took 842 s for the specification table on 8 cores.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
