@@ -93,7 +93,7 @@ def ref_buffer(path, ntail, nsink, nsource, lz, wc):
     s.mos(0, 200, "M3", "n", "d1", "d1", "vss", "vss", "1", "4")
     s.mos(200, 200, "M4", "n", "o1", "d1", "vss", "vss", "1", "4")
 
-    s.text(0, 300, "output sink, same unit as m4 for zero systematic offset")
+    s.text(0, 300, "output sink, 14 units of m4: the density of m3 once the divider takes its 0.5 ua, so no systematic offset")
     for i in range(nsink):
         s.mos(160 * i, 400, f"M6_{i}", "n", "casc", "o1", "vss", "vss", "1", "4")
     s.mos(0, 560, "M6C", "n", "vrefp", "vref_in", "casc", "vss", "10", "0.5")
@@ -110,6 +110,8 @@ def ref_buffer(path, ntail, nsink, nsource, lz, wc):
 
     s.text(0, 1060, "power-down")
     s.mos(0, 1160, "MOFF", "n", "o1", "pd", "vss", "vss", "0.3", "0.5")
+    s.mos(400, 1160, "MOFFD", "n", "d1", "pd", "vss", "vss", "0.3", "0.5")
+    s.text(0, 1220, "moffd matches the off-leakage of moff on d1, some na at ff_hot")
     s.mos(200, 1160, "MDRAIN", "n", "vrefp", "pd", "vss", "vss", "1", "0.5")
     s.write(path)
 
@@ -126,5 +128,5 @@ def ref_divider(path, lu):
 
 out = sys.argv[1]
 bias_ref(f"{out}/bias_ref.sch", "55.5")
-ref_buffer(f"{out}/ref_buffer.sch", 4, 12, 33, "20", "18")
+ref_buffer(f"{out}/ref_buffer.sch", 4, 14, 33, "20", "18")
 ref_divider(f"{out}/ref_divider.sch", "61.5")
