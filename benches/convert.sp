@@ -33,27 +33,144 @@ xadc vin vref_in clk rst_n start pd data7 data6 data5 data4 data3 data2 data1 da
 + vdd 0 vddd 0 pavoc
 .include readout.spice
 
-.save v(code) v(valid) v(ready) i(vdd) v(vin) v(xadc.xanalog.vrefp) v(xadc.xanalog.vcm)
-.tran 10n 400u 0 50n
+.save v(vdd) v(code) v(valid) v(ready) i(vdd) v(vin) v(xadc.xanalog.vrefp) v(xadc.xanalog.vcm)
++ v(xadc.xanalog.top) v(xadc.xanalog.hold)
 
-.meas tran ready_at when v(ready)={vdd/2} rise=1
-.meas tran ready_us param='ready_at*1e6'
-.meas tran code_0 find v(code) when v(valid)={vdd/2} fall=1
-.meas tran code_36 find v(code) when v(valid)={vdd/2} fall=2
-.meas tran code_73 find v(code) when v(valid)={vdd/2} fall=3
-.meas tran code_109 find v(code) when v(valid)={vdd/2} fall=4
-.meas tran code_146 find v(code) when v(valid)={vdd/2} fall=5
-.meas tran code_182 find v(code) when v(valid)={vdd/2} fall=6
-.meas tran code_219 find v(code) when v(valid)={vdd/2} fall=7
-.meas tran code_255 find v(code) when v(valid)={vdd/2} fall=8
-.meas tran code_127 find v(code) when v(valid)={vdd/2} fall=9
-.meas tran code_128 find v(code) when v(valid)={vdd/2} fall=10
-.meas tran max_error_lsb param='max(max(max(abs(code_0-0),abs(code_36-36)),max(abs(code_73-73),abs(code_109-109))),max(max(abs(code_146-146),abs(code_182-182)),max(abs(code_219-219),abs(code_255-255))))'
-.meas tran midscale_error_lsb param='max(abs(code_127-127),abs(code_128-128))'
+.control
+tran 10n 400u 0 50n
+
+let supply = v(vdd)
+let half = vecmax(supply) / 2
+let residue = v(xadc.xanalog.top) - v(xadc.xanalog.hold)
+let vrefp = v(xadc.xanalog.vrefp)
+
+* conversion k: its sampling edge e0 is 18 us before the edge that raises valid.
+* The top plate's jump when the input gates hand the plates to the msb trial gives
+* the attenuation, and with vrefp the lsb step on the top plate.
+let levels = vector(10)
+let levels[0] = 0
+let levels[1] = 36
+let levels[2] = 73
+let levels[3] = 109
+let levels[4] = 146
+let levels[5] = 182
+let levels[6] = 219
+let levels[7] = 255
+let levels[8] = 127
+let levels[9] = 128
+let codes = vector(10) * 0
+let errors = vector(10) * 0
+let excursion = 0
+let k = 1
+while k le 11
+  meas tran valid_at when v(valid)=$&half rise=$&k
+  let last_edge = floor((valid_at - 1u) / 2u) * 2u + 1u
+  let e0 = last_edge - 18u
+
+  * vrefp after the conversion against its tracking value before it
+  let track_time = e0 - 20n
+  let window_end = last_edge + 5u
+  meas tran vrefp_track find v(xadc.xanalog.vrefp) at=$&track_time
+  meas tran vrefp_high max v(xadc.xanalog.vrefp) from=$&last_edge to=$&window_end
+  meas tran vrefp_low min v(xadc.xanalog.vrefp) from=$&last_edge to=$&window_end
+  if (vrefp_high - vrefp_track) gt excursion
+    let excursion = vrefp_high - vrefp_track
+  end
+  if (vrefp_track - vrefp_low) gt excursion
+    let excursion = vrefp_track - vrefp_low
+  end
+
+  if k le 10
+    meas tran code_at find v(code) when v(valid)=$&half fall=$&k
+    let codes[k - 1] = code_at
+
+    * residue before the lsb decision, in lsb of the measured step
+    let before_gates = e0 + 1u - 20n
+    let before_msb = e0 + 3u - 20n
+    let before_lsb = last_edge - 1u - 20n
+    meas tran vin_sampled find v(vin) at=$&e0
+    meas tran tracking find residue at=$&before_gates
+    meas tran msb_trial find residue at=$&before_msb
+    meas tran vrefp_msb find v(xadc.xanalog.vrefp) at=$&before_msb
+    meas tran lsb_trial find residue at=$&before_lsb
+    let attenuation = (msb_trial - tracking) / (vrefp_msb / 2 - vin_sampled)
+    let step = attenuation * vrefp_msb / 256
+    let level = levels[k - 1]
+    let ideal = 0.5 - (level - 2 * floor(level / 2))
+    let errors[k - 1] = lsb_trial / step - ideal
+  end
+
+  * differential kick of the msb decision at the mid-scale level and of the lsb
+  * decision at full scale: the largest departure of the residue from its value
+  * before the evaluation, with its sign, while the comparator evaluates
+  if (k eq 10) or (k eq 8)
+    let eval_start = e0 + 3u
+    if k eq 8
+      let eval_start = last_edge - 1u
+    end
+    let before_eval = eval_start - 20n
+    let eval_end = eval_start + 1u - 20n
+    meas tran kick_start find residue at=$&before_eval
+    meas tran kick_high max residue from=$&eval_start to=$&eval_end
+    meas tran kick_low min residue from=$&eval_start to=$&eval_end
+    let kick = kick_high - kick_start
+    if (kick_start - kick_low) gt kick
+      let kick = kick_low - kick_start
+    end
+    if k eq 10
+      let kick_128_mv = kick * 1e3
+    else
+      let kick_255_mv = kick * 1e3
+      let attenuation_255 = attenuation
+    end
+  end
+  let k = k + 1
+end
+
+* the eight levels
+let max_error_lsb = 0
+let max_residue_error_lsb = 0
+let k = 0
+while k lt 8
+  if abs(codes[k] - levels[k]) gt max_error_lsb
+    let max_error_lsb = abs(codes[k] - levels[k])
+  end
+  if abs(errors[k]) gt max_residue_error_lsb
+    let max_residue_error_lsb = abs(errors[k])
+  end
+  let k = k + 1
+end
+let midscale_error_lsb = abs(codes[8] - 127)
+if abs(codes[9] - 128) gt midscale_error_lsb
+  let midscale_error_lsb = abs(codes[9] - 128)
+end
 
 * one whole frame of the 10 ks/s rate
-.meas tran idd_avg avg i(vdd) from=300u to=400u
-.meas tran power_uw param='-idd_avg*vdd*1e6'
-.meas tran vrefp_v find v(xadc.xanalog.vrefp) at=298u
-.meas tran vcm_v find v(xadc.xanalog.vcm) at=298u
+meas tran ready_at when v(ready)=$&half rise=1
+meas tran idd_avg avg i(vdd) from=300u to=400u
+meas tran top_min_v min v(xadc.xanalog.top) from=$&ready_at to=400u
+let ready_us = ready_at * 1e6
+let power_uw = -idd_avg * vecmax(supply) * 1e6
+let vrefp_excursion_mv = excursion * 1e3
+
+let k = 0
+while k lt 10
+  let code = codes[k]
+  let error = errors[k]
+  let level = levels[k]
+  echo "code_$&level = $&code"
+  echo "residue_error_$&level = $&error"
+  let k = k + 1
+end
+echo "max_error_lsb = $&max_error_lsb"
+echo "midscale_error_lsb = $&midscale_error_lsb"
+echo "max_residue_error_lsb = $&max_residue_error_lsb"
+echo "attenuation = $&attenuation_255"
+echo "kick_128_mv = $&kick_128_mv"
+echo "kick_255_mv = $&kick_255_mv"
+echo "top_min_v = $&top_min_v"
+echo "vrefp_excursion_mv = $&vrefp_excursion_mv"
+echo "ready_us = $&ready_us"
+echo "power_uw = $&power_uw"
+.endc
 .end

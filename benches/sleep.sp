@@ -7,7 +7,9 @@ vdd vdd 0 pwl(0 0 1u {vdd})
 vddd vddd 0 pwl(0 0 1u {vdd})
 vref vref_src 0 {vref}
 rref vref_src vref_in 10k
-vin vin_src 0 {128.5*lsb}
+* vin rises with the supplies: a live input into the unpowered input gates leaves
+* the operating point without a solution
+vin vin_src 0 pwl(0 0 1u {128.5*lsb})
 rin vin_src vin 1k
 
 * clock running, pd high from the start

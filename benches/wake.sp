@@ -9,8 +9,10 @@ vddd vddd 0 pwl(0 0 1u {vdd})
 vref vref_src 0 {vref}
 rref vref_src vref_in 10k
 
-* full-scale level: the centre of code 255 needs the whole reference
-vin vin_src 0 {255.5*lsb}
+* full-scale level: the centre of code 255 needs the whole reference. It rises with the
+* supplies, since a live input into the unpowered input gates leaves the operating point
+* without a solution.
+vin vin_src 0 pwl(0 0 1u {255.5*lsb})
 rin vin_src vin 1k
 
 * the host stops clk, raises pd, lowers it and restarts clk, with start already high
