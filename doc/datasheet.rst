@@ -17,7 +17,12 @@ go straight to the first trial. Each of the eight bits then takes one clock
 cycle: the trial is set on the rising edge, the comparator evaluates while the
 clock is low, and its latched decision is registered on the next rising edge.
 The code appears on data[7:0] with valid high for one cycle, ten cycles (20 us)
-after start, and tracking resumes.
+after start. The edge that ends the conversion closes both common-mode
+switches while the bottom plates still hold the final code, so the top plate,
+then within about one LSB of the common mode, barely moves. Half a cycle later
+the input gates take the bottom plates from the code straight back to vin, and
+tracking resumes. The code stays in the trial register until the next sampling
+edge loads the MSB trial.
 
 The full scale is the output of the reference buffer (vrefp), 1.6 times
 vref_in, and the common mode is half of it. A conversion draws its charge from
@@ -27,8 +32,11 @@ Power-down and wake
 -------------------
 
 pd high powers the analog part down at once, without a clock: the bias, the
-buffer and the comparator turn off, vrefp and the bottom plates go to vss, and
-ready falls. A conversion in progress is abandoned without valid. data[7:0]
+buffer and the comparator turn off, both common-mode switches close, the input
+gates open, and ready falls. A conversion in progress is abandoned without
+valid. Its trial code stays on the bottom plates, which follow vrefp down to
+vss as the buffer turns off, until the first clock edge in power-down clears
+it. A reset acts in the same way. data[7:0]
 keeps the last code. After pd falls, or after rst_n rises with pd low, the
 logic waits 2 clock cycles to synchronise the release and 24 more for the
 bias, the buffer and the common mode to settle, then raises ready. A start

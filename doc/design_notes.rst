@@ -16,6 +16,19 @@ Top plate below ground before the MSB trial
    MSB trial on the sampling edge, where the closed input gates mask it, so the
    bottom plates go straight from vin to the first trial.
 
+Top plate below ground at the end of a conversion
+   The edge that closed cm at the end of a conversion also cleared the code,
+   so every bottom plate fell to vss under a still floating top plate. At the
+   centre of code 255 the top plate went to -0.22 V, dragged the hold node and
+   vcm with it, and vrefp took 6.5 us to return within 2 mV. A pd or a reset
+   during a conversion did the same through the asynchronous clear. The trial
+   code register now has no asynchronous clear. cm closes on the final code,
+   the input gates take the plates from the code to vin half a cycle later,
+   and the code is cleared on the first clock edge while asleep and replaced
+   at the next sampling edge. Reset holds the logic asleep, so a running clock
+   clears the register during reset and Icarus sees no unknown output after
+   it.
+
 vlnggen and a 22-bit output vector
    ngspice's vlnggen writes no width for a Verilator port of 17 to 32 bits, and
    the library then drove nothing. The wrapper's output vector is padded to 33

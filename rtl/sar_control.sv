@@ -49,9 +49,12 @@ module sar_control #(
   logic       pending;
   logic       eval;
   logic       cm_hold;
+  logic       take;
   logic [3:0] step;
   logic [7:0] code;
   logic [2:0] decided;
+
+  assign take = !busy && ready && (start || pending);
 
   // bit decided on this edge, 7 down to 0
   assign decided = 3'(4'd8 - step);
@@ -63,39 +66,42 @@ module sar_control #(
       eval    <= 1'b0;
       cm_hold <= 1'b1;
       step    <= '0;
-      code    <= '0;
       valid   <= 1'b0;
     end else begin
       valid <= 1'b0;
-      if (!busy) begin
-        if (ready && (start || pending)) begin
-          // sampling instant: the top plate leaves vcm, and the MSB trial waits behind smp
-          busy    <= 1'b1;
-          pending <= 1'b0;
-          cm_hold <= 1'b0;
-          step    <= '0;
-          code    <= 8'h80;
-        end else if (start) begin
-          pending <= 1'b1;
-        end
+      if (take) begin
+        // sampling instant: the top plate leaves vcm
+        busy    <= 1'b1;
+        pending <= 1'b0;
+        cm_hold <= 1'b0;
+        step    <= '0;
+      end else if (!busy) begin
+        if (start) pending <= 1'b1;
       end else begin
         step <= step + 1'b1;
-        if (step == 0) begin
-          eval <= 1'b1;
-        end else begin
-          // the top plate rises above vcm when the trial exceeds vin
-          code[decided] <= ~comp;
-          if (step == 4'd8) begin
-            busy    <= 1'b0;
-            eval    <= 1'b0;
-            cm_hold <= 1'b1;
-            valid   <= 1'b1;
-            code    <= '0;
-          end else begin
-            code[decided - 1'b1] <= 1'b1;
-          end
+        if (step == 0) eval <= 1'b1;
+        if (step == 4'd8) begin
+          busy    <= 1'b0;
+          eval    <= 1'b0;
+          cm_hold <= 1'b1;
+          valid   <= 1'b1;
         end
       end
+    end
+  end
+
+  // trial code
+  // No asynchronous clear here, because dropping every bottom plate to vss under a
+  // floating top plate pulls it below ground. pd and reset close cm at once, and the
+  // code is cleared on the first clock edge while asleep. Reset holds asleep, so the
+  // register needs no reset of its own.
+  always_ff @(posedge clk) begin
+    if (asleep) code <= '0;
+    else if (take) code <= 8'h80;
+    else if (busy && step != 0) begin
+      // the top plate rises above vcm when the trial exceeds vin
+      code[decided] <= ~comp;
+      if (step != 4'd8) code[decided-1'b1] <= 1'b1;
     end
   end
 
@@ -105,7 +111,7 @@ module sar_control #(
     else if (busy && step == 4'd8) data <= {code[7:1], ~comp};
   end
 
-  // the input gates open half a cycle after the top plate
+  // the input gates open half a cycle after the top plate, and close half a cycle after it
   logic smp_hold;
 
   always_ff @(negedge clk or negedge awake_n) begin

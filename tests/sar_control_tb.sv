@@ -54,6 +54,57 @@ module sar_control_tb;
     end
   endtask
 
+  // end of a conversion: cm closes on the final code and the input gates follow it
+  int    ends = 0;
+  int    valids = 0;
+  int    final_code = -1;
+  int    end_code = -1;
+  int    smp_code = -1;
+  bit    end_smp, end_valid;
+  time   cm_rose, smp_rose;
+  int    sequence_errors = 0;
+  string first_sequence_error = "none";
+  bit    cm_was = 1'b1;
+
+  task automatic sequence_error(input string what);
+    if (sequence_errors == 0) first_sequence_error = $sformatf("at %0t ns: %s", $time, what);
+    sequence_errors++;
+  endtask
+
+  always @(posedge cm) begin
+    cm_rose = $time;
+    #1;
+    if (!pd_a) begin
+      ends++;
+      end_code  = dac;
+      end_smp   = smp;
+      end_valid = valid;
+      if (!(valid && !smp && dac == data))
+        sequence_error($sformatf("cm rose with dac %0d, data %0d, smp %b", dac, data, smp));
+    end
+  end
+
+  always @(posedge smp) begin
+    smp_rose = $time;
+    #1;
+    smp_code = dac;
+  end
+
+  // plates on every clock edge: a trial while converting, the last code while tracking,
+  // and 0 only after a sleep
+  always @(clk) begin
+    #1;
+    if (valid && clk) valids++;
+    if (pd_a) final_code = -1;
+    else if (cm && !cm_was) final_code = dac;
+    else if (cm && final_code >= 0 && dac != final_code)
+      sequence_error($sformatf("dac went from %0d to %0d while tracking", final_code, dac));
+    else if (cm && final_code < 0 && dac != 0)
+      sequence_error($sformatf("dac %0d while tracking after a sleep", dac));
+    else if (!cm && dac == 0) sequence_error("dac is 0 during a conversion");
+    cm_was = cm;
+  end
+
   task automatic cycles(input int count);
     repeat (count) @(posedge clk);
     #1;
@@ -86,9 +137,11 @@ module sar_control_tb;
   int value;
   int levels[] = '{0, 1, 36, 73, 109, 127, 128, 146, 182, 219, 254, 255};
   bit seen;
+  int trial;
   time cm_fall, smp_fall;
 
   initial begin
+    $timeformat(-9, 0, "", 0);
     comp = 1'b0;
 
     // reset
@@ -110,7 +163,11 @@ module sar_control_tb;
       convert(value, code, seen);
       check(seen && code == value, $sformatf("level %0d converted to %0d", value, code));
       check(evaluations == 8, $sformatf("%0d comparator decisions, not 8", evaluations));
+      check(end_valid && !end_smp && end_code == value,
+            $sformatf("level %0d: cm rose on dac %0d, smp %b", value, end_code, end_smp));
       cycles(2);
+      check(smp_rose - cm_rose == PERIOD / 2, $sformatf("smp rose %0t ns after cm", smp_rose - cm_rose));
+      check(smp_code == value, $sformatf("level %0d: smp rose on dac %0d", value, smp_code));
       check(!valid, "valid lasted more than one cycle");
     end
 
@@ -128,10 +185,15 @@ module sar_control_tb;
     @(negedge clk) start = 1'b1;
     @(negedge clk) start = 1'b0;
     cycles(3);
+    #(PERIOD * 0.3);
+    trial = dac;
     pd = 1'b1;
     #10;
-    check(pd_a && !ready && !smp && cm && dac == 0, "pd did not stop the conversion at once");
-    cycles(12);
+    check(pd_a && !ready && !smp && cm, "pd did not stop the conversion at once");
+    check(trial != 0 && dac == trial, $sformatf("pd changed dac from %0d to %0d before a clock edge", trial, dac));
+    cycles(1);
+    check(dac == 0, "the code outlived the first clock edge in power-down");
+    cycles(11);
     check(!valid, "valid after an abandoned conversion");
     check(data == 77, "data not held through sleep");
 
@@ -168,15 +230,56 @@ module sar_control_tb;
     start = 1'b0;
     check(seen && code == 255, $sformatf("first code after a stopped-clock sleep is %0d", code));
 
+    // pd during a conversion with the clock stopped: the code stays until the clock returns
+    level = 90;
+    @(negedge clk) start = 1'b1;
+    @(negedge clk) start = 1'b0;
+    cycles(3);
+    @(negedge clk) clk_run = 1'b0;
+    trial = dac;
+    pd = 1'b1;
+    #(PERIOD * 5);
+    check(pd_a && cm && !smp && trial != 0 && dac == trial,
+          $sformatf("stopped clock: pd left cm %b, dac %0d from %0d", cm, dac, trial));
+    pd = 1'b0;
+    #(PERIOD * 2);
+    check(dac == trial, "the code changed with the clock stopped");
+    clk_run = 1'b1;
+    @(posedge clk) #1;
+    check(pd_a && dac == 0, "the first clock edge after a stopped-clock sleep left the code");
+    cycles(26);
+    check(ready, "not ready after the stopped-clock sleep");
+    convert(90, code, seen);
+    check(seen && code == 90, $sformatf("first code after a sleep in a conversion is %0d", code));
+    cycles(2);
+
     // reset in the middle of a conversion
     level = 20;
     @(negedge clk) start = 1'b1;
     @(negedge clk) start = 1'b0;
     cycles(4);
+    #(PERIOD * 0.3);
+    trial = dac;
     rst_n = 1'b0;
     #10;
     check_known("in a second reset");
-    check(pd_a && data == 0 && !valid, "reset did not clear the state");
+    check(pd_a && cm && !smp && data == 0 && !valid, "reset did not clear the state");
+    check(trial != 0 && dac == trial, $sformatf("reset changed dac from %0d to %0d before a clock edge", trial, dac));
+    cycles(1);
+    check(dac == 0, "the code outlived the first clock edge in reset");
+    check_known("after a clock edge in reset");
+
+    // the conversion after that reset
+    rst_n = 1'b1;
+    cycles(27);
+    check(ready, "not ready after the second reset");
+    convert(20, code, seen);
+    check(seen && code == 20, $sformatf("first code after a reset in a conversion is %0d", code));
+    cycles(2);
+
+    check(ends == valids && ends > 0, $sformatf("%0d ends of conversion for %0d valid pulses", ends, valids));
+    check(sequence_errors == 0,
+          $sformatf("%0d errors in the end-of-conversion sequence, first %s", sequence_errors, first_sequence_error));
 
     $display("failures = %0d", failed);
     $display("unknown_outputs = %0d", unknown);

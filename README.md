@@ -57,7 +57,7 @@ The power at ss_cold and ff_hot is printed by the same bench; the row holds at t
 | valid | output | high for one cycle when data is new |
 | ready | output | high once the wake time has elapsed |
 
-A conversion takes 10 clock cycles. The rising edge that takes start opens the common-mode switches (the sampling instant) and sets the MSB trial, which the input gates release half a cycle later. Each bit takes one cycle, with the comparator evaluating in the low half. After pd falls, or rst_n rises with pd low, ready rises after 2 synchroniser cycles and 24 wake cycles (52 us). A start that arrives earlier waits for ready. pd raised during a conversion abandons it, and no valid follows.
+A conversion takes 10 clock cycles. The rising edge that takes start opens the common-mode switches (the sampling instant) and sets the MSB trial, which the input gates release half a cycle later. Each bit takes one cycle, with the comparator evaluating in the low half. The edge that ends a conversion closes the common-mode switches while the bottom plates still hold the final code, and the input gates take them back to vin half a cycle later. The code is cleared only by the first clock edge in power-down and replaced by the MSB trial at the next sampling edge. After pd falls, or rst_n rises with pd low, ready rises after 2 synchroniser cycles and 24 wake cycles (52 us). A start that arrives earlier waits for ready. pd raised during a conversion abandons it, and no valid follows. pd or rst_n closes the common-mode switches at once but leaves the code on the bottom plates until a clock edge, so the plates follow vrefp down with the buffer.
 
 ## Building and testing
 
@@ -83,7 +83,7 @@ The benches are plain ngspice decks in benches/. Each drives vin through 1 kOhm,
 | dac_dnl | dac_array alone, group capacitances by AC current, DNL at the major carries | 30 samples | under 1 s |
 | buffer_loop | loop gain of buffer, divider and load in four states | 3 corners | 2 to 3 s |
 | bias_start | bias_ref from pd release against a copy held on by nodeset | 3 corners | 5 to 7 s |
-| logic | sar_control testbench in Icarus (67 checks) | 1 | under 1 s |
+| logic | sar_control testbench in Icarus (119 checks) | 1 | under 1 s |
 
 The convert bench takes about 17 minutes a corner against the plan's 6-minute budget, since every transistor of the nine dac_switch cells and the kit buffers is simulated with PSP models. The planted fault tests/faults/startup_open.patch, which disconnects the start-up device of bias_ref, fails bias_startup in the signoff faults check.
 
