@@ -2,7 +2,7 @@ dac_dnl: major-carry dnl of the dac array from its group capacitances
 
 .include ../spice/wire_loads.spice
 
-xdac top b7 b6 b5 b4 b3 b2 b1 b0 bd dac_array
+xdac top b7 b6 b5 b4 b3 b2 b1 b0 bd 0 dac_array
 xwire top 0 0 0 0 b7 b6 b5 b4 b3 b2 b1 b0 bd 0 wire_loads
 
 * every bottom plate held at ground, so each source carries its own group's charge
