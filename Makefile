@@ -48,7 +48,7 @@ logic: build/tests/sar_control_tb
 	@timeout 300 vvp -n $< | tee build/tests/sar_control_tb.log | grep -v '^\$$finish\|finish called'
 
 # a listed miss in tests/known_misses is printed and does not fail the check
-check: build/tests/sar_control_tb
+check: build/tests/sar_control_tb netlists
 	@mkdir -p build/schematics
 	python3 cells/dac_array.py > build/schematics/dac_array.sch
 	python3 cells/ref_cells.py build/schematics
@@ -62,6 +62,7 @@ check: build/tests/sar_control_tb
 	  grep '^FAIL' build/tests/sar_control_tb.log | grep -F -f tests/known_misses | sed 's/^/known miss: /' || true; \
 	  grep -E '^[0-9]+ passed, [0-9]+ failed$$' build/tests/sar_control_tb.log || { echo "the logic testbench did not finish"; exit 1; }; \
 	  if [ -s build/tests/new_misses ]; then cat build/tests/new_misses; exit 1; fi
+	timeout 1200 python3 tests/bench_cases.py --jobs 2
 
 test: netlists cosim check
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \

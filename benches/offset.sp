@@ -133,7 +133,10 @@ meas tran idle avg i(vdd) from=22.5u to=23u
 let energy_fj = -charge * 2 * half * 1e15
 let leakage_na = -idle * 1e9
 
-if (low gt -1) and (high lt 1)
+* a comparator that decides after the read, or a cycle late, still lets the search
+* settle somewhere, but it gets the overdrive decisions 18 to 20 wrong
+let in_time = (decided[18] eq 0) and (decided[19] eq 1) and (decided[20] eq 0)
+if (low gt -1) and (high lt 1) and in_time
   echo "offset_mv = $&offset_mv"
 else
   echo "offset_mv = failed"
