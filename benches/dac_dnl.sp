@@ -30,25 +30,32 @@ let group[5] = mag(i(vb5)) / omega
 let group[6] = mag(i(vb6)) / omega
 let group[7] = mag(i(vb7)) / omega
 let total = 0
+let open_groups = 0
 let bit = 0
 while bit < 8
   let total = total + group[bit]
+  if group[bit] < 1e-18
+    let open_groups = open_groups + 1
+  end
   let bit = bit + 1
 end
 let lsb = total / 255
 let top = mag(i(vtop)) / omega
 
-* carry into bit k (code 2^k - 1 to 2^k), whose step is the same at every code where bit k carries
+* carry into bit k (code 2^k - 1 to 2^k), whose step is the same at every code where bit k carries.
+* An open group leaves no carry to measure, and its figure is left out.
 let worst = 0
-let below = group[0]
-let bit = 1
-while bit < 8
-  let dnl = abs((group[bit] - below) / lsb - 1)
-  if dnl > worst
-    let worst = dnl
+if open_groups eq 0
+  let below = group[0]
+  let bit = 1
+  while bit < 8
+    let dnl = abs((group[bit] - below) / lsb - 1)
+    if dnl > worst
+      let worst = dnl
+    end
+    let below = below + group[bit]
+    let bit = bit + 1
   end
-  let below = below + group[bit]
-  let bit = bit + 1
 end
 
 * round to 1e-4 lsb so that a nominal array prints 0 and not float residue
@@ -56,7 +63,11 @@ let worst = floor(worst * 1e4 + 0.5) / 1e4
 
 * top-plate node for hold_cap, without the comparator and cm_switch loads that both nodes share
 let top_pf = top * 1e12
-echo "major_carry_dnl_lsb = $&worst"
+if open_groups > 0
+  echo "major_carry_dnl_lsb = failed"
+else
+  echo "major_carry_dnl_lsb = $&worst"
+end
 echo "top_pf = $&top_pf"
 .endc
 
