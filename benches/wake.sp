@@ -32,12 +32,13 @@ xadc vin vref_in clk rst_n start pd data7 data6 data5 data4 data3 data2 data1 da
 .save v(code) v(valid) v(ready) v(pd) v(xadc.xanalog.vrefp) v(xadc.pd_a)
 
 * the figure is printed only when the first code after power-down is within 1 lsb of 255,
-* ready fell in the sleep and the analog part slept, all with the clock stopped
+* and ready stayed low and the analog part asleep from 75 us to the release at 170 us,
+* all with the clock stopped
 .control
 * a 50 ns step let the time step collapse at ss_cold as the first trial lands
 tran 10n 260u 0 20n
-meas tran ready_low find v(ready) at=170u
-meas tran asleep find v(xadc.pd_a) at=170u
+meas tran ready_low max v(ready) from=75u to=170u
+meas tran asleep min v(xadc.pd_a) from=75u to=170u
 meas tran release when v(pd)=0.5 fall=1
 meas tran first_valid when v(valid)=0.5 rise=1 td=170u
 meas tran wake_code find v(code) when v(valid)=0.5 fall=1 td=170u
