@@ -89,6 +89,41 @@ Time step of the wake bench at ss_cold
    maximum step in place of 50 ns did, and the first code came out right
    (71.0 us from pd release).
 
+Late decisions in the offset search
+   A stand-in comparator that decided 600 ns after its clock edge, after the
+   bench reads it, or a whole cycle late, let the search settle 8 mV off, and
+   the offset bench printed offset_mv = 7.99 for a comparator of 1.3 mV. Only
+   the failing decision-time measure voided the run. The offset is now printed
+   only when decisions 18 to 20, at 1.56 mV on either side of the trip point,
+   come out right.
+
+Open DAC groups
+   With no capacitance on its groups the DNL arithmetic divided by zero, and
+   dac_dnl still printed major_carry_dnl_lsb = 0 after the errors. A group
+   below 1 aF now leaves the figure out.
+
+Data bits left mid-rail
+   The read-out compared each data bit with half of vdd, so a bit held at
+   0.65 V read as 1 and one at 0.55 V as 0, and the wake bench printed a wake
+   time for a macro with a broken output. Any data bit between 10 % and 90 %
+   of vdd now reads as code -1000. The convert bench's measures cannot leave a
+   figure out, so there max_error_lsb comes out at 1000 or more and fails both
+   level rows.
+
+Sleep checked at one instant
+   The wake bench read ready and pd_a only at the release (170 us), so a macro
+   whose analog part slept for the last 10 us, or whose ready fell 5 us before
+   the release, still gave a wake time. Both are now checked over the whole
+   sleep from 75 us.
+
+Stand-ins of the measurement cases
+   A ternary in braces on a B-source line (v={k == 7 ? a : 0}) came out false,
+   where the same braces on a V or E source gave the right value, so the
+   stand-in macro sets its pins with V and E sources. Data bits made by floor()
+   of a ramped code stepped a B-source into the 10 fF pin loads and stopped
+   the transient (timestep too small), so the stand-ins drive each bit from a
+   PWL source of its own.
+
 Reference
 ---------
 

@@ -66,7 +66,7 @@ The project needs these tools, all on the chip machine image:
 - `signoff`, the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in signoff/pending.
 - ngspice 45 with d_cosim and `vlnggen`, Verilator, Icarus Verilog, xschem, and the IHP SG13G2 kit (ihp-sg13g2 0.3.0) under `$PDK_ROOT`.
 
-`make` netlists the leaf cells from cells/, builds the Verilator library of sar_control and converts the eight levels at the typical corner, printing the codes. `make test` is the test command: the project's own checks (`make check`: generated schematics against their generators, Verilator lint, and the sar_control testbench in Icarus), then `signoff run` on each configuration in signoff/, then the open items. `.ci/run` installs what CI needs and calls `make test`.
+`make` netlists the leaf cells from cells/, builds the Verilator library of sar_control and converts the eight levels at the typical corner, printing the codes. `make test` is the test command: the project's own checks (`make check`: generated schematics against their generators, Verilator lint, the sar_control testbench in Icarus, and the known-answer cases of the benches' measurements), then `signoff run` on each configuration in signoff/, then the open items. `.ci/run` installs what CI needs and calls `make test`.
 
 One bench at one corner runs with `signoff sim signoff/pavoc.toml BENCH --corner tt`.
 
@@ -84,6 +84,8 @@ The benches are plain ngspice decks in benches/. Each drives vin through 1 kOhm,
 | buffer_loop | loop gain of buffer, divider and load in four states | 3 corners | 2 to 3 s |
 | bias_start | bias_ref from pd release against a copy held on by nodeset | 3 corners | 5 to 7 s |
 | logic | sar_control testbench in Icarus (119 checks) | 1 | under 1 s |
+
+The benches' own measurements (the offset search and its decision time, the DNL arithmetic, the code read-out that convert and wake share, and the wake bench's first valid code) are checked by `tests/bench_cases.py` against the cases in tests/cases/. Each case runs its bench at the typical corner with stand-ins for the comparator, the DAC array or the whole macro, and names the figures the bench must print, or must leave out for a broken input. A case that fails and is listed in tests/known_misses is printed without failing the check.
 
 The convert bench takes about 17 minutes a corner against the plan's 6-minute budget, since every transistor of the nine dac_switch cells and the kit buffers is simulated with PSP models. The planted fault tests/faults/startup_open.patch, which disconnects the start-up device of bias_ref, fails bias_startup in the signoff faults check.
 
