@@ -57,7 +57,7 @@ The power at ss_cold and ff_hot is printed by the same bench; the row holds at t
 | valid | output | high for one cycle when data is new |
 | ready | output | high once the wake time has elapsed |
 
-A conversion takes 10 clock cycles. The rising edge that takes start opens the common-mode switches (the sampling instant) and sets the MSB trial, which the input gates release half a cycle later. Each bit takes one cycle, with the comparator evaluating in the low half. After pd falls, or rst_n rises with pd low, ready rises after 2 synchroniser cycles and 24 wake cycles (52 us). A start that arrives earlier waits for ready. pd raised during a conversion abandons it, and no valid follows.
+A conversion takes 10 clock cycles. The rising edge that takes start opens the common-mode switches (the sampling instant) and sets the MSB trial, which the input gates release half a cycle later. Each bit takes one cycle, with the comparator evaluating in the low half. The edge that ends a conversion closes the common-mode switches while the bottom plates still hold the final code, and the input gates take them back to vin half a cycle later. The code is cleared only by the first clock edge in power-down and replaced by the MSB trial at the next sampling edge. After pd falls, or rst_n rises with pd low, ready rises after 2 synchroniser cycles and 24 wake cycles (52 us). A start that arrives earlier waits for ready. pd raised during a conversion abandons it, and no valid follows. pd or rst_n closes the common-mode switches at once but leaves the code on the bottom plates until a clock edge, so the plates follow vrefp down with the buffer.
 
 ## Building and testing
 
@@ -66,7 +66,7 @@ The project needs these tools, all on the chip machine image:
 - `signoff`, the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in signoff/pending.
 - ngspice 45 with d_cosim and `vlnggen`, Verilator, Icarus Verilog, xschem, and the IHP SG13G2 kit (ihp-sg13g2 0.3.0) under `$PDK_ROOT`.
 
-`make` netlists the leaf cells from cells/, builds the Verilator library of sar_control and converts the eight levels at the typical corner, printing the codes. `make test` is the test command: the project's own checks (`make check`: generated schematics against their generators, Verilator lint, and the sar_control testbench in Icarus), then `signoff run` on each configuration in signoff/, then the open items. `.ci/run` installs what CI needs and calls `make test`.
+`make` netlists the leaf cells from cells/, builds the Verilator library of sar_control and converts the eight levels at the typical corner, printing the codes. `make test` is the test command: the project's own checks (`make check`: generated schematics against their generators, Verilator lint, the sar_control testbench in Icarus, and the known-answer cases of the benches' measurements), then `signoff run` on each configuration in signoff/, then the open items. `.ci/run` installs what CI needs and calls `make test`.
 
 One bench at one corner runs with `signoff sim signoff/pavoc.toml BENCH --corner tt`.
 
@@ -83,7 +83,9 @@ The benches are plain ngspice decks in benches/. Each drives vin through 1 kOhm,
 | dac_dnl | dac_array alone, group capacitances by AC current, DNL at the major carries | 30 samples | under 1 s |
 | buffer_loop | loop gain of buffer, divider and load in four states | 3 corners | 2 to 3 s |
 | bias_start | bias_ref from pd release against a copy held on by nodeset | 3 corners | 5 to 7 s |
-| logic | sar_control testbench in Icarus (67 checks) | 1 | under 1 s |
+| logic | sar_control testbench in Icarus (119 checks) | 1 | under 1 s |
+
+The benches' own measurements (the offset search and its decision time, the DNL arithmetic, the code read-out that convert and wake share, and the wake bench's first valid code) are checked by `tests/bench_cases.py` against the cases in tests/cases/. Each case runs its bench at the typical corner with stand-ins for the comparator, the DAC array or the whole macro, and names the figures the bench must print, or must leave out for a broken input. A case that fails and is listed in tests/known_misses is printed without failing the check.
 
 The convert bench takes about 17 minutes a corner against the plan's 6-minute budget, since every transistor of the nine dac_switch cells and the kit buffers is simulated with PSP models. The planted fault tests/faults/startup_open.patch, which disconnects the start-up device of bias_ref, fails bias_startup in the signoff faults check.
 
