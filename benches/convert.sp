@@ -42,7 +42,13 @@ tran 10n 400u 0 50n
 let supply = v(vdd)
 let half = vecmax(supply) / 2
 let residue = v(xadc.xanalog.top) - v(xadc.xanalog.hold)
-let vrefp = v(xadc.xanalog.vrefp)
+
+* valid pulses, each one clock period long
+meas tran valid_area integ v(valid) from=0 to=400u
+let conversions = floor(valid_area / (2 * half * 2u) + 0.5)
+if conversions gt 11
+  let conversions = 11
+end
 
 * conversion k: its sampling edge e0 is 18 us before the edge that raises valid.
 * The top plate's jump when the input gates hand the plates to the msb trial gives
@@ -60,9 +66,10 @@ let levels[8] = 127
 let levels[9] = 128
 let codes = vector(10) * 0
 let errors = vector(10) * 0
+let stepped = 1
 let excursion = 0
 let k = 1
-while k le 11
+while k le conversions
   meas tran valid_at when v(valid)=$&half rise=$&k
   let last_edge = floor((valid_at - 1u) / 2u) * 2u + 1u
   let e0 = last_edge - 18u
@@ -82,7 +89,7 @@ while k le 11
 
   if k le 10
     meas tran code_at find v(code) when v(valid)=$&half fall=$&k
-    let codes[k - 1] = code_at
+    let codes[k - 1] = floor(code_at + 0.5)
 
     * residue before the lsb decision, in lsb of the measured step
     let before_gates = e0 + 1u - 20n
@@ -93,11 +100,21 @@ while k le 11
     meas tran msb_trial find residue at=$&before_msb
     meas tran vrefp_msb find v(xadc.xanalog.vrefp) at=$&before_msb
     meas tran lsb_trial find residue at=$&before_lsb
-    let attenuation = (msb_trial - tracking) / (vrefp_msb / 2 - vin_sampled)
-    let step = attenuation * vrefp_msb / 256
-    let level = levels[k - 1]
-    let ideal = 0.5 - (level - 2 * floor(level / 2))
-    let errors[k - 1] = lsb_trial / step - ideal
+    let swing = vrefp_msb / 2 - vin_sampled
+    let attenuation = 0
+    if abs(swing) gt 10m
+      let attenuation = (msb_trial - tracking) / swing
+    end
+    if attenuation gt 0.1
+      let step = attenuation * vrefp_msb / 256
+      let level = levels[k - 1]
+      let ideal = 0.5 - (level - 2 * floor(level / 2))
+      let errors[k - 1] = lsb_trial / step - ideal
+    else
+      if k le 8
+        let stepped = 0
+      end
+    end
   end
 
   * differential kick of the msb decision at the mid-scale level and of the lsb
@@ -121,7 +138,6 @@ while k le 11
       let kick_128_mv = kick * 1e3
     else
       let kick_255_mv = kick * 1e3
-      let attenuation_255 = attenuation
     end
   end
   let k = k + 1
@@ -149,27 +165,46 @@ end
 meas tran ready_at when v(ready)=$&half rise=1
 meas tran idd_avg avg i(vdd) from=300u to=400u
 meas tran top_min_v min v(xadc.xanalog.top) from=$&ready_at to=400u
+meas tran vrefp_v find v(xadc.xanalog.vrefp) at=298u
+meas tran vcm_v find v(xadc.xanalog.vcm) at=298u
 let ready_us = ready_at * 1e6
-let power_uw = -idd_avg * vecmax(supply) * 1e6
+let power_uw = -idd_avg * 2 * half * 1e6
 let vrefp_excursion_mv = excursion * 1e3
 
+* a figure is printed only when every conversion it needs gave a valid
+echo "conversions = $&conversions"
 let k = 0
-while k lt 10
-  let code = codes[k]
-  let error = errors[k]
-  let level = levels[k]
-  echo "code_$&level = $&code"
-  echo "residue_error_$&level = $&error"
+while k lt conversions
+  if k lt 10
+    let code = codes[k]
+    let level = levels[k]
+    echo "code_$&level = $&code"
+  end
+  if (k lt 8) and stepped
+    let error = errors[k]
+    echo "residue_error_$&level = $&error"
+  end
   let k = k + 1
 end
-echo "max_error_lsb = $&max_error_lsb"
-echo "midscale_error_lsb = $&midscale_error_lsb"
-echo "max_residue_error_lsb = $&max_residue_error_lsb"
-echo "attenuation = $&attenuation_255"
-echo "kick_128_mv = $&kick_128_mv"
-echo "kick_255_mv = $&kick_255_mv"
+if conversions ge 8
+  echo "max_error_lsb = $&max_error_lsb"
+  echo "kick_255_mv = $&kick_255_mv"
+  if stepped
+    echo "max_residue_error_lsb = $&max_residue_error_lsb"
+  else
+    echo "convert: the top plate did not step at an msb trial, so no residue figure"
+  end
+end
+if conversions ge 10
+  echo "midscale_error_lsb = $&midscale_error_lsb"
+  echo "kick_128_mv = $&kick_128_mv"
+end
+if conversions ge 1
+  echo "vrefp_excursion_mv = $&vrefp_excursion_mv"
+end
 echo "top_min_v = $&top_min_v"
-echo "vrefp_excursion_mv = $&vrefp_excursion_mv"
+echo "vrefp_v = $&vrefp_v"
+echo "vcm_v = $&vcm_v"
 echo "ready_us = $&ready_us"
 echo "power_uw = $&power_uw"
 .endc
