@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := comparator dac_array dac_switch cm_switch hold_cap bias_ref ref_buffer ref_divider
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all netlists cosim schematics convert logic check test clean
+.PHONY: all netlists cosim schematics convert logic check test crossings clean
 
 all: netlists cosim convert
 
@@ -69,6 +69,30 @@ test: netlists cosim check
 	done; \
 	echo "open items in signoff/pending:"; grep -v '^#' signoff/pending | sed '/^$$/d'; \
 	exit $${status:-0}
+
+# crossings of the supply, temperature and passive ranges, one nominal run each, never run by CI
+CROSSINGS := ss_cold_high ff_hot_low ss_cold_bcs ff_hot_wcs
+CROSSING_BENCHES ?= offset buffer_loop bias_start wake convert
+CROSSING_JOBS ?= 2
+CROSSING_LOGS := $(foreach bench,$(CROSSING_BENCHES),$(CROSSINGS:%=build/crossings/$(bench)/%.log))
+
+crossings: netlists cosim
+	@rm -f $(CROSSING_LOGS)
+	@$(MAKE) --no-print-directory -j$(CROSSING_JOBS) $(CROSSING_LOGS)
+	python3 signoff/crossings/table.py build/crossings > build/crossings/results.md
+	@cat build/crossings/results.md
+
+# Each run gets its own out folder, so parallel runs share no build/signoff folder.
+# A failed run is kept in its log and does not stop the others.
+build/crossings/%.log:
+	@mkdir -p $(@D)
+	@echo "$(*D) at $(*F)"
+	@start=$$(date +%s); \
+	signoff sim -j 1 --samples 0 --out build/crossings/$* signoff/crossings/pavoc.toml $(*D) --corner $(*F) > $@.part 2>&1; \
+	echo "crossing_exit = $$?" >> $@.part; \
+	echo "crossing_seconds = $$(( $$(date +%s) - start ))" >> $@.part; \
+	echo "crossing_commit = $$(git describe --always --dirty)" >> $@.part; \
+	mv $@.part $@
 
 clean:
 	rm -rf build
