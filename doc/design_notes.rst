@@ -58,6 +58,17 @@ Operating point of the whole circuit
    supplies from 0 V in 1 us, so the operating point at t = 0 is trivial and
    the circuit powers up as on a chip, with rst_n low.
 
+Operating point of the wake and sleep benches
+   Although both decks start with every supply at 0 V, their operating point
+   failed gmin and source stepping and converged only in ngspice's transient
+   fallback. Both held vin at its level from t = 0 (0.8 V in wake, 0.4 V in
+   sleep), so the input gates' PMOS, with their gates and wells at 0 V,
+   conducted into the bottom plates and their junctions into the unpowered
+   well were forward-biased. Short runs at tt (0.2 us) showed that ramping vin
+   with the supplies cleared the fallback in both decks, while ramping vref_in
+   or pd alone did not. vin now rises with the supplies in 1 us, as in
+   convert, whose input starts at 1.6 mV.
+
 Run time of the convert bench
    Ten conversions at the 10 kS/s rate (1.03 ms) took about 27 CPU minutes at
    one corner. The levels now convert every 24 us after ready, each its own
@@ -138,6 +149,23 @@ Loop gain of the reference buffer
    conductance limits both stages (an Early voltage of 2 to 4 V even at L of 4
    to 16 um). Longer channels and a cascode under the output stage, biased from
    vref_in, raise it to 64.7 dB at tt, still short of the 70 dB design target.
+
+Systematic offset of the reference buffer
+   Code 255's centre converted as 254 at ff_hot, with the top plate 0.89 mV
+   below the hold node before the LSB decision. An operating point of the
+   reference alone (schematic) put vrefp 0.31 mV high at tt, 0.27 mV at
+   ss_cold and 0.83 mV at ff_hot. Leakage into the vref_in low-pass and out of
+   fb was 4 to 15 pA, which is negligible. The error was the buffer's own
+   offset: o1 sat 8 to 11 mV above d1, because the twelve sink units carried
+   0.23 uA each against 0.2 uA in m3 once the divider took its 0.5 uA. With
+   fourteen units the offset fell to 14 uV at tt and 43 uV at ss_cold, but
+   ff_hot kept 0.41 mV with o1 and d1 equal. The rest was the off-leakage of
+   MOFF, the power-down switch on o1, some nA at 70 C against 0.34 uA in each
+   side of the pair. MOFFD, the same device on d1, balances it. vrefp is now
+   2 uV, 42 uV and 13 uV off at tt, ss_cold and ff_hot, with the phase margin
+   (70.1 deg at worst) and loop gain unchanged. In a convert run at ff_hot
+   (schematic, before the end-of-conversion repair) every level converted
+   exactly and max_residue_error_lsb was 0.135, at code 255.
 
 Corner spread of the bias
    A single wide test device against the unit mirror showed a spread of 0.49
