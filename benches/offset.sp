@@ -57,7 +57,7 @@ xswitch_m vcm gate inm 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd
 
 * loads, the dac array at trial code 128 and the hold capacitor with their wires
 vrefp vrefp 0 {1.6*vref}
-xdac inp vrefp 0 0 0 0 0 0 0 0 dac_array
+xdac inp vrefp 0 0 0 0 0 0 0 0 0 dac_array
 xhold inm 0 hold_cap
 xwire inp inm vrefp vcm vcm vrefp 0 0 0 0 0 0 0 0 0 wire_loads
 

@@ -1,8 +1,11 @@
 #!/usr/bin/env python3
-"""Write the dac_array schematic: 256 cap_cmim units, each its own instance."""
+"""Write the dac_array schematic: 256 cap_cmim units and the 68 units of the dummy ring,
+each its own instance."""
 
 UNIT = "w=2.2e-6 l=2.2e-6"
-PORTS = ["top", "b7", "b6", "b5", "b4", "b3", "b2", "b1", "b0", "bd"]
+PORTS = ["top", "b7", "b6", "b5", "b4", "b3", "b2", "b1", "b0", "bd", "vss"]
+# the ring around the 16 x 16 units in layout/dac_array.tcl: 18 + 18 + 16 + 16
+RING = 68
 COLUMNS = 16
 PITCH_X = 80
 PITCH_Y = 140
@@ -27,6 +30,7 @@ def main():
         "T {unit 2.2 x 2.2 um, 7.6 fF, sigma 0.45 %: mid-scale dnl sigma about 0.07 lsb} "
         "0 -220 0 0 0.3 0.3 {}",
         "T {bd is the dummy unit that completes 256} 0 -190 0 0 0.3 0.3 {}",
+        "T {the ring's dummy units have both plates on vss} 0 -160 0 0 0.3 0.3 {}",
     ]
 
     for index, port in enumerate(PORTS):
@@ -49,6 +53,21 @@ def main():
                     f"C {{devices/lab_pin.sym}} {x} {y + dy} 0 0 "
                     f"{{name=l{label} sig_type=std_logic lab={pin_net}}}"
                 )
+
+    # the dummy ring, on rows below the array
+    for unit in range(RING):
+        x = (unit % COLUMNS) * PITCH_X
+        y = (slot // COLUMNS + 1 + unit // COLUMNS) * PITCH_Y
+        lines.append(
+            f"C {{sg13g2_pr/cap_cmim.sym}} {x} {y} 0 0 "
+            f"{{name=Cring_{unit} model=cap_cmim {UNIT} spiceprefix=X}}"
+        )
+        for dy in (-30, 30):
+            label += 1
+            lines.append(
+                f"C {{devices/lab_pin.sym}} {x} {y + dy} 0 0 "
+                f"{{name=l{label} sig_type=std_logic lab=vss}}"
+            )
 
     print("\n".join(lines))
 

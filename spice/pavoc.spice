@@ -11,7 +11,7 @@ xbuffer vref_f fb vrefp ibias pd_a vdd vss ref_buffer
 xdivider vrefp fb vcm vss ref_divider
 
 * capacitor dac, one switch a bottom plate
-xarray top b7 b6 b5 b4 b3 b2 b1 b0 bd dac_array
+xarray top b7 b6 b5 b4 b3 b2 b1 b0 bd vss dac_array
 xsw7 b7 vin vrefp smp d7 vdd vss dac_switch
 xsw6 b6 vin vrefp smp d6 vdd vss dac_switch
 xsw5 b5 vin vrefp smp d5 vdd vss dac_switch
