@@ -6,11 +6,11 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := comparator dac_array dac_switch cm_switch hold_cap bias_ref ref_buffer ref_divider
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all netlists cosim schematics convert logic check test clean
+.PHONY: all netlists cosim layout plots schematics convert logic check test clean
 
-all: netlists cosim convert
+all: netlists cosim layout convert
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/cells/hold_cap.subckt.spice
 
 # xschem wants a .xschem folder in HOME, and parallel runs need the in-memory undo
 build/cells/%.spice: cells/%.sch cells/sym/nfet.sym cells/sym/pfet.sym
@@ -19,6 +19,10 @@ build/cells/%.spice: cells/%.sch cells/sym/nfet.sym cells/sym/pfet.sym
 	  --tcl 'set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/cells' \
 	  -o $(CURDIR)/$(@D) -N $(@F) $(CURDIR)/$<
 	@grep -q '^\*\*\.subckt $*\b' $@ || { echo "netlist $@ has no subckt $*"; rm -f $@; exit 1; }
+
+# hold_cap as a plain subcircuit, for the array's own configuration, where it is no cell
+build/cells/hold_cap.subckt.spice: build/cells/hold_cap.spice
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $< > $@
 
 # vlnggen names its library after a .v file, so the .sv build is renamed
 cosim: build/cosim/pavoc_cosim.so
@@ -29,6 +33,21 @@ build/cosim/pavoc_cosim.so: rtl/pavoc_cosim.sv rtl/sar_control.sv
 	  $(CURDIR)/rtl/pavoc_cosim.sv $(CURDIR)/rtl/sar_control.sv > vlnggen.log 2>&1 \
 	  || { tail -20 vlnggen.log; exit 1; }
 	mv build/cosim/.so $@
+
+# the drawn DAC array, from one Magic script with the kit's cap_cmim generator
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout: build/gds/dac_array.gds
+
+build/gds/dac_array.gds: layout/dac_array.tcl
+	@mkdir -p $(@D) && rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/dac_array.tcl > build/gds/dac_array.log 2>&1 \
+	  || { tail -20 build/gds/dac_array.log; exit 1; }
+	@test -s $@ || { tail -20 build/gds/dac_array.log; echo "magic wrote no $@"; exit 1; }
+
+# the picture of the drawn array for the datasheet, committed; CI does not draw it
+PYTHON_EXE ?= python3
+plots: build/gds/dac_array.gds
+	$(PYTHON_EXE) layout/plot_array.py $< doc/dac_array.png
 
 # the regular and the scripted schematics are committed beside their generators
 schematics:
@@ -63,7 +82,7 @@ check: build/tests/sar_control_tb
 	  grep -E '^[0-9]+ passed, [0-9]+ failed$$' build/tests/sar_control_tb.log || { echo "the logic testbench did not finish"; exit 1; }; \
 	  if [ -s build/tests/new_misses ]; then cat build/tests/new_misses; exit 1; fi
 
-test: netlists cosim check
+test: netlists cosim layout check
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  signoff run $$config || status=1; \
 	done; \
