@@ -1,12 +1,16 @@
-dac_dnl: major-carry dnl of the dac array from its group capacitances
+dac_dnl: major-carry dnl of the dac array from its group capacitances, and the hold match
 
 .include ../spice/wire_loads.spice
 
-xdac top b7 b6 b5 b4 b3 b2 b1 b0 bd dac_array
-xwire top 0 0 0 0 b7 b6 b5 b4 b3 b2 b1 b0 bd 0 wire_loads
+* the array (extracted once drawn) with the ring's dummies on ground, and hold_cap, each
+* node with the run to the comparator that spice/wire_loads.spice gives it
+xdac top b7 b6 b5 b4 b3 b2 b1 b0 bd 0 dac_array
+xhold hold 0 hold_cap
+xwire top hold 0 0 0 b7 b6 b5 b4 b3 b2 b1 b0 bd 0 wire_loads
 
 * every bottom plate held at ground, so each source carries its own group's charge
 vtop top 0 dc 0 ac 1
+vhold hold 0 dc 0 ac 1
 vb7 b7 0 0
 vb6 b6 0 0
 vb5 b5 0 0
@@ -37,6 +41,7 @@ while bit < 8
 end
 let lsb = total / 255
 let top = mag(i(vtop)) / omega
+let held = mag(i(vhold)) / omega
 
 * carry into bit k (code 2^k - 1 to 2^k), whose step is the same at every code where bit k carries
 let worst = 0
@@ -54,10 +59,15 @@ end
 * round to 1e-4 lsb so that a nominal array prints 0 and not float residue
 let worst = floor(worst * 1e4 + 0.5) / 1e4
 
-* top-plate node for hold_cap, without the comparator and cm_switch loads that both nodes share
+* the top-plate node and the hold node, each with its run, without the comparator and
+* cm_switch loads that both nodes share; the match is the hold node against the top node
 let top_pf = top * 1e12
+let hold_pf = held * 1e12
+let hold_match_pct = (held - top) / top * 100
 echo "major_carry_dnl_lsb = $&worst"
 echo "top_pf = $&top_pf"
+echo "hold_pf = $&hold_pf"
+echo "hold_match_pct = $&hold_match_pct"
 .endc
 
 .end
