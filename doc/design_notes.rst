@@ -154,3 +154,36 @@ Switch leakage at ff_hot
    Each dac_switch leaks about 2.9 nA at ff_hot (26 nA for nine). Narrower
    logic NMOS and longer PMOS changed little, and longer NMOS leak more in this
    kit, so the sizes stay and the leakage takes about 9 % of the sleep row.
+
+DAC array layout
+----------------
+
+Bus coupling through the plate gaps
+   The first drawing ran the bottom-plate buses on Metal4 straight under the
+   plates, with every strap crossing over a plate. Magic still found about
+   12 aF between the straps and each bus for every 0.6 um gap between plates
+   that the bus passed, so a bus coupled to top by its length and not by its
+   group's size. The small groups, whose single units lie far from the exit,
+   gained the most, and the MSB carry came out 0.55 LSB off at tt without
+   mismatch. Metal5 strips on vss down the gaps, with the pitch widened to
+   4.2 um to fit them, changed the coupling very little. The buses now run on
+   Metal3 under a Metal4 plane on vss, which each unit passes through a pad in
+   a hole, and the carry is 0.03 LSB off.
+
+Orientation of the ring units
+   Magic's getcell turns a cell by 90 so that its west side faces south, not
+   north. The first ring rows therefore had their TopMetal1 on the inner half,
+   about 1 um from the bars, and failed TM1.b and MIM.e. The top row is placed at
+   90 and the bottom row at 270.
+
+Room for the bars
+   The bars that join the straps need 1.64 um of TopMetal1 and 1.64 um of
+   space to the ring's own TopMetal1, which a 0.6 um gap cannot give. The end
+   rows of the ring sit 5.8 um from the last active rows, while the side
+   columns keep the array's pitch.
+
+hold_cap in the array's own configuration
+   A cell without a layout in a configuration of kind analog stands every row
+   of its bench on the schematic, so dac_major_carry failed in dac_array.toml
+   once dac_dnl loaded the hold node. That configuration includes hold_cap as a
+   plain subcircuit instead, while pavoc.toml keeps it in its library.
