@@ -40,7 +40,7 @@ layout: build/gds/dac_array.gds
 
 build/gds/dac_array.gds: layout/dac_array.tcl
 	@mkdir -p $(@D) && rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/dac_array.tcl > build/gds/dac_array.log 2>&1 \
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/dac_array.tcl < /dev/null > build/gds/dac_array.log 2>&1 \
 	  || { tail -20 build/gds/dac_array.log; exit 1; }
 	@test -s $@ || { tail -20 build/gds/dac_array.log; echo "magic wrote no $@"; exit 1; }
 
