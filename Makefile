@@ -96,7 +96,7 @@ CROSSING_BENCHES ?= offset buffer_loop bias_start wake convert
 CROSSING_JOBS ?= 2
 CROSSING_LOGS := $(foreach bench,$(CROSSING_BENCHES),$(CROSSINGS:%=build/crossings/$(bench)/%.log))
 
-crossings: netlists cosim
+crossings: netlists cosim layout
 	@rm -f $(CROSSING_LOGS)
 	@$(MAKE) --no-print-directory -j$(CROSSING_JOBS) $(CROSSING_LOGS)
 	python3 signoff/crossings/table.py build/crossings > build/crossings/results.md

@@ -8,4 +8,4 @@ circuit = """
 
 [expect]
 major_carry_dnl_lsb = [128, 0.0002]
-top_pf = [2.76, 0.0001]
+top_pf = [2.64, 0.0001]

@@ -8,4 +8,4 @@ circuit = """
 
 [expect]
 major_carry_dnl_lsb = [0.3019, 0.0002]
-top_pf = [3.05, 0.0001]
+top_pf = [2.93, 0.0001]

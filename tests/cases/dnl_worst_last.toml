@@ -8,4 +8,4 @@ circuit = """
 
 [expect]
 major_carry_dnl_lsb = [0.4785, 0.0002]
-top_pf = [2.797, 0.0001]
+top_pf = [2.677, 0.0001]

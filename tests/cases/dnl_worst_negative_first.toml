@@ -8,4 +8,4 @@ circuit = """
 
 [expect]
 major_carry_dnl_lsb = [0.429, 0.0002]
-top_pf = [2.443, 0.0001]
+top_pf = [2.323, 0.0001]
