@@ -52,11 +52,23 @@ def wrapped_cell(cell):
     return "\n".join(lines)
 
 
+# a subckt of a later stand-in file replaces the one of the same name in an earlier file
+def without_subckts(text, names):
+    block = re.compile(r"^\s*\.subckt\s+(\S+).*?^\s*\.ends\b[^\n]*$", re.M | re.S | re.I)
+    return block.sub(lambda match: "" if match.group(1).lower() in names else match.group(0), text)
+
+
+def stand_in_files(paths):
+    texts = [(CASES / path).read_text() for path in paths]
+    return [without_subckts(text, set().union(*map(subckt_names, texts[index + 1:])))
+            for index, text in enumerate(texts)]
+
+
 def build_deck(name, case, folder):
     bench = ROOT / case["bench"]
     # the case's parameters go first, because ngspice takes the braces of a B-source
     # from the first value a parameter is given
-    stand_ins = "\n".join([case.get("circuit", ""), *((CASES / path).read_text() for path in case.get("stand_in", []))])
+    stand_ins = "\n".join([case.get("circuit", ""), *stand_in_files(case.get("stand_in", []))])
     defined = subckt_names(stand_ins)
 
     cells, options = project_cells()
