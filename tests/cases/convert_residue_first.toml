@@ -1,0 +1,28 @@
+about = "residue errors +0.37, -0.11, +0.23, +0.05, -0.29, +0.16, -0.08, +0.31 lsb in level order, attenuation 0.85, vrefp 0.84 V, hold 7 mV above vcm"
+bench = "benches/convert.sp"
+replace = "../spice/pavoc.spice"
+stand_in = ["pavoc.spice", "convert_script.spice", "convert_analog.spice"]
+circuit = """
+.param pavoc_sleeps=1 pavoc_sleep_from=0 pavoc_stuck_bit=-1 pavoc_stuck_level=0 pavoc_supply=3.9u
+.param convert_first_valid=80u convert_valids=11
+.param convert_code1=0 convert_code2=36 convert_code3=73 convert_code4=109 convert_code5=146 convert_code6=182
+.param convert_code7=219 convert_code8=255 convert_code9=127 convert_code10=128 convert_code11=150
+.param convert_vrefp=0.84 convert_attenuation=0.85 convert_hold=0.427
+.param convert_error1=0.37 convert_error2=-0.11 convert_error3=0.23 convert_error4=0.05
+.param convert_error5=-0.29 convert_error6=0.16 convert_error7=-0.08 convert_error8=0.31
+.subckt convert_events top vrefp vss
+vtop top vss 0
+vvrefp vrefp vss 0
+.ends convert_events
+"""
+
+[expect]
+residue_error_0 = [0.37, 1e-4]
+residue_error_36 = [-0.11, 1e-4]
+residue_error_73 = [0.23, 1e-4]
+residue_error_109 = [0.05, 1e-4]
+residue_error_146 = [-0.29, 1e-4]
+residue_error_182 = [0.16, 1e-4]
+residue_error_219 = [-0.08, 1e-4]
+residue_error_255 = [0.31, 1e-4]
+max_residue_error_lsb = [0.37, 1e-4]
