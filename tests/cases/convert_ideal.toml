@@ -26,3 +26,8 @@ ready_us = [56.0005, 0.0005]
 power_uw = [4.68, 0.005]
 vrefp_v = [0.8, 1e-06]
 vcm_v = [0.4, 1e-06]
+conversions = [11, 0]
+kick_255_mv = [0, 1e-6]
+kick_128_mv = [0, 1e-6]
+vrefp_excursion_mv = [0, 1e-6]
+top_min_v = [0.4, 1e-6]

@@ -1,4 +1,4 @@
-about = "only nine conversions end, so the tenth level (code 128) has no code"
+about = "only nine conversions end, so the tenth level (code 128) has no code, and the fixed top plate gives no residue figure"
 bench = "benches/convert.sp"
 replace = "../spice/pavoc.spice"
 stand_in = ["pavoc.spice", "convert_script.spice"]
@@ -8,5 +8,5 @@ circuit = """
 .param convert_code1=0 convert_code2=36 convert_code3=73 convert_code4=109 convert_code5=146 convert_code6=182
 .param convert_code7=219 convert_code8=255 convert_code9=127 convert_code10=128 convert_code11=150
 """
-missing = ["midscale_error_lsb"]
-printed = ["max_error_lsb"]
+missing = ["midscale_error_lsb", "kick_128_mv", "residue_error_0", "max_residue_error_lsb"]
+printed = ["max_error_lsb", "kick_255_mv", "vrefp_excursion_mv"]

@@ -8,5 +8,5 @@ circuit = """
 .param convert_code1=0 convert_code2=36 convert_code3=73 convert_code4=109 convert_code5=146 convert_code6=182
 .param convert_code7=219 convert_code8=255 convert_code9=127 convert_code10=128 convert_code11=150
 """
-missing = ["max_error_lsb", "midscale_error_lsb"]
+missing = ["max_error_lsb", "midscale_error_lsb", "max_residue_error_lsb", "kick_255_mv", "kick_128_mv", "vrefp_excursion_mv"]
 printed = ["power_uw"]
