@@ -66,6 +66,7 @@ let levels[8] = 127
 let levels[9] = 128
 let codes = vector(10) * 0
 let errors = vector(10) * 0
+let converted = vector(11) * 0
 let stepped = 1
 let excursion = 0
 let k = 1
@@ -73,6 +74,13 @@ while k le conversions
   meas tran valid_at when v(valid)=$&half rise=$&k
   let last_edge = floor((valid_at - 1u) / 2u) * 2u + 1u
   let e0 = last_edge - 18u
+
+  * Each valid goes to the level whose start pulse (every 24 us from 60 us) came just
+  * before its sampling edge, so a lost conversion leaves only its own level without figures.
+  let slot = floor((e0 - 61u) / 24u + 0.5)
+  if (slot ge 0) and (slot le 10)
+    let converted[slot] = 1
+  end
 
   * vrefp after the conversion against its tracking value before it
   let track_time = e0 - 20n
@@ -87,11 +95,13 @@ while k le conversions
     let excursion = vrefp_track - vrefp_low
   end
 
-  if k le 10
+  if (slot ge 0) and (slot le 9)
     meas tran code_at find v(code) when v(valid)=$&half fall=$&k
-    let codes[k - 1] = floor(code_at + 0.5)
+    let codes[slot] = floor(code_at + 0.5)
+  end
 
-    * residue before the lsb decision, in lsb of the measured step
+  * residue before the lsb decision, in lsb of the measured step
+  if (slot ge 0) and (slot le 7)
     let before_gates = e0 + 1u - 20n
     let before_msb = e0 + 3u - 20n
     let before_lsb = last_edge - 1u - 20n
@@ -107,22 +117,20 @@ while k le conversions
     end
     if attenuation gt 0.1
       let step = attenuation * vrefp_msb / 256
-      let level = levels[k - 1]
+      let level = levels[slot]
       let ideal = 0.5 - (level - 2 * floor(level / 2))
-      let errors[k - 1] = lsb_trial / step - ideal
+      let errors[slot] = lsb_trial / step - ideal
     else
-      if k le 8
-        let stepped = 0
-      end
+      let stepped = 0
     end
   end
 
   * differential kick of the msb decision at the mid-scale level and of the lsb
   * decision at full scale: the largest departure of the residue from its value
   * before the evaluation, with its sign, while the comparator evaluates
-  if (k eq 10) or (k eq 8)
+  if (slot eq 9) or (slot eq 7)
     let eval_start = e0 + 3u
-    if k eq 8
+    if slot eq 7
       let eval_start = last_edge - 1u
     end
     let before_eval = eval_start - 20n
@@ -134,7 +142,7 @@ while k le conversions
     if (kick_start - kick_low) gt kick
       let kick = kick_low - kick_start
     end
-    if k eq 10
+    if slot eq 9
       let kick_128_mv = kick * 1e3
     else
       let kick_255_mv = kick * 1e3
@@ -146,8 +154,12 @@ end
 * the eight levels
 let max_error_lsb = 0
 let max_residue_error_lsb = 0
+let every_level = 1
 let k = 0
 while k lt 8
+  if converted[k] eq 0
+    let every_level = 0
+  end
   if abs(codes[k] - levels[k]) gt max_error_lsb
     let max_error_lsb = abs(codes[k] - levels[k])
   end
@@ -174,29 +186,33 @@ let vrefp_excursion_mv = excursion * 1e3
 * a figure is printed only when every conversion it needs gave a valid
 echo "conversions = $&conversions"
 let k = 0
-while k lt conversions
-  if k lt 10
+while k lt 10
+  if converted[k] gt 0
     let code = codes[k]
     let level = levels[k]
     echo "code_$&level = $&code"
-  end
-  if (k lt 8) and stepped
-    let error = errors[k]
-    echo "residue_error_$&level = $&error"
+    if (k lt 8) and stepped
+      let error = errors[k]
+      echo "residue_error_$&level = $&error"
+    end
   end
   let k = k + 1
 end
-if conversions ge 8
+if every_level
   echo "max_error_lsb = $&max_error_lsb"
-  echo "kick_255_mv = $&kick_255_mv"
   if stepped
     echo "max_residue_error_lsb = $&max_residue_error_lsb"
   else
     echo "convert: the top plate did not step at an msb trial, so no residue figure"
   end
 end
-if conversions ge 10
+if converted[7] gt 0
+  echo "kick_255_mv = $&kick_255_mv"
+end
+if (converted[8] gt 0) and (converted[9] gt 0)
   echo "midscale_error_lsb = $&midscale_error_lsb"
+end
+if converted[9] gt 0
   echo "kick_128_mv = $&kick_128_mv"
 end
 if conversions ge 1
