@@ -21,7 +21,11 @@ Top plate below ground at the end of a conversion
    so every bottom plate fell to vss under a still floating top plate. At the
    centre of code 255 the top plate went to -0.22 V, dragged the hold node and
    vcm with it, and vrefp took 6.5 us to return within 2 mV. A pd or a reset
-   during a conversion did the same through the asynchronous clear. The trial
+   during a conversion did the same through the asynchronous clear. At the
+   crossing ss_cold_bcs (ss, 0 C, 1.08 V, passives at bcs) the wake bench
+   stopped with a time step too small on vref_in in the conversion after the
+   first valid code: the input gates lifted the top plate to about 0.93 V,
+   which the cm_switch could not pull back before the next sample. The trial
    code register now has no asynchronous clear. cm closes on the final code,
    the input gates take the plates from the code to vin half a cycle later,
    and the code is cleared on the first clock edge while asleep and replaced
@@ -68,6 +72,13 @@ Operating point of the wake and sleep benches
    with the supplies cleared the fallback in both decks, while ramping vref_in
    or pd alone did not. vin now rises with the supplies in 1 us, as in
    convert, whose input starts at 1.6 mV.
+
+Figures given by valid count
+   The first residue and kick measures gave the k-th valid pulse to the k-th
+   level. A stand-in whose first conversion gave no valid moved every later
+   figure onto the wrong level and hid a planted 3.7 mV kick. Each valid now
+   goes to the level whose start pulse matches its sampling edge, and a figure
+   is printed only when every conversion it needs gave a valid.
 
 Run time of the convert bench
    Ten conversions at the 10 kS/s rate (1.03 ms) took about 27 CPU minutes at
@@ -222,6 +233,35 @@ Cost of the lower kick
    from 0.4 to 2.6 nA at tt. The tail capacitor also carries a little history
    from one decision to the next: one of the 40 offset samples repeated its
    test point with about 20 uV of hysteresis (repeat_ok = 0). These stay open.
+
+Kick figure of the whole circuit
+   convert prints kick_128_mv (the MSB decision at the centre of code 128) and
+   kick_255_mv (the LSB decision at the centre of code 255). Each is the
+   largest departure of the top plate against the hold node, with its sign,
+   from its value 20 ns before the evaluation to its end. A probe deck of the
+   analog part driven by kit buffers (schematic, tt) showed where it comes
+   from. Both inputs rise by about 15 mV in common mode during an evaluation,
+   and vrefp rises by 1.5 mV with them, so the top plate, which reaches AC
+   ground partly through the units on vrefp, rises more than the hold node.
+   At the LSB trial of code 255 the residue went from -1.43 mV to a peak of
+   +0.04 mV about 220 ns after the clock edge, after the latch had decided
+   (about 130 ns), and the decision was right. Three attempts were made to
+   bring the peak under the 0.2 mV budget line, each in the same probe:
+
+   1. A 2.4 pF cap_cmim on vrefp left the vrefp kick at 1.26 mV and the peak
+      at 1.25 mV, because at the kick's time scale vrefp already looks like
+      about 20 pF through the buffer's Miller capacitor. A run of eight trials
+      stopped with a time step too small on vref_in.
+   2. Half of hold_cap on vrefp matched the two inputs at trial 128 and
+      halved the mismatch at trial 255 (peak 0.52 mV at 255, 0.02 mV at 128),
+      but it moved the residue of trial 128 from -1.41 to -1.18 mV, because
+      the hold node then follows vrefp between the sample and the decision,
+      and it added 1 pF to the buffer's load.
+   3. An input pair of 2.5u/2u in place of 4u/2u lowered the peak at 255 to
+      0.62 mV but raised it at 128 to 0.34 mV, and the offset sigma would rise
+      by about 1.26 times, past the 1.2 mV stretch row.
+
+   None was kept, and the kick stays open against its budget line.
 
 DAC and switches
 ----------------
