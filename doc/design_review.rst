@@ -122,3 +122,91 @@ simulation as each part was built. No limit of the specification was eased.
        DAC and code 128. Fixed. Tracking, where the top plate and the hold
        capacitor hang on vcm, turned out to be the worst state.
      - buffer_loop (buffer_phase_margin)
+
+Review of the first whole circuit and of the plan for the layout
+----------------------------------------------------------------
+
+The first whole circuit was read netlist by netlist and probed through three
+conversions at each corner, and the plan for the model, the layout and the
+hardened logic was then read against the specification. The cases below were
+fixed or are still open as stated. The runs that cover them are the CI run
+named in the README's results unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - E1
+     - The edge that closed cm at the end of a conversion also cleared the
+       code, so every bottom plate fell to vss under a floating top plate. At
+       code 255's centre the top plate went to -0.22 V, the hold node to
+       0.05 V, and vrefp swung from 0.33 to 1.26 V.
+     - medium
+     - cm closes on the final code, the input gates take the plates to vin
+       half a cycle later, and the code is cleared only in power-down and by
+       the next sampling edge. Fixed.
+     - tests/sar_control_tb.sv (end-of-conversion sequence); convert
+       (top_min_v, vrefp_excursion_mv)
+   * - E2
+     - Code 255's centre converted as 254 at ff_hot, with the top plate
+       0.89 mV below the hold node before the LSB decision against 1.63 mV
+       at tt.
+     - high
+     - The largest contribution was the reference buffer's systematic offset
+       (vrefp 0.83 mV high at ff_hot), from an unbalanced output sink and the
+       off-leakage of its power-down switch. Both are balanced. Fixed.
+     - convert (levels, max_residue_error_lsb at every corner)
+   * - E3
+     - comp_clk is eval AND NOT clk, which a hardened netlist can glitch.
+     - medium
+     - Open. The comparator clock moves to the kit's clock-gating cell with
+       the hardened logic.
+     - the flow's timing report and the logic bench, not built yet
+   * - E4
+     - The project's own measurements had no known-answer tests.
+     - medium
+     - Cases with known answers in both orders and garbled inputs that must
+       fail, for the offset search, the DNL arithmetic, the code read-out,
+       the wake bench's first valid code and convert's residue, kick and
+       vrefp figures. Fixed.
+     - make check (tests/bench_cases.py)
+   * - F1
+     - At exactly 10 kS/s the sine record holds 103.014 cycles, so an ideal
+       quantizer reads 31.6 dB without a window.
+     - high
+     - Open. The model bench will clock sar_control at 1.99972 us.
+     - the model bench and its known-answer test, not built yet
+   * - F2
+     - A TopMetal1 grid over bare Metal4 buses puts the MSB carry several LSB
+       off.
+     - high
+     - Straps along the columns only. Magic still found 12 aF a plate gap
+       between straps and Metal4 buses (0.55 LSB at the MSB carry), so the
+       buses run on Metal3 under a Metal4 plane on vss. Fixed.
+     - dac_major_carry on the extracted array (dac_array.toml, 30 samples)
+   * - F3
+     - hold_cap was matched to a top node that included a grid estimate, and
+       the array's schematic had no vss port for the ring.
+     - medium
+     - hold_cap is sized from the extracted top node plus its 30 fF run;
+       dac_array and its instances carry vss. Fixed.
+     - dac_dnl (hold_match_pct); LVS of the array
+   * - F4
+     - The CPU budget left out convert's measured 50 CPU minutes, the
+       agreement bench and the faults.
+     - medium
+     - Measured times are kept in the README, the layout fault is aimed at
+       the array's LVS, and whole-circuit decks stay at ten conversions.
+     - CI wall time in the README
+   * - F5
+     - pd or a reset during a conversion cleared the code at once, so the top
+       plate dipped to about -0.2 V.
+     - low
+     - pd and reset close cm at once and leave the code until a clock edge in
+       power-down. Fixed.
+     - tests/sar_control_tb.sv (pd and reset during a conversion)
