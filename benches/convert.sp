@@ -37,7 +37,8 @@ xadc vin vref_in clk rst_n start pd data7 data6 data5 data4 data3 data2 data1 da
 + v(xadc.xanalog.top) v(xadc.xanalog.hold)
 
 .control
-tran 10n 400u 0 50n
+* a 50 ns step let the time step collapse on vref_in at tt once the array was extracted
+tran 10n 400u 0 20n
 
 let supply = v(vdd)
 let half = vecmax(supply) / 2

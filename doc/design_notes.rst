@@ -73,6 +73,15 @@ Operating point of the wake and sleep benches
    or pd alone did not. vin now rises with the supplies in 1 us, as in
    convert, whose input starts at 1.6 mV.
 
+Time step of the convert bench on the extracted array
+   With the extracted array, convert at tt stopped with a time step too small
+   on vref_in at 304.1 us, at the MSB evaluation of the 10 kS/s frame. A 20 ns
+   maximum step in place of 50 ns let the same run finish (838 s), and so did
+   a 200 fF load on vref_in in place of 50 fF (786 s). The bench takes the
+   shorter step, as the wake bench does, and the wire estimate stays. A
+   charge tolerance of 1e-16 also cleared a similar stop of a probe deck at
+   ff_hot, but slowed convert past 15 minutes at tt.
+
 Figures given by valid count
    The first residue and kick measures gave the k-th valid pulse to the k-th
    level. A stand-in whose first conversion gave no valid moved every later

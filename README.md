@@ -66,7 +66,7 @@ The project needs these tools, all on the chip machine image:
 - `signoff`, the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in signoff/pending.
 - ngspice 45 with d_cosim and `vlnggen`, Verilator, Icarus Verilog, xschem, and the IHP SG13G2 kit (ihp-sg13g2 0.3.0) under `$PDK_ROOT`.
 
-`make` netlists the leaf cells from cells/, builds the Verilator library of sar_control and converts the eight levels at the typical corner, printing the codes. `make test` is the test command: the project's own checks (`make check`: generated schematics against their generators, Verilator lint, the sar_control testbench in Icarus, and the known-answer cases of the benches' measurements), then `signoff run` on each configuration in signoff/, then the open items. `.ci/run` installs what CI needs and calls `make test`.
+`make` netlists the leaf cells from cells/, builds the Verilator library of sar_control, draws the DAC array (`make layout`, GDS in build/gds/) and converts the eight levels at the typical corner, printing the codes. `make plots` draws doc/dac_array.png from the built GDS. `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges and writes build/crossings/results.md; CI does not run it. `make test` is the test command: the project's own checks (`make check`: generated schematics against their generators, Verilator lint, the sar_control testbench in Icarus, and the known-answer cases of the benches' measurements), then `signoff run` on each configuration in signoff/, then the open items. `.ci/run` installs what CI needs and calls `make test`.
 
 One bench at one corner runs with `signoff sim signoff/pavoc.toml BENCH --corner tt`.
 
@@ -96,9 +96,10 @@ Not simulated yet: the real-number model and its agreement with the transistors,
 | folder | contents |
 |---|---|
 | cells/ | leaf cells as xschem schematics, with the generators of the DAC array and of the reference cells |
+| layout/ | the Magic Tcl script of the DAC array and the script that draws its picture |
 | spice/ | the hand-written level above the leaves (pavoc.spice) and the estimated wire loads |
 | rtl/ | sar_control and the d_cosim wrapper |
 | benches/ | ngspice decks, one a bench |
-| signoff/ | the configuration, the copied locked limits and the open items |
+| signoff/ | the configurations (pavoc.toml for the macro, dac_array.toml for the drawn array), the copied locked limits, the open items, and in signoff/crossings/ the configuration of the crossing corners with its table script |
 | tests/ | the sar_control testbench, planted faults (tests/faults/), test inputs (tests/cases/) and outside files (tests/fixtures/) |
-| doc/ | design review and design notes |
+| doc/ | datasheet, design review, design notes and the picture of the drawn array |
