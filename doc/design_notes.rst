@@ -275,6 +275,29 @@ Kick figure of the whole circuit
 DAC and switches
 ----------------
 
+Top plate below ground at the MSB trial
+   When the input gates hand the plates to the MSB trial, the groups on vss
+   fall from vin in about 1 ns, while b7 must be held on vrefp by a buffer
+   that sources a few uA. b7 is dragged down with the top plate and recovers
+   over some 100 ns, and at code 255's centre the top plate dips to about
+   -0.22 V (convert, extracted array, every corner). On the extracted array
+   this put code 255's centre at 254 at ff_hot, with max_residue_error_lsb at
+   0.318. A probe of the analog part driven by kit buffers (extracted array,
+   ff_hot) placed the cause in the off cm_switch on the top plate, which
+   conducts from vcm while its source is below ground: the residue before the
+   LSB decision was -0.51 mV against about -1.44 mV ideal. Two attempts:
+
+   1. A slower pull-down in dac_switch (the vss NMOS at l = 1 um) made the dip
+      -0.19 V and the residue -0.81 mV.
+   2. Two switches in series for each of top and hold, which hold the off
+      stack shut, gave -1.05 mV, and -1.15 mV with the slower pull-down as
+      well. At tt and ss_cold the residue moved by under 0.05 mV.
+
+   The stacked switches are kept, with the dummies unchanged, since the
+   device on the top-plate side still returns half of its channel charge
+   there. The pull-down stays as it was, because the gain was small and it
+   slows every trial. The dip itself is still there and is listed.
+
 Switch leakage at ff_hot
    Each dac_switch leaks about 2.9 nA at ff_hot (26 nA for nine). Narrower
    logic NMOS and longer PMOS changed little, and longer NMOS leak more in this
