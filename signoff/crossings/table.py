@@ -10,7 +10,7 @@ BENCHES = {
     "buffer_loop": (["phase_margin_deg", "loop_gain_db"], "buffer_phase_margin"),
     "bias_start": (["settle_us"], "bias_startup"),
     "wake": (["first_valid_us"], "wake_time"),
-    "convert": (["max_error_lsb", "midscale_error_lsb", "power_uw"], "levels"),
+    "convert": (["max_error_lsb", "max_residue_error_lsb", "top_min_v", "power_uw"], "levels"),
 }
 
 FIGURE = re.compile(r"^[A-Za-z_]\w*=\S+$")
