@@ -272,6 +272,24 @@ Kick figure of the whole circuit
 
    None was kept, and the kick stays open against its budget line.
 
+Offset sigma after the array's ring was added
+   The comparator's offset sigma over 40 samples at tt rose from 1.19 mV
+   (schematic array without its ring, CI run of commit 7f2c770) to 1.33 mV
+   (extracted array), past the 1.2 mV stretch row. The offset bench at the
+   same seeds on the schematic array of today, with its ring, gave 1.31 mV
+   over 39 samples (signoff sim offset --schematic, commit ecbd0dd; sample 22
+   stopped with a time step too small on the clock buffer's inner node, at
+   6.6 us, during the search). The extracted array's load is therefore not the
+   cause. ngspice draws the kit's mismatch parameters in the order of the
+   deck, and the offset deck places the array and the hold capacitor ahead of
+   the comparator, so the ring's 68 dummy units and the resized hold capacitor
+   most likely shift every draw of the comparator's transistors and make the
+   40 samples a new set. The old deck was not run again to show it. The sigma of 40 samples has a
+   standard error of about 11 %, and 1.19 and 1.33 mV lie within about one
+   standard error of their mean. The comparator is unchanged, the 2 mV row
+   holds, and the stretch row is listed as missed with its figure. Sample 22's
+   time step was met only on the schematic array, which CI does not run.
+
 DAC and switches
 ----------------
 

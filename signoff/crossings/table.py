@@ -10,10 +10,13 @@ BENCHES = {
     "buffer_loop": (["phase_margin_deg", "loop_gain_db"], "buffer_phase_margin"),
     "bias_start": (["settle_us"], "bias_startup"),
     "wake": (["first_valid_us"], "wake_time"),
-    "convert": (["max_error_lsb", "max_residue_error_lsb", "top_min_v", "power_uw"], "levels"),
+    "convert": (["max_error_lsb", "max_residue_error_lsb", "kick_128_mv", "kick_255_mv",
+                 "vrefp_excursion_mv", "top_min_v", "power_uw"], "levels"),
 }
 
 FIGURE = re.compile(r"^[A-Za-z_]\w*=\S+$")
+MORE = re.compile(r" and \d+ more$")
+ECHO = re.compile(r"^(\w+) = (\S+)$")
 ROW = re.compile(r"^row (\S+), ([^:]+): (.*)$")
 LIMIT = re.compile(r"\((at (?:most|least) [^)]*)\)")
 
@@ -24,7 +27,8 @@ def read_run(log, bench, crossing):
         line = line.strip()
         if line.startswith(f"{bench} {crossing}: "):
             text = line[len(bench) + len(crossing) + 3:]
-            items = text.split(", ")
+            # signoff shortens a long line to its first figures; the rest are read from the run's log
+            items = MORE.sub("", text).split(", ")
             if all(FIGURE.match(item) for item in items):
                 run["figures"] = dict(item.split("=", 1) for item in items)
             else:
@@ -41,6 +45,12 @@ def read_run(log, bench, crossing):
             run["seconds"] = int(line.split("=")[1])
         elif line.startswith("crossing_commit = "):
             run["commit"] = line.split("=")[1].strip()
+    deck_log = log.parent / crossing / "spec" / bench / crossing / "run.log"
+    if run["figures"] and deck_log.exists():
+        for deck_line in deck_log.read_text(errors="replace").splitlines():
+            echoed = ECHO.match(deck_line.strip())
+            if echoed:
+                run["figures"][echoed.group(1)] = echoed.group(2)
     if run["exit"] is None:
         run["error"] = run["error"] or "the run did not finish"
     elif run["exit"] != 0 and not run["figures"] and not run["error"]:
@@ -72,8 +82,10 @@ def main():
                 runs[bench, crossing] = read_run(log, bench, crossing)
 
     print("# Crossings of the specification's ranges\n")
-    print("One nominal run of each bench at each crossing, no mismatch, schematic netlists. "
-          "The status in parentheses is signoff's verdict on the row named beside the figure. "
+    print("One nominal run of each bench at each crossing, no mismatch, schematic netlists "
+          "with the DAC array extracted from its layout. "
+          "The status in parentheses is signoff's verdict on the row named beside the figure; it reads "
+          "'on the schematic' because the other cells have no layout. "
           "A run that printed no figure reads error, and a figure that was not printed reads missing.\n")
     print("| crossing | process | vdd | temp | res, cap, hbt |")
     print("|---|---|---|---|---|")
