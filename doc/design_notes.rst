@@ -120,6 +120,20 @@ Time step of the wake bench at ss_cold
    maximum step in place of 50 ns did, and the first code came out right
    (71.0 us from pd release).
 
+   With the common-mode switches stacked and the array extracted, the CI run
+   of commit 66a979e stopped the same bench at ss_cold again, at 226.213 us,
+   naming vref_in. A run of the same deck that saved every node placed the
+   stop 213 ns after the clock fell for the MSB decision of the first
+   conversion, while the latch was regenerating (its node y going from 1.14
+   to 0.75 V in the last 50 ns). vref_in and the filter node sat still at
+   0.5000 V, so the named node is not where the trouble starts; the collapse
+   coincides with the latch's fast edge. Up to 50 Newton iterations a time
+   point (itl4=50) stopped at the same instant. A maximum step of 15 ns and
+   one of 10 ns each gave the right first code at ss_cold, tt and ff_hot
+   (71.0 us from pd release, signoff sim at commit 66a979e with the step
+   changed). The bench now takes 10 ns, for margin against the same collapse
+   elsewhere; it runs beside convert in CI, which takes longer.
+
 Late decisions in the offset search
    A stand-in comparator that decided 600 ns after its clock edge, after the
    bench reads it, or a whole cycle late, let the search settle 8 mV off, and
@@ -154,6 +168,13 @@ Stand-ins of the measurement cases
    of a ramped code stepped a B-source into the 10 fF pin loads and stopped
    the transient (timestep too small), so the stand-ins drive each bit from a
    PWL source of its own.
+
+Figures of a shortened line
+   The first crossings table gave error for every convert figure, because
+   signoff prints a bench's figures on one line that it shortens to the first
+   twenty or so ("and 16 more"), and the table read only that line. The table
+   now drops that ending and reads the remaining figures from the lines that
+   the deck itself echoes into its run log.
 
 Reference
 ---------

@@ -19,27 +19,35 @@ The input is sampled on the bottom plates of a binary-weighted DAC of 256 cap_cm
 
 ## Results
 
-Every figure below comes from the schematic (leaf netlists from xschem, estimated wire loads, no extracted layout), from `signoff run signoff/pavoc.toml` as `.ci/run` ran it on a clean clone of commit 7f2c770 on 2026-12-25. The run took 842 s for the specification table on 8 cores.
+Every figure below comes from `signoff run` on signoff/pavoc.toml and signoff/dac_array.toml as `.ci/run` ran them on a clean clone of commit COMMIT on 2026-12-25, which took CI_SECONDS s on 8 cores. The DAC array in those runs is extracted from its drawn layout (Magic, capacitance only); every other cell is simulated from its schematic with estimated wire loads.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
 | levels_typical: largest code error of eight levels | 0 LSB at tt | 0 | | | met |
-| levels: largest code error of eight levels | 1 LSB | 0 | 0 | 1 (code 255 reads 254) | met |
+| levels: largest code error of eight levels | 1 LSB | 0 | 0 | 0 | met |
+| max_residue_error_lsb, eight levels before the LSB decision (design figure, aim 0.35) | | 0.026 | 0.028 | 0.145 | |
 | midscale_error_lsb, codes 127 and 128 (design figure) | | 0 | 0 | 0 | |
+| kick_128_mv, kick_255_mv (design figures, budget line 0.2 mV) | | 0.26, 0.82 | 0.57, 0.57 | 0.26, 0.91 | open (pending) |
+| vrefp_excursion_mv, 5 us after a conversion (design figure) | | 284 | 243 | 298 | |
+| top_min_v, lowest top plate (design figure) | | -0.227 V | -0.234 V | -0.217 V | open (pending) |
 | active_power at 10 kS/s | 8 uW at tt | 4.69 uW | 2.70 uW | 9.45 uW | met |
-| comparator_offset, sigma of 40 samples | 2 mV | 1.188 mV | | | met |
-| comparator_offset_stretch | 1.2 mV | 1.188 mV | | | met (stretch) |
-| dac_major_carry, worst of 30 samples, schematic array | 0.5 LSB | 0.132 LSB | | | met on the schematic; the extracted array is not built |
-| wake_time, pd release to the first valid code | 100 us | 71.0 us | 71.0 us | 71.0 us | met |
-| sleep_current, analog supply | 300 nA | 12.8 nA | 1.4 nA | 156.6 nA | met |
+| comparator_offset, sigma of 40 samples | 2 mV | 1.334 mV | | | met |
+| comparator_offset_stretch | 1.2 mV | 1.334 mV | | | missed (stretch, pending) |
+| dac_major_carry, worst of 30 samples, extracted array | 0.5 LSB | 0.149 LSB | | | met |
+| hold_match_pct, hold_cap against the extracted top node and its run (design figure, within 2 %) | | -0.04 to 0.12 % over 30 samples | | | |
+| wake_time, pd release to the first valid code | 100 us | 71.0 us | WAKE_SS | 71.0 us | met |
+| sleep_current, analog supply | 300 nA | 12.5 nA | 1.0 nA | 157.5 nA | met |
 | buffer_phase_margin, smallest of four load states | 60 deg | 72.0 deg | 72.8 deg | 70.1 deg | met |
-| bias_startup, to within 5 % | 20 us | 3.37 us | 4.13 us | 2.55 us | met |
+| buffer_phase_margin_supply, both supply ends | 60 deg | | 72.8 deg | 69.4 deg | met |
+| bias_startup, to within 5 % | 20 us | 3.37 us | 4.14 us | 2.55 us | met |
+| bias_startup_supply, both supply ends | 20 us | | 4.14 us | 2.55 us | met |
 | logic_bench, failed checks (Icarus, ideal comparator) | 0 | 0 | | | met |
 | logic_reset, unknown outputs after reset (Icarus) | 0 | 0 | | | met |
+| DAC array: DRC errors, LVS, area | 0, match | 0, match, 6543 um2 | | | met |
 | model_sndr, model_agreement | 45 dB, 1 LSB | | | | open: the model is not built |
 | flow_slack, flow_violations, logic_leakage | | | | | open: the flow is not built |
 
-The power at ss_cold and ff_hot is printed by the same bench; the row holds at tt only. The codes of the eight levels (0, 36, 73, 109, 146, 182, 219, 255) came out exactly at tt and ss_cold. The open items, each with its reason, are in signoff/pending, which `make test` prints.
+The power at ss_cold and ff_hot is printed by the same bench; the row holds at tt only. The codes of the eight levels (0, 36, 73, 109, 146, 182, 219, 255) and of 127 and 128 came out exactly at every corner. The open items, each with its reason, are in signoff/pending, which `make test` prints.
 
 ## Ports
 
@@ -89,7 +97,28 @@ The benches' own measurements (the offset search and its decision time, the DNL 
 
 The convert bench takes about 17 minutes a corner against the plan's 6-minute budget, since every transistor of the nine dac_switch cells and the kit buffers is simulated with PSP models. The planted fault tests/faults/startup_open.patch, which disconnects the start-up device of bias_ref, fails bias_startup in the signoff faults check.
 
-Not simulated yet: the real-number model and its agreement with the transistors, the hardened control logic, the drawn and extracted DAC array, the differential kick through vrefp as a bench figure, and noise (.noise estimates). The crossings of the specification's ranges (slow and cold at high supply, fast and hot at low supply, passive corners against transistor corners) were run once for the comparator alone, not for the other blocks.
+Not simulated yet: the real-number model and its agreement with the transistors, the hardened control logic, and noise (.noise estimates). Every cell but the DAC array is simulated from its schematic with estimated wire loads; the array is extracted from its drawn layout.
+
+### Crossings
+
+`make crossings CROSSING_JOBS=6` ran the shortest bench of each block once, with no mismatch, at the crossings that the specification's ranges allow, on commit ecbd0dd on 2026-12-25 with the DAC array extracted. The convert runs of ss_cold_high, ss_cold_bcs and ff_hot_wcs are marked ecbd0dd-dirty: while they ran, the only uncommitted change was text in doc/design_notes.rst. Every block worked at every crossing, and every row it prints was met; no case had to be mended.
+
+| bench | figure | ss_cold_high (ss, 1.32 V, 0 C, wcs) | ff_hot_low (ff, 1.08 V, 70 C, bcs) | ss_cold_bcs (ss, 1.08 V, 0 C, bcs) | ff_hot_wcs (ff, 1.32 V, 70 C, wcs) |
+|---|---|---|---|---|---|
+| offset | nominal offset | -0.003 mV | 0.009 mV | 0.009 mV | -0.005 mV |
+| offset | decision time at 1.56 mV | 71.3 ns | 82.5 ns | 113.8 ns | 63.4 ns |
+| buffer_loop | phase margin, worst load state | 73.7 deg | 69.4 deg | 69.6 deg | 73.9 deg |
+| buffer_loop | loop gain | 66.6 dB | 62.2 dB | 64.1 dB | 65.0 dB |
+| bias_start | start-up to within 5 % | 3.94 us | 2.52 us | 3.16 us | 3.28 us |
+| wake | pd release to the first valid code | 71.0 us | 71.0 us | 71.0 us | 71.0 us |
+| convert | largest code error of eight levels | 0 LSB | 0 LSB | 0 LSB | 0 LSB |
+| convert | max_residue_error_lsb | 0.027 | 0.118 | 0.080 | 0.160 |
+| convert | kick_128_mv, kick_255_mv | 0.46, 1.21 | 0.15, 0.48 | 0.14, 0.41 | 0.29, 1.08 |
+| convert | vrefp_excursion_mv | 283 | 234 | 235 | 300 |
+| convert | top_min_v | -0.240 V | -0.210 V | -0.223 V | -0.227 V |
+| convert | analog power at 10 kS/s | 3.54 uW | 7.28 uW | 4.46 uW | 5.84 uW |
+
+Run times of one ngspice thread, six runs side by side: offset 17 to 20 s, buffer_loop 6 to 10 s, bias_start 15 to 18 s, wake 339 to 356 s, convert 1072 to 1233 s. The buffer_loop and bias_start runs also took each crossing at both supply ends. make writes the same table, with the exit status of each run, to build/crossings/results.md.
 
 ## Tree
 
