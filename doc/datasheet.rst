@@ -89,10 +89,11 @@ Ports
 Characteristics
 ---------------
 
-The figures come from the schematic, in the signoff run of the CI on commit
-7f2c770 (2026-12-25), at the corners tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C,
-passives wcs) and ff_hot (1.32 V, 70 C, passives bcs). None comes from an
-extracted layout yet.
+The figures come from the signoff run of the CI on commit 8daeff8
+(2026-12-25), at the corners tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C,
+passives wcs) and ff_hot (1.32 V, 70 C, passives bcs). The DAC array in those
+runs is the netlist extracted from its drawn layout (capacitance only); every
+other cell is simulated from its schematic with estimated wire loads.
 
 .. list-table::
    :header-rows: 1
@@ -110,17 +111,22 @@ extracted layout yet.
    * - Largest code error, eight levels at code centres
      - 0 LSB
      - 0 LSB
-     - 1 LSB
+     - 0 LSB
      - 0 LSB at tt, 1 LSB at every corner
+   * - Largest residue error before the LSB decision, eight levels
+     - 0.03 LSB
+     - 0.03 LSB
+     - 0.15 LSB
+     -
    * - Analog power at 10 kS/s
      - 4.69 uW
      - 2.70 uW
      - 9.45 uW
      - 8 uW at tt
    * - Analog supply current in power-down
-     - 12.8 nA
-     - 1.4 nA
-     - 156.6 nA
+     - 12.5 nA
+     - 1.0 nA
+     - 157.5 nA
      - 300 nA
    * - pd release to the first valid code
      - 71.0 us
@@ -128,12 +134,12 @@ extracted layout yet.
      - 71.0 us
      - 100 us
    * - Comparator offset, sigma of 40 samples
-     - 1.19 mV
+     - 1.33 mV
      -
      -
      - 2 mV
-   * - DAC DNL at the major carries, worst of 30 samples
-     - 0.13 LSB
+   * - DAC DNL at the major carries, worst of 30 samples, extracted array
+     - 0.15 LSB
      -
      -
      - 0.5 LSB
@@ -148,6 +154,24 @@ extracted layout yet.
      - 2.5 us
      - 20 us
 
+The crossings of the specification's ranges (slow and cold at 1.32 V, fast and
+hot at 1.08 V, and each with the other end of the passives) were run once
+each with no mismatch; every level converted exactly and every row held, as
+the README's verification section gives.
+
 The logic supply's power is not included. It will come from the library once
 the control logic is hardened, and the model's SNDR once the real-number model
 is built.
+
+Layout of the DAC array
+-----------------------
+
+The array is 256 cap_cmim units of 2.2 by 2.2 um in a 16 by 16 common-centroid
+map inside a ring of 68 dummy units with both plates on vss, 6543 um2 in all
+(signoff's LVS figure). Each group's bottom plates leave on a Metal3 bus of its
+own under a Metal4 plane on vss, and the top plates are joined by TopMetal1
+straps along the columns only. layout/dac_array.tcl draws it in Magic, and
+`make plots` draws the picture below from the built GDS.
+
+.. image:: dac_array.png
+   :width: 60 %

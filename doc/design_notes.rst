@@ -33,6 +33,22 @@ Top plate below ground at the end of a conversion
    clears the register during reset and Icarus sees no unknown output after
    it.
 
+vrefp after a conversion
+   With the code kept on the plates at the end of a conversion, convert
+   still printed a vrefp_excursion_mv of 284 mV at tt (CI run of commit
+   66a979e, extracted array): vrefp rose to 1.08 V 1.7 us after the
+   conversion of code 255 ended, and fell to about 0.71 V after each of the
+   seven lower levels. The bench sets each level while the conversion before
+   it cycles, so when the input gates hand the plates from the code to vin
+   they move by the next level's step (0.4 V from code 255 to 127), and the
+   top plate's charge goes through the closed cm_switch into vcm. The divider
+   carries that step to the buffer's feedback tap, and the loop moves vrefp
+   the other way. At the next sampling edge vrefp is back within 0.5 mV of
+   its value (vrefp_track). The wake bench, whose input stays put, shows the
+   end of a conversion alone: at ss_cold vrefp moved by about 1 mV when cm
+   closed on the code and the plates went back to vin (a run of the wake deck
+   that saved every node). The figure is kept as the bench defines it.
+
 vlnggen and a 22-bit output vector
    ngspice's vlnggen writes no width for a Verilator port of 17 to 32 bits, and
    the library then drove nothing. The wrapper's output vector is padded to 33

@@ -149,9 +149,13 @@ named in the README's results unless a row says otherwise.
      - medium
      - cm closes on the final code, the input gates take the plates to vin
        half a cycle later, and the code is cleared only in power-down and by
-       the next sampling edge. Fixed.
+       the next sampling edge. Fixed. convert's vrefp_excursion_mv (284 mV
+       at tt) now comes from the bench's step to the next level, which the
+       plates take when they go back to vin (the design notes, section vrefp
+       after a conversion).
      - tests/sar_control_tb.sv (end-of-conversion sequence); convert
-       (top_min_v, vrefp_excursion_mv)
+       (top_min_v, vrefp_excursion_mv); a run of the wake deck at ss_cold
+       that saved every node
    * - E2
      - Code 255's centre converted as 254 at ff_hot, with the top plate
        0.89 mV below the hold node before the LSB decision against 1.63 mV

@@ -19,7 +19,7 @@ The input is sampled on the bottom plates of a binary-weighted DAC of 256 cap_cm
 
 ## Results
 
-Every figure below comes from `signoff run` on signoff/pavoc.toml and signoff/dac_array.toml as `.ci/run` ran them on a clean clone of commit COMMIT on 2026-12-25, which took CI_SECONDS s on 8 cores. The DAC array in those runs is extracted from its drawn layout (Magic, capacitance only); every other cell is simulated from its schematic with estimated wire loads.
+Every figure below comes from `signoff run` on signoff/pavoc.toml and signoff/dac_array.toml as `.ci/run` ran them on a clean clone of commit 8daeff8 on 2026-12-25, which took 1331 s on 8 cores. The DAC array in those runs is extracted from its drawn layout (Magic, capacitance only); every other cell is simulated from its schematic with estimated wire loads.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
@@ -35,7 +35,7 @@ Every figure below comes from `signoff run` on signoff/pavoc.toml and signoff/da
 | comparator_offset_stretch | 1.2 mV | 1.334 mV | | | missed (stretch, pending) |
 | dac_major_carry, worst of 30 samples, extracted array | 0.5 LSB | 0.149 LSB | | | met |
 | hold_match_pct, hold_cap against the extracted top node and its run (design figure, within 2 %) | | -0.04 to 0.12 % over 30 samples | | | |
-| wake_time, pd release to the first valid code | 100 us | 71.0 us | WAKE_SS | 71.0 us | met |
+| wake_time, pd release to the first valid code | 100 us | 71.0 us | 71.0 us | 71.0 us | met |
 | sleep_current, analog supply | 300 nA | 12.5 nA | 1.0 nA | 157.5 nA | met |
 | buffer_phase_margin, smallest of four load states | 60 deg | 72.0 deg | 72.8 deg | 70.1 deg | met |
 | buffer_phase_margin_supply, both supply ends | 60 deg | | 72.8 deg | 69.4 deg | met |
@@ -84,18 +84,18 @@ The benches are plain ngspice decks in benches/. Each drives vin through 1 kOhm,
 
 | bench | what it runs | runs | time a run |
 |---|---|---|---|
-| convert | whole ADC with sar_control through d_cosim: reset, wake, ten conversions 24 us apart (codes 0, 36, 73, 109, 146, 182, 219, 255, 127, 128), then one 100 us frame at 10 kS/s for the power | 3 corners | about 1000 s |
-| wake | whole ADC: sleep with the clock stopped, then pd release with start held, at the centre of code 255 | 3 corners | 240 to 340 s |
-| sleep | whole ADC in power-down, supply current averaged over 40 us of a transient | 3 corners | 120 to 170 s |
-| offset | comparator on the real DAC and hold loads, successive-approximation search in one transient, with kickback and decision time | 40 samples | about 20 s |
+| convert | whole ADC with sar_control through d_cosim: reset, wake, ten conversions 24 us apart (codes 0, 36, 73, 109, 146, 182, 219, 255, 127, 128), then one 100 us frame at 10 kS/s for the power | 3 corners | 1253 to 1282 s |
+| wake | whole ADC: sleep with the clock stopped, then pd release with start held, at the centre of code 255 | 3 corners | 535 to 541 s |
+| sleep | whole ADC in power-down, supply current averaged over 40 us of a transient | 3 corners | 139 to 164 s |
+| offset | comparator on the real DAC and hold loads, successive-approximation search in one transient, with kickback and decision time | 40 samples | 17 to 23 s |
 | dac_dnl | dac_array alone, group capacitances by AC current, DNL at the major carries | 30 samples | under 1 s |
-| buffer_loop | loop gain of buffer, divider and load in four states | 3 corners | 2 to 3 s |
-| bias_start | bias_ref from pd release against a copy held on by nodeset | 3 corners | 5 to 7 s |
+| buffer_loop | loop gain of buffer, divider and load in four states | 3 corners, and ss_cold and ff_hot at both supply ends | 1 to 3 s |
+| bias_start | bias_ref from pd release against a copy held on by nodeset | 3 corners, and ss_cold and ff_hot at both supply ends | 6 to 7 s |
 | logic | sar_control testbench in Icarus (119 checks) | 1 | under 1 s |
 
-The benches' own measurements (the offset search and its decision time, the DNL arithmetic, the code read-out that convert and wake share, and the wake bench's first valid code) are checked by `tests/bench_cases.py` against the cases in tests/cases/. Each case runs its bench at the typical corner with stand-ins for the comparator, the DAC array or the whole macro, and names the figures the bench must print, or must leave out for a broken input. A case that fails and is listed in tests/known_misses is printed without failing the check.
+The benches' own measurements (the offset search and its decision time, the DNL arithmetic, the code read-out that convert and wake share, the wake bench's first valid code, and convert's residue errors, kicks, vrefp excursion and lowest top plate) are checked by `tests/bench_cases.py` against the cases in tests/cases/. Each case runs its bench at the typical corner with stand-ins for the comparator, the DAC array or the whole macro, and names the figures the bench must print, or must leave out for a broken input. A case that fails and is listed in tests/known_misses is printed without failing the check.
 
-The convert bench takes about 17 minutes a corner against the plan's 6-minute budget, since every transistor of the nine dac_switch cells and the kit buffers is simulated with PSP models. The planted fault tests/faults/startup_open.patch, which disconnects the start-up device of bias_ref, fails bias_startup in the signoff faults check.
+The convert bench takes about 21 minutes a corner against the plan's 6-minute budget, since every transistor of the nine dac_switch cells and the kit buffers is simulated with PSP models. The planted fault tests/faults/startup_open.patch, which disconnects the start-up device of bias_ref, fails bias_startup in the signoff faults check. signoff/dac_array.toml checks the drawn array in the same CI run: the kit's KLayout DRC deck (0 errors, 7 s), LVS against the schematic with its ring of dummies (match), Magic's capacitance extraction, and dac_major_carry over 30 samples on the extracted array (worst 0.149 LSB). Its planted fault tests/faults/unit_on_wrong_bus.patch joins one unit of the drawn array to the wrong group's bus, and LVS catches it.
 
 Not simulated yet: the real-number model and its agreement with the transistors, the hardened control logic, and noise (.noise estimates). Every cell but the DAC array is simulated from its schematic with estimated wire loads; the array is extracted from its drawn layout.
 
