@@ -5,12 +5,13 @@ export PDK = ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := comparator dac_array dac_switch cm_switch hold_cap bias_ref ref_buffer ref_divider
 NETLISTS := $(CELLS:%=build/cells/%.spice)
+SUBCKTS := $(CELLS:%=build/cells/%.subckt.spice)
 
 .PHONY: all netlists cosim layout plots schematics convert logic check test crossings clean
 
 all: netlists cosim layout convert
 
-netlists: $(NETLISTS) build/cells/hold_cap.subckt.spice
+netlists: $(NETLISTS) $(SUBCKTS)
 
 # xschem wants a .xschem folder in HOME, and parallel runs need the in-memory undo
 build/cells/%.spice: cells/%.sch cells/sym/nfet.sym cells/sym/pfet.sym
@@ -20,8 +21,10 @@ build/cells/%.spice: cells/%.sch cells/sym/nfet.sym cells/sym/pfet.sym
 	  -o $(CURDIR)/$(@D) -N $(@F) $(CURDIR)/$<
 	@grep -q '^\*\*\.subckt $*\b' $@ || { echo "netlist $@ has no subckt $*"; rm -f $@; exit 1; }
 
-# hold_cap as a plain subcircuit, for the array's own configuration, where it is no cell
-build/cells/hold_cap.subckt.spice: build/cells/hold_cap.spice
+# each leaf also as a plain subcircuit (xschem comments out its .subckt and .ends), for
+# decks that include it where it is no cell: hold_cap in the array's own configuration,
+# and the real cells of the measurement cases
+build/cells/%.subckt.spice: build/cells/%.spice
 	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $< > $@
 
 # vlnggen names its library after a .v file, so the .sv build is renamed

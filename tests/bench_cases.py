@@ -40,16 +40,9 @@ def subckt_names(text):
     return {match.lower() for match in re.findall(r"^\s*\.subckt\s+(\S+)", text, re.M | re.I)}
 
 
-# xschem writes a leaf as a top-level netlist with its .subckt and .ends commented out
+# the leaf as a plain subcircuit, as make netlists writes it
 def wrapped_cell(cell):
-    path = ROOT / "build" / "cells" / f"{cell}.spice"
-    lines = []
-    for line in path.read_text().splitlines():
-        if line.startswith("**.subckt") or line.startswith("**.ends"):
-            lines.append(line[2:])
-        elif line.strip().lower() != ".end":
-            lines.append(line)
-    return "\n".join(lines)
+    return (ROOT / "build" / "cells" / f"{cell}.subckt.spice").read_text()
 
 
 # a subckt of a later stand-in file replaces the one of the same name in an earlier file
