@@ -27,15 +27,20 @@ build/cells/%.spice: cells/%.sch cells/sym/nfet.sym cells/sym/pfet.sym
 build/cells/%.subckt.spice: build/cells/%.spice
 	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $< > $@
 
-# vlnggen names its library after a .v file, so the .sv build is renamed
+# the kit's Verilog of its standard cells, for the clock gate in sar_control
+STDCELL_V := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+KIT_VERILOG := $(STDCELL_V)/sg13g2_stdcell.v $(STDCELL_V)/sg13g2_udp.v
+VERILATOR_KIT := --timescale 1ns/1ps -Wno-SPECIFYIGN $(CURDIR)/rtl/kit_cells.vlt
+
+# vlnggen names its library after the first .v file, the kit's cells
 cosim: build/cosim/pavoc_cosim.so
 
-build/cosim/pavoc_cosim.so: rtl/pavoc_cosim.sv rtl/sar_control.sv
+build/cosim/pavoc_cosim.so: rtl/pavoc_cosim.sv rtl/sar_control.sv rtl/kit_cells.vlt
 	@rm -rf build/cosim && mkdir -p build/cosim
-	cd build/cosim && ngspice vlnggen -- --top-module pavoc_cosim \
-	  $(CURDIR)/rtl/pavoc_cosim.sv $(CURDIR)/rtl/sar_control.sv > vlnggen.log 2>&1 \
+	cd build/cosim && ngspice vlnggen -- --top-module pavoc_cosim $(VERILATOR_KIT) \
+	  $(CURDIR)/rtl/pavoc_cosim.sv $(CURDIR)/rtl/sar_control.sv $(KIT_VERILOG) > vlnggen.log 2>&1 \
 	  || { tail -20 vlnggen.log; exit 1; }
-	mv build/cosim/.so $@
+	mv build/cosim/sg13g2_stdcell.so $@
 
 # the drawn DAC array, from one Magic script with the kit's cap_cmim generator
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -62,9 +67,10 @@ convert: netlists cosim
 	signoff sim signoff/pavoc.toml convert --corner tt
 
 # sar_control in Icarus around an ideal comparator, with the reset test
+# Icarus has no support for some specify paths of other cells in the kit's file, and says so
 build/tests/sar_control_tb: rtl/sar_control.sv tests/sar_control_tb.sv
 	@mkdir -p $(@D)
-	iverilog -g2012 -o $@ $^
+	iverilog -g2012 -o $@ $^ $(KIT_VERILOG) 2> $@.log || { cat $@.log; exit 1; }
 
 logic: build/tests/sar_control_tb
 	@timeout 300 vvp -n $< | tee build/tests/sar_control_tb.log | grep -v '^\$$finish\|finish called'
@@ -77,8 +83,8 @@ check: build/tests/sar_control_tb netlists
 	@for sheet in dac_array bias_ref ref_buffer ref_divider; do \
 	  cmp -s build/schematics/$$sheet.sch cells/$$sheet.sch || { echo "cells/$$sheet.sch differs from its generator"; exit 1; }; \
 	done
-	verilator --lint-only -Wall rtl/sar_control.sv
-	verilator --lint-only -Wall --top-module pavoc_cosim rtl/pavoc_cosim.sv rtl/sar_control.sv
+	verilator --lint-only -Wall $(VERILATOR_KIT) --top-module sar_control rtl/sar_control.sv $(KIT_VERILOG)
+	verilator --lint-only -Wall $(VERILATOR_KIT) --top-module pavoc_cosim rtl/pavoc_cosim.sv rtl/sar_control.sv $(KIT_VERILOG)
 	@timeout 300 vvp -n $< > build/tests/sar_control_tb.log; \
 	  grep '^FAIL' build/tests/sar_control_tb.log | grep -v -F -f tests/known_misses > build/tests/new_misses || true; \
 	  grep '^FAIL' build/tests/sar_control_tb.log | grep -F -f tests/known_misses | sed 's/^/known miss: /' || true; \

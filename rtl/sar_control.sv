@@ -119,10 +119,21 @@ module sar_control #(
     else smp_hold <= !busy && !asleep;
   end
 
+  // comparator clock
+  // The kit's clock gate on the inverted clock passes the low half of each cycle while
+  // eval is held. An AND of eval and the clock could glitch as eval rises just after clk.
+  logic clk_n;
+  assign clk_n = ~clk;
+
+  sg13g2_lgcp_1 comparator_gate (
+      .GCLK(comp_clk),
+      .CLK (clk_n),
+      .GATE(eval)
+  );
+
   // outputs
   assign smp      = smp_hold;
   assign cm       = cm_hold;
-  assign comp_clk = eval & ~clk;
   assign pd_a     = asleep;
   assign dac      = code;
 
