@@ -52,10 +52,19 @@ build/gds/dac_array.gds: layout/dac_array.tcl
 	  || { tail -20 build/gds/dac_array.log; exit 1; }
 	@test -s $@ || { tail -20 build/gds/dac_array.log; echo "magic wrote no $@"; exit 1; }
 
-# the picture of the drawn array for the datasheet, committed; CI does not draw it
+# the datasheet's pictures, committed; CI does not draw them. The curves come from the
+# finished signoff run of pavoc.toml in PLOT_RUN, which PLOT_NAME names in their titles.
 PYTHON_EXE ?= python3
-plots: build/gds/dac_array.gds
+PLOT_RUN ?= build/signoff/pavoc
+PLOT_NAME ?= run of $(shell git describe --always --dirty)
+
+build/plot_env/bin/python:
+	python3 -m venv build/plot_env
+	build/plot_env/bin/pip install --quiet matplotlib numpy
+
+plots: build/gds/dac_array.gds build/plot_env/bin/python
 	$(PYTHON_EXE) layout/plot_array.py $< doc/dac_array.png
+	build/plot_env/bin/python doc/plots.py $(PLOT_RUN) "$(PLOT_NAME)"
 
 # the regular and the scripted schematics are committed beside their generators
 schematics:
@@ -91,6 +100,7 @@ check: build/tests/sar_control_tb netlists
 	  grep -E '^[0-9]+ passed, [0-9]+ failed$$' build/tests/sar_control_tb.log || { echo "the logic testbench did not finish"; exit 1; }; \
 	  if [ -s build/tests/new_misses ]; then cat build/tests/new_misses; exit 1; fi
 	timeout 1200 python3 tests/bench_cases.py --jobs 2
+	timeout 300 python3 tests/model_cases.py
 
 test: netlists cosim layout check
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \

@@ -39,6 +39,10 @@ xadc vin vref_in clk rst_n start pd data7 data6 data5 data4 data3 data2 data1 da
 .control
 * a 50 ns step, and then a 20 ns step, let the time step collapse at ss_cold in the first decisions
 tran 10n 260u 0 10n
+
+* the waveform for the datasheet
+wrdata wake_waveform.txt v(pd) v(xadc.xanalog.vrefp) v(ready) v(valid)
+
 meas tran ready_low max v(ready) from=75u to=170u
 meas tran asleep min v(xadc.pd_a) from=75u to=170u
 meas tran release when v(pd)=0.5 fall=1

@@ -57,6 +57,24 @@ def stand_in_files(paths):
             for index, text in enumerate(texts)]
 
 
+# the project's own includes are inlined, so that a stand-in can take the place of a nested one
+def inline(lines, folder, removed, deck):
+    replaced = False
+    for line in lines:
+        include = re.match(r"^\s*\.include\s+(\S+)", line, re.I)
+        if include:
+            target = (folder / include.group(1).strip("\"'")).resolve()
+            if target == removed:
+                replaced = True
+                continue
+            if target.is_relative_to(ROOT / "benches"):
+                replaced |= inline(target.read_text().splitlines(), target.parent, removed, deck)
+                continue
+            line = f".include {target}"
+        deck.append(line.replace("$ROOT", str(ROOT)))
+    return replaced
+
+
 def build_deck(name, case, folder):
     bench = ROOT / case["bench"]
     # the case's parameters go first, because ngspice takes the braces of a B-source
@@ -67,19 +85,11 @@ def build_deck(name, case, folder):
     cells, options = project_cells()
     real = [wrapped_cell(cell) for cell in cells if cell.lower() not in defined]
 
-    lines = bench.read_text().replace("$ROOT", str(ROOT)).splitlines()
+    lines = bench.read_text().splitlines()
     deck = [lines[0], *CORNER, f".option {options}", f".include {STDCELLS}", *real, stand_ins]
-    replaced = False
-    for line in lines[1:]:
-        include = re.match(r"^\s*\.include\s+(\S+)", line, re.I)
-        if include:
-            target = include.group(1).strip("\"'")
-            if target == case.get("replace"):
-                replaced = True
-                continue
-            line = f".include {(bench.parent / target).resolve()}"
-        deck.append(line)
-    if case.get("replace") and not replaced:
+    removed = (bench.parent / case["replace"]).resolve() if case.get("replace") else None
+    replaced = inline(lines[1:], bench.parent, removed, deck)
+    if removed and not replaced:
         raise ValueError(f"{case['bench']} has no include of {case['replace']}")
 
     folder.mkdir(parents=True, exist_ok=True)
