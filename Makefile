@@ -75,17 +75,19 @@ schematics:
 convert: netlists cosim
 	signoff sim signoff/pavoc.toml convert --corner tt
 
-# sar_control in Icarus around an ideal comparator, with the reset test
-# Icarus has no support for some specify paths of other cells in the kit's file, and says so
-build/tests/sar_control_tb: rtl/sar_control.sv tests/sar_control_tb.sv
+# sar_control in Icarus around the real-number model at its nominal parameters, with the reset test.
+# Icarus has no support for some specify paths of other cells in the kit's file, and says so.
+LOGIC_PARAMETERS := tests/cases/model_nominal.par
+
+build/tests/sar_control_tb: rtl/sar_control.sv model/pavoc_model.sv tests/sar_control_tb.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^ $(KIT_VERILOG) 2> $@.log || { cat $@.log; exit 1; }
 
-logic: build/tests/sar_control_tb
-	@timeout 300 vvp -n $< | tee build/tests/sar_control_tb.log | grep -v '^\$$finish\|finish called'
+logic: build/tests/sar_control_tb $(LOGIC_PARAMETERS)
+	@timeout 300 vvp -n $< +model_parameters=$(LOGIC_PARAMETERS) | tee build/tests/sar_control_tb.log | grep -v '^\$$finish\|finish called'
 
 # a listed miss in tests/known_misses is printed and does not fail the check
-check: build/tests/sar_control_tb netlists
+check: build/tests/sar_control_tb $(LOGIC_PARAMETERS) netlists
 	@mkdir -p build/schematics
 	python3 cells/dac_array.py > build/schematics/dac_array.sch
 	python3 cells/ref_cells.py build/schematics
@@ -94,7 +96,7 @@ check: build/tests/sar_control_tb netlists
 	done
 	verilator --lint-only -Wall $(VERILATOR_KIT) --top-module sar_control rtl/sar_control.sv $(KIT_VERILOG)
 	verilator --lint-only -Wall $(VERILATOR_KIT) --top-module pavoc_cosim rtl/pavoc_cosim.sv rtl/sar_control.sv $(KIT_VERILOG)
-	@timeout 300 vvp -n $< > build/tests/sar_control_tb.log; \
+	@timeout 300 vvp -n $< +model_parameters=$(LOGIC_PARAMETERS) > build/tests/sar_control_tb.log; \
 	  grep '^FAIL' build/tests/sar_control_tb.log | grep -v -F -f tests/known_misses > build/tests/new_misses || true; \
 	  grep '^FAIL' build/tests/sar_control_tb.log | grep -F -f tests/known_misses | sed 's/^/known miss: /' || true; \
 	  grep -E '^[0-9]+ passed, [0-9]+ failed$$' build/tests/sar_control_tb.log || { echo "the logic testbench did not finish"; exit 1; }; \

@@ -65,6 +65,7 @@ module pavoc_model (
 
   task automatic load_parameters;
     string path, name;
+    string seen[$];
     int file, index, found;
     real value;
     if (!$value$plusargs("model_parameters=%s", path)) $fatal(1, "pavoc_model: no +model_parameters");
@@ -72,6 +73,8 @@ module pavoc_model (
     if (file == 0) $fatal(1, "pavoc_model: cannot open %s", path);
     found = 0;
     while ($fscanf(file, "%s = %g\n", name, value) == 2) begin
+      foreach (seen[k]) if (seen[k] == name) $fatal(1, "pavoc_model: %s twice in %s", name, path);
+      seen.push_back(name);
       found++;
       if ($sscanf(name, "c_b%d", index) == 1 && index >= 0 && index < 8) c_group[index] = value;
       else if ($sscanf(name, "leak_top_a_%d", index) == 1 && index >= 0 && index < 9) leak_top[index] = value;

@@ -58,10 +58,10 @@ def ideal_bench(folder):
             + ", missing " + near(figures["missing_codes"], 0, 0))
 
 
-# a parameter file one line short stops the model at time zero
-def short_parameters(folder):
-    lines = (CASES / "model_ideal.par").read_text().splitlines()
-    path = write_record(folder, "short.par", [line for line in lines if not line.startswith("noise_v")])
+# a parameter file one line short, or with a name twice, stops the model at time zero
+def broken_parameters(folder, name, edit):
+    lines = edit((CASES / "model_ideal.par").read_text().splitlines())
+    path = write_record(folder, name, lines)
     return fails(model.run_model, model.compile_model(folder), path, "sine", 16, folder / "unused.txt")
 
 
@@ -92,7 +92,10 @@ def cases(folder):
                                      write_record(folder, "text.txt", [*good[:10], "x", *good[11:], "end 4096"]), 4096),
         "record_range": lambda: fails(model.read_record,
                                       write_record(folder, "range.txt", [*good[:10], "256", *good[11:], "end 4096"]), 4096),
-        "parameter_file_short": lambda: short_parameters(folder),
+        "parameter_file_short": lambda: broken_parameters(
+            folder, "short.par", lambda lines: [line for line in lines if not line.startswith("noise_v")]),
+        "parameter_file_twice": lambda: broken_parameters(
+            folder, "twice.par", lambda lines: [line.replace("c_b0 =", "c_b1 =") for line in lines]),
         "parameters_missing": lambda: fails(model.write_parameters, {"c_b7": 1e-12}, folder / "partial.par"),
         "parameters_nan": lambda: fails(model.write_parameters,
                                         {name: math.nan for name in model.PARAMETERS}, folder / "nan.par"),

@@ -3,6 +3,9 @@
 module sar_control_tb;
 
   localparam real PERIOD = 2000.0;
+  localparam real LSB = 0.8 / 256.0;
+  localparam int SYNC_CYCLES = 2;
+  localparam int WAKE_CYCLES = 24;
 
   logic       clk = 1'b0;
   logic       clk_run = 1'b1;
@@ -12,25 +15,29 @@ module sar_control_tb;
   logic       comp;
   logic       smp, cm, comp_clk, pd_a, valid, ready;
   logic [7:0] dac, data;
+  real        vin = 0.0;
 
   int         passed = 0;
   int         failed = 0;
   int         unknown = 0;
   int         level = 0;
   int         evaluations = 0;
-  int         held_code = 0;
 
   sar_control dut (.*);
 
+  pavoc_model analog (
+      .vin(vin), .vref_in(0.5), .smp(smp), .cm(cm), .comp_clk(comp_clk), .pd_a(pd_a),
+      .d7(dac[7]), .d6(dac[6]), .d5(dac[5]), .d4(dac[4]), .d3(dac[3]), .d2(dac[2]), .d1(dac[1]), .d0(dac[0]),
+      .comp(comp), .vdd(1.2), .vss(0.0)
+  );
+
   always #(PERIOD / 2) if (clk_run) clk = ~clk;
 
-  // ideal comparator: the top plate is above vcm when the trial exceeds the sampled level
-  always @(posedge comp_clk) begin
-    evaluations++;
-    comp = (int'(dac) * 2 > level * 2 + 1);
-  end
-
-  always @(negedge cm) if (!pd_a) held_code = level;
+  // input at the centre of a code
+  task automatic set_level(input int value);
+    level = value;
+    vin = (value + 0.5) * LSB;
+  endtask
 
   // all outputs in one vector, for the unknown-value checks
   logic [21:0] outputs;
@@ -53,6 +60,56 @@ module sar_control_tb;
       $display("FAIL at %0t ns: %s", $time, what);
     end
   endtask
+
+  // outputs on every clock, pd and rst_n edge once the first reset is released
+  bit    released = 1'b0;
+  int    unknown_edges = 0;
+  string first_unknown = "none";
+
+  always @(clk or pd or rst_n) begin
+    #1;
+    if (released && !known(outputs)) begin
+      if (unknown_edges == 0) first_unknown = $sformatf("at %0t ns: %b", $time, outputs);
+      unknown_edges++;
+    end
+  end
+
+  // every decision falls in a conversion, with the input gates shut and the analog part awake
+  int stray_decisions = 0;
+
+  always @(posedge comp_clk) begin
+    evaluations++;
+    #1;
+    if (pd_a || cm || smp) stray_decisions++;
+  end
+
+  // clock edges from each release of pd or rst_n to ready
+  logic awake;
+  int   release_edges = 0;
+  int   releases = 0;
+  int   wakes = 0;
+  time  ready_rose;
+  time  sample_edge;
+
+  assign awake = rst_n && !pd;
+
+  always @(posedge clk or negedge awake)
+    if (!awake) release_edges <= 0;
+    else if (!ready) release_edges <= release_edges + 1;
+
+  always @(posedge awake) releases++;
+
+  always @(posedge ready) begin
+    ready_rose = $time;
+    #1;
+    wakes++;
+    check(release_edges == SYNC_CYCLES + WAKE_CYCLES,
+          $sformatf("ready rose %0d clock edges after the release, not %0d", release_edges, SYNC_CYCLES + WAKE_CYCLES));
+  end
+
+  always @(negedge ready) check(!awake, "ready fell while awake");
+
+  always @(negedge cm) sample_edge = $time;
 
   // end of a conversion: cm closes on the final code and the input gates follow it
   int    ends = 0;
@@ -95,6 +152,7 @@ module sar_control_tb;
   always @(clk) begin
     #1;
     if (valid && clk) valids++;
+    if (!cm && pd_a) sequence_error("pd_a high during a conversion");
     if (pd_a) final_code = -1;
     else if (cm && !cm_was) final_code = dac;
     else if (cm && final_code >= 0 && dac != final_code)
@@ -104,6 +162,13 @@ module sar_control_tb;
     else if (!cm && dac == 0) sequence_error("dac is 0 during a conversion");
     cm_was = cm;
   end
+
+  task automatic report;
+    $display("failures = %0d", failed);
+    $display("unknown_outputs = %0d", unknown);
+    $display("%0d passed, %0d failed", passed, failed);
+    $finish;
+  endtask
 
   task automatic cycles(input int count);
     repeat (count) @(posedge clk);
@@ -126,7 +191,7 @@ module sar_control_tb;
   endtask
 
   task automatic convert(input int value, output int code, output bit seen);
-    level = value;
+    set_level(value);
     evaluations = 0;
     @(negedge clk) start = 1'b1;
     @(negedge clk) start = 1'b0;
@@ -142,18 +207,18 @@ module sar_control_tb;
 
   initial begin
     $timeformat(-9, 0, "", 0);
-    comp = 1'b0;
 
     // reset
     #(PERIOD * 2.3);
     check_known("in reset");
     check(pd_a && cm && !smp && !ready && dac == 0, "reset holds the analog part asleep");
     rst_n = 1'b1;
+    released = 1'b1;
 
     // wake from reset with pd low
-    cycles(25);
+    cycles(SYNC_CYCLES + WAKE_CYCLES - 1);
     check(!ready, "ready rose before the wake count");
-    cycles(2);
+    cycles(1);
     check(ready && !pd_a && smp && cm, "ready, tracking after wake");
     check_known("after wake");
 
@@ -166,27 +231,32 @@ module sar_control_tb;
       check(end_valid && !end_smp && end_code == value,
             $sformatf("level %0d: cm rose on dac %0d, smp %b", value, end_code, end_smp));
       cycles(2);
-      check(smp_rose - cm_rose == PERIOD / 2, $sformatf("smp rose %0t ns after cm", smp_rose - cm_rose));
+      check(smp_rose - cm_rose == PERIOD / 2, $sformatf("smp rose %0d ns after cm", $signed(smp_rose - cm_rose)));
       check(smp_code == value, $sformatf("level %0d: smp rose on dac %0d", value, smp_code));
       check(!valid, "valid lasted more than one cycle");
     end
 
-    // the top plate opens first, the input gates half a cycle later
-    level = 77;
+    // the top plate opens first, the input gates half a cycle later, and the input
+    // moves once they have shut
+    set_level(77);
     @(negedge clk) start = 1'b1;
     @(negedge cm) cm_fall = $time;
     @(negedge smp) smp_fall = $time;
     start = 1'b0;
     check(smp_fall - cm_fall > PERIOD * 0.4 && smp_fall - cm_fall < PERIOD * 0.6, "smp did not fall half a cycle after cm");
-    cycles(12);
+    #(PERIOD * 0.2);
+    vin = 180.5 * LSB;
+    first_valid(12, code, seen);
+    check(seen && code == 77, $sformatf("level 77, moved to 180 after sampling, converted to %0d", code));
 
     // pd during a conversion abandons it
-    level = 200;
+    set_level(200);
     @(negedge clk) start = 1'b1;
     @(negedge clk) start = 1'b0;
     cycles(3);
     #(PERIOD * 0.3);
     trial = dac;
+    check(!pd_a && !cm && !smp, "not converting before pd");
     pd = 1'b1;
     #10;
     check(pd_a && !ready && !smp && cm, "pd did not stop the conversion at once");
@@ -206,12 +276,14 @@ module sar_control_tb;
     // wake, with a start that comes before ready and waits for it
     pd = 1'b0;
     cycles(5);
-    level = 150;
+    set_level(150);
     @(negedge clk) start = 1'b1;
     @(negedge clk) start = 1'b0;
     check(!ready && dac == 0, "conversion began before ready");
     first_valid(40, code, seen);
     check(seen && code == 150, "the waiting start was lost or wrong");
+    check(sample_edge - ready_rose == PERIOD,
+          $sformatf("the waiting start was sampled %0d ns after ready rose", $signed(sample_edge - ready_rose)));
 
     // sleep with the clock stopped: the logic must still see pd
     check(ready, "not ready before the stopped-clock sleep");
@@ -224,14 +296,14 @@ module sar_control_tb;
     pd = 1'b0;
     #(PERIOD * 2);
     clk_run = 1'b1;
-    level = 255;
+    set_level(255);
     start = 1'b1;
     first_valid(45, code, seen);
     start = 1'b0;
     check(seen && code == 255, $sformatf("first code after a stopped-clock sleep is %0d", code));
 
     // pd during a conversion with the clock stopped: the code stays until the clock returns
-    level = 90;
+    set_level(90);
     @(negedge clk) start = 1'b1;
     @(negedge clk) start = 1'b0;
     cycles(3);
@@ -247,14 +319,14 @@ module sar_control_tb;
     clk_run = 1'b1;
     @(posedge clk) #1;
     check(pd_a && dac == 0, "the first clock edge after a stopped-clock sleep left the code");
-    cycles(26);
+    cycles(SYNC_CYCLES + WAKE_CYCLES);
     check(ready, "not ready after the stopped-clock sleep");
     convert(90, code, seen);
     check(seen && code == 90, $sformatf("first code after a sleep in a conversion is %0d", code));
     cycles(2);
 
     // reset in the middle of a conversion
-    level = 20;
+    set_level(20);
     @(negedge clk) start = 1'b1;
     @(negedge clk) start = 1'b0;
     cycles(4);
@@ -271,7 +343,7 @@ module sar_control_tb;
 
     // the conversion after that reset
     rst_n = 1'b1;
-    cycles(27);
+    cycles(SYNC_CYCLES + WAKE_CYCLES + 1);
     check(ready, "not ready after the second reset");
     convert(20, code, seen);
     check(seen && code == 20, $sformatf("first code after a reset in a conversion is %0d", code));
@@ -280,11 +352,18 @@ module sar_control_tb;
     check(ends == valids && ends > 0, $sformatf("%0d ends of conversion for %0d valid pulses", ends, valids));
     check(sequence_errors == 0,
           $sformatf("%0d errors in the end-of-conversion sequence, first %s", sequence_errors, first_sequence_error));
+    check(stray_decisions == 0, $sformatf("%0d decisions outside a conversion", stray_decisions));
+    check(wakes == releases && releases == 5, $sformatf("ready rose %0d times after %0d releases", wakes, releases));
+    unknown += unknown_edges;
+    check(unknown_edges == 0, $sformatf("%0d edges with an unknown output, first %s", unknown_edges, first_unknown));
+    report();
+  end
 
-    $display("failures = %0d", failed);
-    $display("unknown_outputs = %0d", unknown);
-    $display("%0d passed, %0d failed", passed, failed);
-    $finish;
+  // a sequence that waits for an edge that never comes still ends with the figures
+  initial begin
+    #(PERIOD * 1000);
+    check(1'b0, "the testbench did not finish within 1000 cycles");
+    report();
   end
 
 endmodule
