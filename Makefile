@@ -7,7 +7,7 @@ CELLS := comparator dac_array dac_switch cm_switch hold_cap bias_ref ref_buffer 
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 SUBCKTS := $(CELLS:%=build/cells/%.subckt.spice)
 
-.PHONY: all netlists cosim layout plots schematics convert logic check test crossings clean
+.PHONY: all netlists cosim layout plots schematics convert logic flow check test crossings clean
 
 all: netlists cosim layout convert
 
@@ -85,6 +85,10 @@ build/tests/sar_control_tb: rtl/sar_control.sv model/pavoc_model.sv tests/sar_co
 
 logic: build/tests/sar_control_tb $(LOGIC_PARAMETERS)
 	@timeout 300 vvp -n $< +model_parameters=$(LOGIC_PARAMETERS) | tee build/tests/sar_control_tb.log | grep -v '^\$$finish\|finish called'
+
+# sar_control through the stock OpenROAD flow in build/flow, figures on stdout
+flow:
+	@flow/run.sh
 
 # a listed miss in tests/known_misses is printed and does not fail the check
 check: build/tests/sar_control_tb $(LOGIC_PARAMETERS) netlists
