@@ -81,7 +81,7 @@ LOGIC_PARAMETERS := tests/cases/model_nominal.par
 
 build/tests/sar_control_tb: rtl/sar_control.sv model/pavoc_model.sv tests/sar_control_tb.sv
 	@mkdir -p $(@D)
-	iverilog -g2012 -o $@ $^ $(KIT_VERILOG) 2> $@.log || { cat $@.log; exit 1; }
+	iverilog -g2012 -o $@ $^ $(KIT_VERILOG) 2> $@.log || { grep -v 'sorry: ifnone' $@.log; exit 1; }
 
 logic: build/tests/sar_control_tb $(LOGIC_PARAMETERS)
 	@timeout 300 vvp -n $< +model_parameters=$(LOGIC_PARAMETERS) | tee build/tests/sar_control_tb.log | grep -v '^\$$finish\|finish called'

@@ -11,6 +11,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
+from model_blocks import BlockError, block_parameters, run_deck  # noqa: E402
+
 KIT_VERILOG = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "verilog"
 SOURCES = [ROOT / "benches" / "model_tb.sv", ROOT / "model" / "pavoc_model.sv", ROOT / "rtl" / "sar_control.sv",
            KIT_VERILOG / "sg13g2_stdcell.v", KIT_VERILOG / "sg13g2_udp.v"]
@@ -24,7 +26,7 @@ LEVELS = [0, 36, 73, 109, 146, 182, 219, 255]
 # the parameters that pavoc_model reads, in the order written
 PARAMETERS = ([f"c_b{bit}" for bit in range(8)] + ["c_dummy", "c_top_total", "c_hold_total"]
               + [f"leak_top_a_{index}" for index in range(9)] + [f"leak_hold_a_{index}" for index in range(9)]
-              + ["vrefp_v", "vcm_v", "vref_v", "t_ready_us", "vrefp_error_128_v", "vin_128_v", "offset_v",
+              + ["vrefp_v", "vcm_v", "vref_v", "t_ready_us", "vrefp_error_128_v", "vrefp_error_64_v", "vin_128_v", "offset_v",
                  "kick_v", "noise_v", "temp_c", "seed_sample", "seed_comparator"])
 
 SEEDS = {"seed_sample": 20261, "seed_comparator": 7919}
@@ -48,8 +50,10 @@ def compile_model(folder):
     binary = folder / "model_tb.vvp"
     result = subprocess.run(["iverilog", "-g2012", "-o", str(binary), *map(str, SOURCES)],
                             capture_output=True, text=True)
+    # Icarus says sorry for specify paths of other cells in the kit's file, which are no error
     if result.returncode != 0:
-        raise RecordError(f"iverilog failed:\n{result.stderr[-2000:]}")
+        errors = [line for line in result.stderr.splitlines() if "sorry: ifnone" not in line]
+        raise RecordError(f"iverilog failed: {' '.join(errors[:3])}")
     return binary
 
 
@@ -120,7 +124,6 @@ def linearity(codes):
 
 
 def corner_parameters(folder):
-    from model_blocks import block_parameters
     values = dict(block_parameters(folder))
     values["vref_v"] = float(os.environ["SIGNOFF_VREF"])
     values["temp_c"] = float(os.environ["SIGNOFF_TEMP"])
@@ -147,7 +150,6 @@ def model_levels(folder, values):
 
 # the eight levels on the transistors: the agreement deck through the corner's header and netlist
 def transistor_levels(folder):
-    from model_blocks import run_deck
     figures = run_deck(ROOT / "benches" / "agreement.sp", folder / "transistors")
     codes = {}
     for name, value in figures.items():
@@ -185,6 +187,7 @@ def main():
     print(f"vcm_v = {values['vcm_v']:.6g}")
     print(f"t_ready_us = {values['t_ready_us']:.6g}")
     print(f"vrefp_error_128_mv = {values['vrefp_error_128_v'] * 1e3:.6g}")
+    print(f"vrefp_error_64_mv = {values['vrefp_error_64_v'] * 1e3:.6g}")
     print(f"offset_nominal_mv = {values['offset_v'] * 1e3:.6g}")
     print(f"kick_residue_mv = {values['kick_v'] * 1e3:.6g}")
     print(f"noise_uv = {values['noise_v'] * 1e6:.6g}")
@@ -195,6 +198,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except RecordError as error:
+    except (RecordError, BlockError) as error:
         print(f"model: {error}", file=sys.stderr)
         sys.exit(1)

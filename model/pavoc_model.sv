@@ -23,7 +23,7 @@ module pavoc_model (
   localparam real BOLTZMANN = 1.380649e-23;
   localparam real KELVIN = 273.15;
   localparam real PI = 3.14159265358979;
-  localparam int  PARAMETERS = 41;
+  localparam int  PARAMETERS = 42;
 
   // block figures at the corner, from the file named by +model_parameters
   real c_group[8];
@@ -37,6 +37,7 @@ module pavoc_model (
   real vref_nominal;
   real t_ready;
   real vrefp_error_128;
+  real vrefp_error_64;
   real vin_128;
   real offset;
   real kick;
@@ -50,6 +51,7 @@ module pavoc_model (
   real attenuation;
   real sample_noise;
   real charge_128;
+  real charge_64;
 
   // state
   logic [7:0] code;
@@ -87,6 +89,7 @@ module pavoc_model (
       else if (name == "vref_v") vref_nominal = value;
       else if (name == "t_ready_us") t_ready = value * 1e-6;
       else if (name == "vrefp_error_128_v") vrefp_error_128 = value;
+      else if (name == "vrefp_error_64_v") vrefp_error_64 = value;
       else if (name == "vin_128_v") vin_128 = value;
       else if (name == "offset_v") offset = value;
       else if (name == "kick_v") kick = value;
@@ -138,14 +141,15 @@ module pavoc_model (
     return vcm_sampled + charge / c_top_total;
   endfunction
 
-  // charge that vrefp gives the plates of a trial, from the previous trial's plates
+  // charge that vrefp gives the plates of a trial: each plate it holds moves from its
+  // previous voltage across the array (vin at the msb trial) to vrefp across it
   function automatic real trial_charge(input logic [7:0] trial, input logic [7:0] previous,
                                        input real vtop_previous, input real vtop, input real vrefp);
-    real charge;
+    real charge, plate;
     charge = 0.0;
     for (int k = 0; k < 8; k++) begin
-      if (trial[k]) charge += c_group[k] * (vrefp - vtop);
-      if (previous[k]) charge -= c_group[k] * (vrefp - vtop_previous);
+      plate = previous == '0 ? vin_sampled : (previous[k] ? vrefp : vss);
+      if (trial[k]) charge += c_group[k] * ((vrefp - vtop) - (plate - vtop_previous));
     end
     return charge;
   endfunction
@@ -173,15 +177,18 @@ module pavoc_model (
   endtask
 
   initial begin
+    real vtop_128, vtop_64;
     load_parameters();
     c_array = c_dummy;
     for (int k = 0; k < 8; k++) c_array += c_group[k];
     attenuation = c_array / c_top_total;
     sample_noise = $sqrt(BOLTZMANN * (temp_c + KELVIN) * (1.0 / c_top_total + 1.0 / c_hold_total)) / attenuation;
 
-    // the block run's trial: the msb plates from vin_128 to vrefp, the rest to vss
-    charge_128 = c_group[7] * (vrefp_settled - vcm_settled
-                 - (c_group[7] * vrefp_settled - c_array * vin_128) / c_top_total);
+    // the block run's trials from the plates on vin_128: the msb, then the msb rejected and b6 set
+    vtop_128 = vcm_settled + (c_group[7] * vrefp_settled - c_array * vin_128) / c_top_total;
+    vtop_64 = vcm_settled + (c_group[6] * vrefp_settled - c_array * vin_128) / c_top_total;
+    charge_128 = c_group[7] * ((vrefp_settled - vtop_128) - (vin_128 - vcm_settled));
+    charge_64 = c_group[6] * ((vrefp_settled - vtop_64) - (0.0 - vtop_128));
 
     comp = 1'b0;
     woke_at = 0.0;
@@ -211,8 +218,9 @@ module pavoc_model (
     end
   end
 
-  // decision at the clock's rising edge: vrefp short of its final value by the trial's
-  // share of the block run's settling error
+  // decision at the clock's rising edge. vrefp is short of its final value by the block run's
+  // settling error at the same instant, scaled by the charge the trial draws: the msb is
+  // decided 4 us after the input gates open, every later trial 3 us after it is set.
   always @(posedge comp_clk) begin
     real now, vrefp, vtop, vtop_previous, error, draw;
     now = $realtime * 1e-9;
@@ -221,7 +229,10 @@ module pavoc_model (
       vrefp = vrefp_settled * settled_fraction(now);
       vtop = top_plate(code, vrefp);
       vtop_previous = code_previous == '0 ? vcm_sampled : top_plate(code_previous, vrefp);
-      error = vrefp_error_128 * trial_charge(code, code_previous, vtop_previous, vtop, vrefp) / charge_128;
+      if (code_previous == '0)
+        error = vrefp_error_128 * trial_charge(code, code_previous, vtop_previous, vtop, vrefp) / charge_128;
+      else
+        error = vrefp_error_64 * trial_charge(code, code_previous, vtop_previous, vtop, vrefp) / charge_64;
       vtop = top_plate(code, vrefp + error);
       gaussian(seed_comparator, noise, draw);
       comp = (vtop - vhold - offset + draw) > 0.0;

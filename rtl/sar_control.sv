@@ -50,14 +50,16 @@ module sar_control #(
   logic       eval;
   logic       cm_hold;
   logic       take;
-  logic [3:0] step;
+  logic [4:0] step;
   logic [7:0] code;
   logic [2:0] decided;
 
   assign take = !busy && ready && (start || pending);
 
-  // bit decided on this edge, 7 down to 0
-  assign decided = 3'(4'd8 - step);
+  // Each bit takes two cycles: the trial is set on a rising edge, and the comparator
+  // evaluates in the low half of the next cycle, so vrefp has 3 us to recover from the
+  // trial's charge (4 us for the msb). The bit decided on an even step, 7 down to 0:
+  assign decided = 3'(4'd8 - step[4:1]);
 
   always_ff @(posedge clk or negedge awake_n) begin
     if (!awake_n) begin
@@ -79,8 +81,8 @@ module sar_control #(
         if (start) pending <= 1'b1;
       end else begin
         step <= step + 1'b1;
-        if (step == 0) eval <= 1'b1;
-        if (step == 4'd8) begin
+        eval <= step[0];
+        if (step == 5'd16) begin
           busy    <= 1'b0;
           eval    <= 1'b0;
           cm_hold <= 1'b1;
@@ -98,17 +100,17 @@ module sar_control #(
   always_ff @(posedge clk) begin
     if (asleep) code <= '0;
     else if (take) code <= 8'h80;
-    else if (busy && step != 0) begin
+    else if (busy && step != 0 && !step[0]) begin
       // the top plate rises above vcm when the trial exceeds vin
       code[decided] <= ~comp;
-      if (step != 4'd8) code[decided-1'b1] <= 1'b1;
+      if (step != 5'd16) code[decided-1'b1] <= 1'b1;
     end
   end
 
   // data is held through sleep and cleared only by reset
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) data <= '0;
-    else if (busy && step == 4'd8) data <= {code[7:1], ~comp};
+    else if (busy && step == 5'd16) data <= {code[7:1], ~comp};
   end
 
   // the input gates open half a cycle after the top plate, and close half a cycle after it

@@ -77,8 +77,25 @@ module sar_control_tb;
   // every decision falls in a conversion, with the input gates shut and the analog part awake
   int stray_decisions = 0;
 
+  // the msb is decided 2.5 cycles after the sampling edge, every later bit 2 cycles after
+  // the one before, so that vrefp has settled from each trial
+  time   sample_edge;
+  int    decisions_since_sample = 0;
+  int    timing_errors = 0;
+  string first_timing_error = "none";
+  time   last_decision;
+
   always @(posedge comp_clk) begin
+    time expected;
     evaluations++;
+    expected = decisions_since_sample == 0 ? sample_edge + 5 * PERIOD / 2 : last_decision + 2 * PERIOD;
+    if ($time != expected) begin
+      if (timing_errors == 0)
+        first_timing_error = $sformatf("decision %0d at %0t ns, expected at %0t ns", decisions_since_sample, $time, expected);
+      timing_errors++;
+    end
+    decisions_since_sample++;
+    last_decision = $time;
     #1;
     if (pd_a || cm || smp) stray_decisions++;
   end
@@ -89,7 +106,6 @@ module sar_control_tb;
   int   releases = 0;
   int   wakes = 0;
   time  ready_rose;
-  time  sample_edge;
 
   assign awake = rst_n && !pd;
 
@@ -109,7 +125,10 @@ module sar_control_tb;
 
   always @(negedge ready) check(!awake, "ready fell while awake");
 
-  always @(negedge cm) sample_edge = $time;
+  always @(negedge cm) begin
+    sample_edge = $time;
+    decisions_since_sample = 0;
+  end
 
   // end of a conversion: cm closes on the final code and the input gates follow it
   int    ends = 0;
@@ -186,6 +205,8 @@ module sar_control_tb;
         seen = 1'b1;
         code = data;
         check(ready, "valid without ready");
+        check($time - 1 - sample_edge == 17 * PERIOD,
+              $sformatf("valid %0t ns after the sampling edge, not 17 cycles", $time - 1 - sample_edge));
       end
     end
   endtask
@@ -195,7 +216,7 @@ module sar_control_tb;
     evaluations = 0;
     @(negedge clk) start = 1'b1;
     @(negedge clk) start = 1'b0;
-    first_valid(14, code, seen);
+    first_valid(22, code, seen);
   endtask
 
   int code;
@@ -246,7 +267,7 @@ module sar_control_tb;
     check(smp_fall - cm_fall > PERIOD * 0.4 && smp_fall - cm_fall < PERIOD * 0.6, "smp did not fall half a cycle after cm");
     #(PERIOD * 0.2);
     vin = 180.5 * LSB;
-    first_valid(12, code, seen);
+    first_valid(20, code, seen);
     check(seen && code == 77, $sformatf("level 77, moved to 180 after sampling, converted to %0d", code));
 
     // pd during a conversion abandons it
@@ -280,7 +301,7 @@ module sar_control_tb;
     @(negedge clk) start = 1'b1;
     @(negedge clk) start = 1'b0;
     check(!ready && dac == 0, "conversion began before ready");
-    first_valid(40, code, seen);
+    first_valid(48, code, seen);
     check(seen && code == 150, "the waiting start was lost or wrong");
     check(sample_edge - ready_rose == PERIOD,
           $sformatf("the waiting start was sampled %0d ns after ready rose", $signed(sample_edge - ready_rose)));
@@ -298,7 +319,7 @@ module sar_control_tb;
     clk_run = 1'b1;
     set_level(255);
     start = 1'b1;
-    first_valid(45, code, seen);
+    first_valid(55, code, seen);
     start = 1'b0;
     check(seen && code == 255, $sformatf("first code after a stopped-clock sleep is %0d", code));
 
@@ -309,7 +330,7 @@ module sar_control_tb;
     cycles(3);
     @(negedge clk) clk_run = 1'b0;
     trial = dac;
-    pd = 1'b1;
+    #(PERIOD * 0.1) pd = 1'b1;
     #(PERIOD * 5);
     check(pd_a && cm && !smp && trial != 0 && dac == trial,
           $sformatf("stopped clock: pd left cm %b, dac %0d from %0d", cm, dac, trial));
@@ -353,6 +374,7 @@ module sar_control_tb;
     check(sequence_errors == 0,
           $sformatf("%0d errors in the end-of-conversion sequence, first %s", sequence_errors, first_sequence_error));
     check(stray_decisions == 0, $sformatf("%0d decisions outside a conversion", stray_decisions));
+    check(timing_errors == 0, $sformatf("%0d decisions off their edge, first %s", timing_errors, first_timing_error));
     check(wakes == releases && releases == 5, $sformatf("ready rose %0d times after %0d releases", wakes, releases));
     unknown += unknown_edges;
     check(unknown_edges == 0, $sformatf("%0d edges with an unknown output, first %s", unknown_edges, first_unknown));
