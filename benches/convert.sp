@@ -6,20 +6,20 @@ pavoc convert: eight dc levels at code centres and the two mid-scale codes, one 
 
 .control
 * a 50 ns step let the time step collapse on vref_in at tt once the array was extracted
-tran 10n 400u 0 20n
+tran 10n 502u 0 20n
 
 let supply = v(vdd)
 let half = vecmax(supply) / 2
 let residue = v(xadc.xanalog.top) - v(xadc.xanalog.hold)
 
 * valid pulses, each one clock period long
-meas tran valid_area integ v(valid) from=0 to=400u
+meas tran valid_area integ v(valid) from=0 to=502u
 let conversions = floor(valid_area / (2 * half * 2u) + 0.5)
-if conversions gt 11
-  let conversions = 11
+if conversions gt 10
+  let conversions = 10
 end
 
-* conversion k: its sampling edge e0 is 18 us before the edge that raises valid.
+* conversion k: its sampling edge e0 is 34 us before the edge that raises valid.
 * The top plate's jump when the input gates hand the plates to the msb trial gives
 * the attenuation, and with vrefp the lsb step on the top plate.
 let levels = vector(10)
@@ -35,25 +35,26 @@ let levels[8] = 127
 let levels[9] = 128
 let codes = vector(10) * 0
 let errors = vector(10) * 0
-let converted = vector(11) * 0
+let converted = vector(10) * 0
 let stepped = 1
 let excursion = 0
 let k = 1
 while k le conversions
   meas tran valid_at when v(valid)=$&half rise=$&k
   let last_edge = floor((valid_at - 1u) / 2u) * 2u + 1u
-  let e0 = last_edge - 18u
+  let e0 = last_edge - 34u
 
-  * Each valid goes to the level whose start pulse (every 24 us from 60 us) came just
+  * Each valid goes to the level whose start pulse (every 38 us from 60 us) came just
   * before its sampling edge, so a lost conversion leaves only its own level without figures.
-  let slot = floor((e0 - 61u) / 24u + 0.5)
-  if (slot ge 0) and (slot le 10)
+  let slot = floor((e0 - 61u) / 38u + 0.5)
+  if (slot ge 0) and (slot le 9)
     let converted[slot] = 1
   end
 
-  * vrefp after the conversion against its tracking value before it
+  * vrefp after the conversion against its tracking value before it. The window stops
+  * 20 ns short of 5 us, where the gates of the next level's conversion open onto the msb trial.
   let track_time = e0 - 20n
-  let window_end = last_edge + 5u
+  let window_end = last_edge + 5u - 20n
   meas tran vrefp_track find v(xadc.xanalog.vrefp) at=$&track_time
   meas tran vrefp_high max v(xadc.xanalog.vrefp) from=$&last_edge to=$&window_end
   meas tran vrefp_low min v(xadc.xanalog.vrefp) from=$&last_edge to=$&window_end
@@ -72,7 +73,7 @@ while k le conversions
   * residue before the lsb decision, in lsb of the measured step
   if (slot ge 0) and (slot le 7)
     let before_gates = e0 + 1u - 20n
-    let before_msb = e0 + 3u - 20n
+    let before_msb = e0 + 5u - 20n
     let before_lsb = last_edge - 1u - 20n
     meas tran vin_sampled find v(vin) at=$&e0
     meas tran tracking find residue at=$&before_gates
@@ -98,7 +99,7 @@ while k le conversions
   * decision at full scale: the largest departure of the residue from its value
   * before the evaluation, with its sign, while the comparator evaluates
   if (slot eq 9) or (slot eq 7)
-    let eval_start = e0 + 3u
+    let eval_start = e0 + 5u
     if slot eq 7
       let eval_start = last_edge - 1u
     end
@@ -144,10 +145,10 @@ end
 
 * one whole frame of the 10 ks/s rate
 meas tran ready_at when v(ready)=$&half rise=1
-meas tran idd_avg avg i(vdd) from=300u to=400u
-meas tran top_min_v min v(xadc.xanalog.top) from=$&ready_at to=400u
-meas tran vrefp_v find v(xadc.xanalog.vrefp) at=298u
-meas tran vcm_v find v(xadc.xanalog.vcm) at=298u
+meas tran idd_avg avg i(vdd) from=402u to=502u
+meas tran top_min_v min v(xadc.xanalog.top) from=$&ready_at to=502u
+meas tran vrefp_v find v(xadc.xanalog.vrefp) at=402u
+meas tran vcm_v find v(xadc.xanalog.vcm) at=402u
 let ready_us = ready_at * 1e6
 let power_uw = -idd_avg * 2 * half * 1e6
 let vrefp_excursion_mv = excursion * 1e3

@@ -37,8 +37,10 @@ xadc vin vref_in clk rst_n start pd data7 data6 data5 data4 data3 data2 data1 da
 * and ready stayed low and the analog part asleep from 75 us to the release at 170 us,
 * all with the clock stopped
 .control
-* a 50 ns step, and then a 20 ns step, let the time step collapse at ss_cold in the first decisions
-tran 10n 260u 0 10n
+* a 50 ns step, and then a 20 ns step, let the time step collapse at ss_cold in the first decisions.
+* The run ends just after a first valid at the row's limit of 100 us would fall, so a late wake
+* still prints its figure.
+tran 10n 274u 0 10n
 
 * the waveform for the datasheet
 wrdata wake_waveform.txt v(pd) v(xadc.xanalog.vrefp) v(ready) v(valid)

@@ -17,21 +17,20 @@ x6 r5 r6 convert_conversion k=6 code=182 error={convert_error6}
 x7 r6 r7 convert_conversion k=7 code=219 error={convert_error7}
 x8 r7 r8 convert_conversion k=8 code=255 error={convert_error8}
 x9 r8 r9 convert_conversion k=9 code=127 error=0
-x10 r9 r10 convert_conversion k=10 code=128 error=0
-x11 r10 vss convert_conversion k=11 code=128 error=0
+x10 r9 vss convert_conversion k=10 code=128 error=0
 .ends pavoc_analog
 
-* residue of conversion k, which samples at e0 = 37 us + 24 us k. It is 0 while tracking,
+* residue of conversion k, which samples at e0 = 23 us + 38 us k. It is 0 while tracking,
 * convert_attenuation*(vrefp/2 - vin) in the msb trial from e0 + 1 us, and the bit 6 trial's
-* residue after the msb evaluation. In the lsb trial from e0 + 16 us it is the ideal residue
-* plus error, in lsb of the step convert_attenuation*vrefp/256, and once the conversion ends
-* at e0 + 18 us the final residue. It is 0 again a clock period later.
+* residue after the msb decision at e0 + 6 us. In the lsb trial from e0 + 30 us it is the ideal
+* residue plus error, in lsb of the step convert_attenuation*vrefp/256, and once the conversion
+* ends at e0 + 34 us the final residue. It is 0 again a clock period later.
 .subckt convert_conversion plus minus k=1 code=0 error=0
-.param e0={37u + 24u*k} vin={(code + 0.5)*lsb} step={convert_attenuation*convert_vrefp/256}
+.param e0={23u + 38u*k} vin={(code + 0.5)*lsb} step={convert_attenuation*convert_vrefp/256}
 .param msb={convert_attenuation*(convert_vrefp/2 - vin)}
 .param bit6={step*(128*bitof(code, 7) + 64) - convert_attenuation*vin}
 .param lsb_trial={step*(0.5 - bitof(code, 0) + error)} final={step*(error - 0.5)}
-vresidue plus minus pwl(0 0 {e0 + 1u} 0 {e0 + 1.001u} {msb} {e0 + 4u} {msb} {e0 + 4.001u} {bit6}
-+ {e0 + 16u} {bit6} {e0 + 16.001u} {lsb_trial} {e0 + 18u} {lsb_trial} {e0 + 18.001u} {final}
-+ {e0 + 20u} {final} {e0 + 20.001u} 0)
+vresidue plus minus pwl(0 0 {e0 + 1u} 0 {e0 + 1.001u} {msb} {e0 + 6u} {msb} {e0 + 6.001u} {bit6}
++ {e0 + 30u} {bit6} {e0 + 30.001u} {lsb_trial} {e0 + 34u} {lsb_trial} {e0 + 34.001u} {final}
++ {e0 + 36u} {final} {e0 + 36.001u} 0)
 .ends convert_conversion

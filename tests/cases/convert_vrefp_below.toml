@@ -4,17 +4,17 @@ replace = "../spice/pavoc.spice"
 stand_in = ["pavoc.spice", "convert_script.spice", "convert_analog.spice"]
 circuit = """
 .param pavoc_sleeps=1 pavoc_sleep_from=0 pavoc_stuck_bit=-1 pavoc_stuck_level=0 pavoc_supply=3.9u
-.param convert_first_valid=80u convert_valids=11
+.param convert_first_valid=96u convert_valids=10
 .param convert_code1=0 convert_code2=36 convert_code3=73 convert_code4=109 convert_code5=146 convert_code6=182
-.param convert_code7=219 convert_code8=255 convert_code9=127 convert_code10=128 convert_code11=150
+.param convert_code7=219 convert_code8=255 convert_code9=127 convert_code10=128
 .param convert_vrefp=0.8 convert_attenuation=0.9 convert_hold=0.4
 .param convert_error1=0 convert_error2=0 convert_error3=0 convert_error4=0
 .param convert_error5=0 convert_error6=0 convert_error7=0 convert_error8=0
-* conversion k ends at 55 us + 24 us k and samples again 6 us later
+* conversion k ends at 57 us + 38 us k and samples again 4 us later
 .subckt convert_events top vrefp vss
 vtop top vss 0
-vvrefp vrefp vss pwl(0 0 79.05u 0 79.1u 3.3m 79.15u 0 132.2u 0 132.5u 14m 132.8u 0
-+ 150.85u 0 150.9u 11m 150.95u 0 323.8u 0 323.9u -8.7m)
+vvrefp vrefp vss pwl(0 0 95.05u 0 95.1u 3.3m 95.15u 0 176.2u 0 176.5u 14m 176.8u 0
++ 208.85u 0 208.9u 11m 208.95u 0 441.8u 0 441.9u -8.7m)
 .ends convert_events
 """
 

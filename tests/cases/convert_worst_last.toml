@@ -4,9 +4,9 @@ replace = "../spice/pavoc.spice"
 stand_in = ["pavoc.spice", "convert_script.spice"]
 circuit = """
 .param pavoc_sleeps=1 pavoc_sleep_from=0 pavoc_stuck_bit=-1 pavoc_stuck_level=0 pavoc_supply=3.9u
-.param convert_first_valid=80u convert_valids=11
+.param convert_first_valid=96u convert_valids=10
 .param convert_code1=1 convert_code2=38 convert_code3=70 convert_code4=113 convert_code5=141 convert_code6=188
-.param convert_code7=212 convert_code8=247 convert_code9=126 convert_code10=131 convert_code11=150
+.param convert_code7=212 convert_code8=247 convert_code9=126 convert_code10=131
 """
 
 [expect]

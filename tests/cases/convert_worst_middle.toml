@@ -4,9 +4,9 @@ replace = "../spice/pavoc.spice"
 stand_in = ["pavoc.spice", "convert_script.spice"]
 circuit = """
 .param pavoc_sleeps=1 pavoc_sleep_from=0 pavoc_stuck_bit=-1 pavoc_stuck_level=0 pavoc_supply=3.9u
-.param convert_first_valid=80u convert_valids=11
+.param convert_first_valid=96u convert_valids=10
 .param convert_code1=1 convert_code2=34 convert_code3=76 convert_code4=100 convert_code5=150 convert_code6=179
-.param convert_code7=221 convert_code8=254 convert_code9=127 convert_code10=128 convert_code11=150
+.param convert_code7=221 convert_code8=254 convert_code9=127 convert_code10=128
 """
 
 [expect]

@@ -4,8 +4,8 @@ replace = "../spice/pavoc.spice"
 stand_in = ["pavoc.spice", "wake_script.spice"]
 circuit = """
 .param pavoc_sleeps=1 pavoc_sleep_from=0 pavoc_stuck_bit=-1 pavoc_stuck_level=0 pavoc_supply=1u
-.param wake_ready_falls=70u wake_ready_asleep=0 wake_valid_at=241u wake_code_before=100 wake_code_first=254 wake_code_second=255
+.param wake_ready_falls=70u wake_ready_asleep=0 wake_valid_at=257u wake_code_before=100 wake_code_first=254 wake_code_second=255
 """
 
 [expect]
-first_valid_us = [70.9975, 0.005]
+first_valid_us = [86.9975, 0.005]
