@@ -64,6 +64,75 @@ Icarus and $isunknown
    reset test failed on known outputs. The testbench gathers the outputs in one
    vector and tests its reduction XOR against x.
 
+Real-number model
+-----------------
+
+Sampling noise in the ideal known-answer test
+   The model driven as an ideal quantizer read 49.66 dB, not 49.8 dB, because
+   the kT/C noise of its 256 fF array (0.17 mV at 0 C) was still drawn. The
+   ideal parameter set in tests/cases/model_ideal.par takes the temperature to
+   absolute zero, so the known answer has no noise at all, and then reads
+   49.80 dB.
+
+Charge of a trial from vrefp
+   The first model took the charge that vrefp gives a trial as the change of
+   charge on every plate that vrefp holds before and after it. A plate that
+   leaves vrefp takes its charge to vss, so the net was about six times too
+   small for the trial after a rejected MSB (0.085 pC against 0.5 pC), and the
+   settling error was scaled from the wrong charge. The model now counts only
+   the plates that vrefp holds after the edge, each from its previous voltage
+   across the array.
+
+A parameter given twice
+   The parameter reader counted lines, so a file with c_b1 twice and no c_b0
+   was read with c_b0 at zero. A mutated copy of the logic bench's parameter
+   file showed it. The reader now stops at a name given twice, and
+   tests/model_cases.py holds the case.
+
+Settling instants of the block run
+   The first block run read vrefp 1 us after the input gates open, but the MSB
+   is decided a full cycle later. It now reads vrefp at the instants where
+   sar_control decides the MSB and the trial after it.
+
+The code vector in the agreement deck
+   The agreement deck named its rounded code code, which shadowed the code node
+   that readout.spice builds, so every read after the first failed. It is now
+   level_code.
+
+Leakage over the longer conversion
+   With two cycles a bit the top plate floats for 34 us instead of 18 us. At
+   ff_hot the input pair's gate leakage on the top plate reaches 1.65 nA at
+   0 V against 0.38 nA on the hold node, so the charge lost during the first
+   trials grows with the conversion. The model's SNDR at ff_hot fell from
+   49.0 dB to 47.7 dB, with INL 0.83 LSB, which meets the 45 dB row and
+   misses the 48 dB stretch line.
+
+Hardened control logic
+----------------------
+
+Input delay of pd and rst_n
+   The first flow run missed setup by 0.39 ns with a 50 % input delay on every
+   host input, because pd and rst_n also release the register that drives smp
+   on the falling edge. Their input delay is 25 % of the period.
+
+Logic power
+   The flow's power report gives 1.38 uW at 10 kS/s against the 0.7 uW budget
+   line. With no data activity at all it is still 1.28 uW: the 34 flip-flops'
+   clock pins take about 51 fJ a cycle each, not 35 fJ, and the clock tree
+   0.38 uW. No row covers the logic power. With the analog figure the macro
+   stays under 8 uW at tt.
+
+Wake count in the logic testbench
+   The testbench accepted ready one cycle late after the first reset. The
+   planted fault ready_one_cycle_late passed it. Every rise of ready is now
+   checked to come exactly 26 clock edges after its release.
+
+Decision on the edge that stops the clock
+   With two cycles a bit, the testbench's stopped-clock case raised pd in the
+   same instant as a comparator clock edge, and its check of decisions outside
+   a conversion counted one. pd now rises a tenth of a cycle after that edge,
+   as a host's asynchronous pd would.
+
 Benches
 -------
 
@@ -234,6 +303,29 @@ Tracking load on vcm
    While cm is high the top plate and the hold capacitor (about 4.6 pF) hang on
    vcm and cut the buffer's feedback factor above about 200 kHz, so tracking is
    the worst of the load states. buffer_loop includes it.
+
+vrefp after the trial that follows a rejected MSB
+   The model bench's block run of the reference with the real DAC load (schematic
+   cells, extracted array) found vrefp 8.3 mV low at tt and 117 mV high at
+   ss_cold 1 us after the trial that follows a rejected MSB, which draws about
+   0.5 pC. At ss_cold the class-A output stage slews vrefp down to 0.6 V for
+   0.3 us, and the NMOS sink, cut off meanwhile, lets it overshoot to 0.92 V
+   before the loop recovers. With one clock cycle a bit that trial had only
+   1 us. The model gave 31.6 dB at ss_cold with 80 missing codes, and
+   whole-circuit runs of four levels each (extracted array, made outside CI
+   with the agreement deck's stimulus) converted 63.5 LSB as 64 and 159.5 LSB as 160 at tt, and
+   64.5 LSB as 63 at ss_cold. The eight levels of convert sit away from those
+   thresholds, which is why they all converted exactly. Two attempts on the
+   buffer itself, both on the block run at ss_cold: twice the input pair's tail
+   current left 106 mV, and half as much again of the output stage's current
+   left 15 mV and, by estimate, would have raised the analog power to about
+   6.5 uW. Each bit now
+   takes two clock cycles instead, which the 50-cycle frame allows: the trial
+   is set on a rising edge and the comparator evaluates in the low half of the
+   next cycle, so each trial has 3 us and the MSB 4 us. The same block run then
+   reads 0.008 mV at tt and 0.007 mV at ss_cold, and the model gives 49.7 dB at
+   both. A conversion takes 17 cycles, and the first valid code after pd
+   release comes about 16 us later.
 
 Comparator
 ----------

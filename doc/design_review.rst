@@ -69,7 +69,8 @@ simulation as each part was built. No limit of the specification was eased.
        flip-flops at 500 kHz is 0.7 uW).
      - low
      - Budget line corrected. No row is broken.
-     - the flow's power report (not built yet)
+     - the flow's power report: 1.38 uW at 10 kS/s, above the corrected line
+       too (design notes, Logic power)
    * - S1
      - Kickback cannot cancel when vrefp has no decoupling. The units on
        vrefp move with the buffer's output impedance during a decision, so at
@@ -168,9 +169,12 @@ named in the README's results unless a row says otherwise.
    * - E3
      - comp_clk is eval AND NOT clk, which a hardened netlist can glitch.
      - medium
-     - Open. The comparator clock moves to the kit's clock-gating cell with
-       the hardened logic.
-     - the flow's timing report and the logic bench, not built yet
+     - The comparator clock comes from the kit's clock gate sg13g2_lgcp_1 on
+       the inverted clock with eval as its gate, kept through synthesis and
+       routing. Fixed.
+     - the flow bench (worst_slack_ns, and a check that the routed netlist
+       holds the gate); the logic bench, which checks every decision's
+       instant
    * - E4
      - The project's own measurements had no known-answer tests.
      - medium
@@ -183,8 +187,9 @@ named in the README's results unless a row says otherwise.
      - At exactly 10 kS/s the sine record holds 103.014 cycles, so an ideal
        quantizer reads 31.6 dB without a window.
      - high
-     - Open. The model bench will clock sar_control at 1.99972 us.
-     - the model bench and its known-answer test, not built yet
+     - The model bench clocks sar_control at 1.99972 us. Fixed.
+     - tests/model_cases.py: the model as an ideal quantizer reads 49.80 dB
+       in the bench as built, the same record at exactly 10 kS/s 31.59 dB
    * - F2
      - A TopMetal1 grid over bare Metal4 buses puts the MSB carry several LSB
        off.
