@@ -100,12 +100,17 @@ The code vector in the agreement deck
    level_code.
 
 Leakage over the longer conversion
-   With two cycles a bit the top plate floats for 34 us instead of 18 us. At
-   ff_hot the input pair's gate leakage on the top plate reaches 1.65 nA at
-   0 V against 0.38 nA on the hold node, so the charge lost during the first
-   trials grows with the conversion. The model's SNDR at ff_hot fell from
-   49.0 dB to 47.7 dB, with INL 0.83 LSB, which meets the 45 dB row and
-   misses the 48 dB stretch line.
+   With two cycles a bit the top plate floats for 34 us instead of 18 us, and
+   the model's SNDR at ff_hot fell from 49.0 dB to 47.7 dB, with INL 0.83 LSB.
+   The block run had taken the leakage as the mean of two DC states, the
+   comparator in reset and the comparator evaluating with its latch held in
+   precharge, which gave up to 1.65 nA on the top plate at 0 V. A real
+   evaluation does not stay in that state, because the stop devices cut the
+   tail once the latch has decided. A transient of the comparator at ff_hot
+   (outside CI) put the mean at tens of pA. The block run now clocks the
+   comparator as a conversion does, 1 us of evaluation in every 4 us, and
+   averages the input currents over whole periods. The top plate's current is
+   then at most 0.13 nA at ff_hot, and the model reads 49.6 dB there.
 
 Hardened control logic
 ----------------------

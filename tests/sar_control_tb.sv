@@ -323,6 +323,9 @@ module sar_control_tb;
     start = 1'b0;
     check(seen && code == 255, $sformatf("first code after a stopped-clock sleep is %0d", code));
 
+    // a start held high converts again at the end of each conversion, so the last one ends first
+    cycles(18);
+
     // pd during a conversion with the clock stopped: the code stays until the clock returns
     set_level(90);
     @(negedge clk) start = 1'b1;

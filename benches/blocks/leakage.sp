@@ -1,4 +1,4 @@
-model blocks: gate leakage of the comparator inputs and the open cm_switch
+model blocks: gate leakage of the comparator inputs and the open cm_switch during a conversion
 
 .param vcm={0.8*vref}
 
@@ -6,45 +6,40 @@ vdd vdd 0 {vdd}
 vcmsw cm 0 0
 vcommon vcm 0 {vcm}
 
-* One copy sits in reset (clk low) and one in evaluation (clk high), both on the swept
-* nodes. Each sense source carries the current that leaves its node into its copy.
-vtop top 0 {vcm}
-vhold hold 0 {vcm}
-vtop_reset top top_reset 0
-vhold_reset hold hold_reset 0
-vtop_eval top top_eval 0
-vhold_eval hold hold_eval 0
+* The comparator is clocked as sar_control clocks it in a conversion, 1 us of evaluation in
+* every 4 us. After a first period to settle, the top plate steps through 0 to 0.8 V, one
+* step a period, and the hold node sits on vcm. Each sense source carries the current that
+* leaves its node.
+vtop top_source 0 pwl(0 0 8u 0 8.001u 0.1 12u 0.1 12.001u 0.2 16u 0.2 16.001u 0.3 20u 0.3 20.001u 0.4
++ 24u 0.4 24.001u 0.5 28u 0.5 28.001u 0.6 32u 0.6 32.001u 0.7 36u 0.7 36.001u 0.8)
+vtop_sense top_source top 0
+vhold hold_source 0 {vcm}
+vhold_sense hold_source hold 0
+vclk clk 0 pulse(0 {vdd} 2u 5n 5n 995n 4u)
 
-vclk_reset clk_reset 0 0
-xcm_reset top_reset hold_reset vcm cm vdd 0 cm_switch
-xcomparator_reset clk_reset top_reset hold_reset out_reset vdd 0 comparator
+xcm top hold vcm cm vdd 0 cm_switch
+xcomparator clk top hold out vdd 0 comparator
+xout out 0 cparasitic c=5f
 
-vclk_eval clk_eval 0 {vdd}
-xcm_eval top_eval hold_eval vcm cm vdd 0 cm_switch
-xcomparator_eval clk_eval top_eval hold_eval out_eval vdd 0 comparator
-
-* The evaluating copy has its latch held in precharge. Left free, the dc latch settles to
-* one side and its stop devices cut the tail, which a 1 us evaluation never reaches, so
-* the input pair would see a tail floating on leakage alone.
-vlatch_x xcomparator_eval.x 0 {vdd}
-vlatch_y xcomparator_eval.y 0 {vdd}
-
-* the output latches have no defined state with both inputs idle
-.nodeset v(xcomparator_reset.q)=0 v(xcomparator_reset.qb)={vdd}
-.nodeset v(xcomparator_eval.q)=0 v(xcomparator_eval.qb)={vdd}
+* the output latch has no defined state with both inputs idle
+.nodeset v(xcomparator.q)=0 v(xcomparator.qb)={vdd}
 
 .control
-dc vtop 0 0.8 0.1
-let top = (i(vtop_reset) + i(vtop_eval)) / 2
-let hold = (i(vhold_reset) + i(vhold_eval)) / 2
-let points = length(top)
+save v(vdd) i(vtop_sense) i(vhold_sense)
+tran 2n 40u
+
+* Each average spans one period but its first 0.2 us, so the step's own charge is left
+* out, while the charge that the clock edges move in and out of the inputs cancels.
+let points = 9
 echo "leak_points = $&points"
 let k = 0
 while k lt points
-  let value = top[k]
-  echo "leak_top_a_$&k = $&value"
-  let value = hold[k]
-  echo "leak_hold_a_$&k = $&value"
+  let from = (k + 1) * 4u + 0.2u
+  let to = (k + 2) * 4u - 1n
+  meas tran top_current avg i(vtop_sense) from=$&from to=$&to
+  meas tran hold_current avg i(vhold_sense) from=$&from to=$&to
+  echo "leak_top_a_$&k = $&top_current"
+  echo "leak_hold_a_$&k = $&hold_current"
   let k = k + 1
 end
 .endc
