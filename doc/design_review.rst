@@ -219,3 +219,67 @@ named in the README's results unless a row says otherwise.
      - pd and reset close cm at once and leave the code until a clock edge in
        power-down. Fixed.
      - tests/sar_control_tb.sv (pd and reset during a conversion)
+
+Review of the two-cycle bit timing
+----------------------------------
+
+The model bench's block run of the reference found vrefp still 8.3 mV low at
+tt and 117 mV high at ss_cold 1 us after the trial that follows a rejected
+MSB, and whole-circuit runs of single levels confirmed codes one high (the
+design notes, section vrefp after the trial that follows a rejected MSB).
+Each bit therefore takes two clock cycles. One reviewer, who had no part in
+the change and had the specification, the plan and the changed files, worked
+cases through it by hand, in Icarus on copies of the RTL and in short ngspice
+runs of their own. No requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 20
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+   * - G1
+     - The model charged the top plate with the mean of a reset state and a
+       DC evaluation state with the latch held in precharge (2.3 nA at ff_hot
+       near 0 V), over a conversion now 34 us long. It read 47.65 dB at ff_hot,
+       and with comparator seeds 9, 12 or 17 code 255 read 253, two codes from
+       the transistors. A transient of the comparator gives about 35 pA.
+     - medium
+     - The leakage block run clocks the comparator as a conversion does and
+       averages whole periods. Fixed.
+     - model at ff_hot (model_sndr, 49.6 dB), agreement
+   * - G2
+     - convert grows from 400 us to 502 us, about 27 minutes a run at
+       ss_cold, and agreement runs 366 us on transistors at three corners,
+       about 217 of the 240 CPU minutes that 8 cores give in 30 minutes.
+     - medium
+     - Kept: the levels need 38 us each, and the power frame is the tenth
+       level's slot. The measured times are in the README.
+     - CI wall time in the README
+   * - G3
+     - A start that arrives during a conversion is ignored, for 17 cycles
+       after the sampling edge instead of 9. The logic testbench's held start
+       left a conversion running into its next case.
+     - low
+     - The minimum start spacing of 18 cycles is given in the datasheet. The
+       testbench waits for a held start's last conversion to end.
+     - tests/sar_control_tb.sv
+   * - G4
+     - The README and the datasheet still described one cycle a bit and a
+       71 us wake.
+     - low
+     - Updated from the CI run.
+     - README and datasheet
+
+Checked and found fine by the reviewer: every trial has 3 us and the MSB 4 us;
+no trial draws more than the 0.46 pC of the trial after a rejected MSB (MSB
+0.39 pC, bit 5 0.30 pC at ff_hot); vrefp is within 0.1 LSB 2.2 us after that
+trial at ss_cold; the first valid code after pd release comes at most 88 us
+after it at ss_cold; pd and rst_n at every eighth of a cycle over 36 cycles
+gave no valid from an abandoned conversion and no comparator pulse outside a
+conversion; the clock gate cannot glitch, because eval changes only while clk
+is high; the kick and the LSB residue on transistors moved by less than
+0.13 mV at ff_hot.
