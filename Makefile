@@ -117,7 +117,7 @@ test: netlists cosim layout check
 
 # crossings of the supply, temperature and passive ranges, one nominal run each, never run by CI
 CROSSINGS := ss_cold_high ff_hot_low ss_cold_bcs ff_hot_wcs
-CROSSING_BENCHES ?= offset buffer_loop bias_start wake convert
+CROSSING_BENCHES ?= offset buffer_loop bias_start wake convert model
 CROSSING_JOBS ?= 2
 CROSSING_LOGS := $(foreach bench,$(CROSSING_BENCHES),$(CROSSINGS:%=build/crossings/$(bench)/%.log))
 

@@ -13,11 +13,13 @@ cap_cmim units while the top plate and a matched hold capacitor sit on the
 0.4 V common mode. The rising clock edge that takes start opens both
 common-mode switches together, which is the sampling instant, and loads the
 MSB trial. The input gates open half a clock cycle later and the bottom plates
-go straight to the first trial. Each of the eight bits then takes one clock
-cycle: the trial is set on the rising edge, the comparator evaluates while the
-clock is low, and its latched decision is registered on the next rising edge.
-The code appears on data[7:0] with valid high for one cycle, ten cycles (20 us)
-after start. The edge that ends the conversion closes both common-mode
+go straight to the first trial. Each of the eight bits then takes two clock
+cycles: the trial is set on a rising edge, the comparator evaluates in the
+low half of the next cycle, and its latched decision is registered on the
+rising edge after that, which sets the next trial. vrefp therefore has 3 us
+to recover from each trial's charge, and 4 us from the MSB's. The code
+appears on data[7:0] with valid high for one cycle, 17 cycles (34 us) after
+the sampling edge. The edge that ends the conversion closes both common-mode
 switches while the bottom plates still hold the final code, so the top plate,
 then within about one LSB of the common mode, barely moves. Half a cycle later
 the input gates take the bottom plates from the code straight back to vin, and
@@ -26,7 +28,34 @@ edge loads the MSB trial.
 
 The full scale is the output of the reference buffer (vrefp), 1.6 times
 vref_in, and the common mode is half of it. A conversion draws its charge from
-vrefp, and the buffer restores it within the clock cycle.
+vrefp, up to about 0.5 pC for the trial that follows a rejected MSB.
+
+Timing
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - Clock edge, from the sampling edge e0
+   * - start sampled, cm opens, MSB trial loaded
+     - e0 (rising)
+   * - input gates open (smp low)
+     - e0 + 0.5 cycle
+   * - bit i decided (i = 0 for the MSB)
+     - comparator from e0 + 2.5 + 2i cycles, registered at e0 + 3 + 2i
+   * - data updated, valid high for one cycle, cm closes
+     - e0 + 17 cycles
+   * - input gates close
+     - e0 + 17.5 cycles
+   * - earliest next sampling edge
+     - e0 + 18 cycles
+   * - ready after pd falls or rst_n rises
+     - 26 cycles (2 to synchronise, 24 to wake)
+
+A start sampled during a conversion is ignored, so starts must be at least 18
+cycles apart. At 500 kHz one start every 50 cycles gives 10 kS/s. A start
+taken before ready is held until ready rises.
 
 Power-down and wake
 -------------------

@@ -12,6 +12,7 @@ BENCHES = {
     "wake": (["first_valid_us"], "wake_time"),
     "convert": (["max_error_lsb", "max_residue_error_lsb", "kick_128_mv", "kick_255_mv",
                  "vrefp_excursion_mv", "top_min_v", "power_uw"], "levels"),
+    "model": (["sndr_db", "dnl_max_lsb", "inl_max_lsb"], "model_sndr"),
 }
 
 FIGURE = re.compile(r"^[A-Za-z_]\w*=\S+$")
@@ -45,7 +46,9 @@ def read_run(log, bench, crossing):
             run["seconds"] = int(line.split("=")[1])
         elif line.startswith("crossing_commit = "):
             run["commit"] = line.split("=")[1].strip()
-    deck_log = log.parent / crossing / "spec" / bench / crossing / "run.log"
+    # a deck's log, or a command bench's
+    folder = log.parent / crossing / "spec" / bench / crossing
+    deck_log = folder / "run.log" if (folder / "run.log").exists() else folder / "command.log"
     if run["figures"] and deck_log.exists():
         for deck_line in deck_log.read_text(errors="replace").splitlines():
             echoed = ECHO.match(deck_line.strip())

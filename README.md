@@ -65,16 +65,18 @@ The power at ss_cold and ff_hot is printed by the same bench; the row holds at t
 | valid | output | high for one cycle when data is new |
 | ready | output | high once the wake time has elapsed |
 
-A conversion takes 10 clock cycles. The rising edge that takes start opens the common-mode switches (the sampling instant) and sets the MSB trial, which the input gates release half a cycle later. Each bit takes one cycle, with the comparator evaluating in the low half. The edge that ends a conversion closes the common-mode switches while the bottom plates still hold the final code, and the input gates take them back to vin half a cycle later. The code is cleared only by the first clock edge in power-down and replaced by the MSB trial at the next sampling edge. After pd falls, or rst_n rises with pd low, ready rises after 2 synchroniser cycles and 24 wake cycles (52 us). A start that arrives earlier waits for ready. pd raised during a conversion abandons it, and no valid follows. pd or rst_n closes the common-mode switches at once but leaves the code on the bottom plates until a clock edge, so the plates follow vrefp down with the buffer.
+A conversion takes 17 clock cycles. The rising edge that takes start opens the common-mode switches (the sampling instant) and sets the MSB trial, which the input gates release half a cycle later. Each bit takes two cycles: the trial is set on a rising edge and the comparator evaluates in the low half of the next cycle, so vrefp has 3 us to recover from each trial (4 us from the MSB). The edge that ends a conversion closes the common-mode switches while the bottom plates still hold the final code, and the input gates take them back to vin half a cycle later. A start that arrives during a conversion is ignored, so starts must be at least 18 cycles apart. The code is cleared only by the first clock edge in power-down and replaced by the MSB trial at the next sampling edge. After pd falls, or rst_n rises with pd low, ready rises after 2 synchroniser cycles and 24 wake cycles (52 us). A start that arrives earlier waits for ready. pd raised during a conversion abandons it, and no valid follows. pd or rst_n closes the common-mode switches at once but leaves the code on the bottom plates until a clock edge, so the plates follow vrefp down with the buffer.
 
 ## Building and testing
 
 The project needs these tools, all on the chip machine image:
 
 - `signoff`, the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in signoff/pending.
-- ngspice 45 with d_cosim and `vlnggen`, Verilator, Icarus Verilog, xschem, and the IHP SG13G2 kit (ihp-sg13g2 0.3.0) under `$PDK_ROOT`.
+- ngspice 45 with d_cosim and `vlnggen`, Verilator, Icarus Verilog, xschem, Magic, and the IHP SG13G2 kit (ihp-sg13g2 0.3.0) under `$PDK_ROOT`, whose standard-cell Verilog gives sar_control its clock gate.
+- OpenROAD with Yosys and OpenROAD-flow-scripts under `$FLOW_HOME`, for the control logic's flow.
+- Python 3 with numpy, for the model bench's spectrum and code density.
 
-`make` netlists the leaf cells from cells/, builds the Verilator library of sar_control, draws the DAC array (`make layout`, GDS in build/gds/) and converts the eight levels at the typical corner, printing the codes. `make plots` draws doc/dac_array.png from the built GDS. `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges and writes build/crossings/results.md; CI does not run it. `make test` is the test command: the project's own checks (`make check`: generated schematics against their generators, Verilator lint, the sar_control testbench in Icarus, and the known-answer cases of the benches' measurements), then `signoff run` on each configuration in signoff/, then the open items. `.ci/run` installs what CI needs and calls `make test`.
+`make` netlists the leaf cells from cells/, builds the Verilator library of sar_control, draws the DAC array (`make layout`, GDS in build/gds/) and converts the eight levels at the typical corner, printing the codes. `make flow` takes sar_control through the kit's stock OpenROAD flow in build/flow and prints its slack, violations, leakage and power. `make plots` draws the datasheet's pictures from a finished signoff run (`PLOT_RUN`, default build/signoff/pavoc) into doc/, installing matplotlib from the registry into build/plot_env; CI does not run it. `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges and writes build/crossings/results.md; CI does not run it either. `make test` is the test command: the project's own checks (`make check`: generated schematics against their generators, Verilator lint, the sar_control testbench in Icarus around the model, and the known-answer cases of the benches' and the model bench's measurements), then `signoff run` on each configuration in signoff/, then the open items. `.ci/run` installs what CI needs and calls `make test`.
 
 One bench at one corner runs with `signoff sim signoff/pavoc.toml BENCH --corner tt`.
 
@@ -97,7 +99,30 @@ The benches' own measurements (the offset search and its decision time, the DNL 
 
 The convert bench takes about 21 minutes a corner against the plan's 6-minute budget, since every transistor of the nine dac_switch cells and the kit buffers is simulated with PSP models. The planted fault tests/faults/startup_open.patch, which disconnects the start-up device of bias_ref, fails bias_startup in the signoff faults check. signoff/dac_array.toml checks the drawn array in the same CI run: the kit's KLayout DRC deck (0 errors, 7 s), LVS against the schematic with its ring of dummies (match), Magic's capacitance extraction, and dac_major_carry over 30 samples on the extracted array (worst 0.149 LSB). Its planted fault tests/faults/unit_on_wrong_bus.patch joins one unit of the drawn array to the wrong group's bus, and LVS catches it.
 
-Not simulated yet: the real-number model and its agreement with the transistors, the hardened control logic, and noise (.noise estimates). Every cell but the DAC array is simulated from its schematic with estimated wire loads; the array is extracted from its drawn layout.
+Noise is simulated nowhere in a transient: the comparator's noise in the model is an estimate from .noise. Every cell but the DAC array is simulated from its schematic with estimated wire loads; the array is extracted from its drawn layout.
+
+### Real-number model
+
+model/pavoc_model.sv is a real-number model of pavoc_analog with the same ports, driven by the real sar_control. On the sampling edge it stores the input with the sampling noise referred to it, sqrt(kT (1/C_top + 1/C_hold)) divided by the top-plate attenuation. During a conversion the top plate follows from charge conservation over the group capacitances and the node's whole capacitance, with vrefp short of its settled value by the reference's settling error at the decision instant, scaled by the charge that the trial draws. The top plate and the hold node lose the input pair's gate leakage, the top plate takes the comparator's kick residue after each decision, and the comparator adds its nominal offset and Gaussian noise from fixed seeds. The reference settles from pd release with the analog wake time.
+
+The model bench (benches/model.py sndr) takes every parameter from block runs at the corner, through the corner's header and netlist, in benches/blocks/ and benches/offset.sp:
+
+| parameter | block run |
+|---|---|
+| group capacitances, dummy, whole top and hold nodes | AC runs of dac_array (the extracted array) and of the top and hold nodes with the comparator, cm_switch and wire loads |
+| gate leakage of the top and hold nodes against the top plate's voltage | transient of the comparator and the open cm_switch, clocked as in a conversion, averaged over each 4 us period |
+| vrefp, vcm, analog wake time | pavoc_analog from pd release, tracking |
+| vrefp's settling error at the MSB's decision and at the next trial's | pavoc_analog through the MSB trial and the trial after it, with the input at code 0's centre |
+| nominal offset, kick residue | benches/offset.sp without mismatch |
+| comparator noise (an estimate) | .noise of the first stage held at an evaluation point, integrated to 1/(2 t_int), with t_int from a transient |
+
+It then clocks sar_control at 1.99972 us, so that a 50-cycle frame gives 10,001.4 S/s and 4096 samples of a 251.5 Hz full-scale sine hold exactly 103 cycles, and prints sndr_db, enob and sfdr_db from the coherent record with no window, and dnl_max_lsb, inl_max_lsb and missing_codes from the code density of a slow ramp of 8192 samples. The agreement bench (benches/model.py agreement) makes its own block runs, converts the eight levels on the transistors (benches/agreement.sp, the stimulus of convert) and on the model, and prints code_diff_lsb. `tests/model_cases.py` checks the measurements: the model as an ideal quantizer reads 49.80 dB in the bench as built, the same record at exactly 10 kS/s 31.59 dB, half the amplitude 43.77 dB, and a short, unterminated, miscounted, non-numeric or out-of-range record, a wrong signal bin, and a parameter file with a name missing or given twice are refused.
+
+### Control logic
+
+sar_control's comparator clock comes from the kit's clock gate sg13g2_lgcp_1 on the inverted clock with eval as its gate, which Icarus and Verilator simulate from the kit's Verilog. The logic testbench (tests/sar_control_tb.sv, run by `make logic`) drives sar_control around the model at the nominal parameters of tests/cases/model_nominal.par, which are the plan's design values typed in by hand (7.6 fF units, a 150 fF top-plate parasitic, vrefp 0.8 V, no leakage), not block runs. It checks the codes of twelve levels, eight decisions a conversion at their instants, valid, ready exactly 26 edges after each release, pd_a during a conversion, a start during wake, pd and reset in a conversion, sleep with the clock stopped, and unknown outputs from reset on.
+
+flow/ takes sar_control through the kit's stock OpenROAD flow (flow/run.sh, with flow/config.mk and flow/constraint.sdc) at 500 kHz, with CORNERS = slow fast, the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty and a 5 % derate. sg13g2_lgcp_1 is taken out of the platform's dont_use list. flow/report.tcl reads the routed design again with both corners and prints worst_slack_ns (setup and hold), violations (routing DRC, antenna, and max slew, capacitance and fanout at both corners) and the cell count and area. flow/power.tcl prints leakage_nw and logic_power_uw at the typical Liberty, the latter an estimate from set activities.
 
 ### Crossings
 
@@ -127,8 +152,10 @@ Run times of one ngspice thread, six runs side by side: offset 17 to 20 s, buffe
 | cells/ | leaf cells as xschem schematics, with the generators of the DAC array and of the reference cells |
 | layout/ | the Magic Tcl script of the DAC array and the script that draws its picture |
 | spice/ | the hand-written level above the leaves (pavoc.spice) and the estimated wire loads |
-| rtl/ | sar_control and the d_cosim wrapper |
-| benches/ | ngspice decks, one a bench |
+| rtl/ | sar_control, the d_cosim wrapper, and the Verilator settings for the kit's cell models |
+| model/ | the real-number model of the analog part |
+| flow/ | the OpenROAD flow script of sar_control, its constraints and reports |
+| benches/ | ngspice decks, one a bench, the model bench and its testbench, and the model's block runs in benches/blocks/ |
 | signoff/ | the configurations (pavoc.toml for the macro, dac_array.toml for the drawn array), the copied locked limits, the open items, and in signoff/crossings/ the configuration of the crossing corners with its table script |
 | tests/ | the sar_control testbench, planted faults (tests/faults/), test inputs (tests/cases/) and outside files (tests/fixtures/) |
-| doc/ | datasheet, design review, design notes and the picture of the drawn array |
+| doc/ | datasheet, design review, design notes, the plot script and its pictures |
