@@ -118,11 +118,15 @@ Ports
 Characteristics
 ---------------
 
-The figures come from the signoff run of the CI on commit 8daeff8
+The figures come from the signoff run that the CI made on commit f851c0e
 (2026-12-25), at the corners tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C,
-passives wcs) and ff_hot (1.32 V, 70 C, passives bcs). The DAC array in those
-runs is the netlist extracted from its drawn layout (capacitance only); every
-other cell is simulated from its schematic with estimated wire loads.
+passives wcs) and ff_hot (1.32 V, 70 C, passives bcs). Extracted means a
+whole-circuit run with the DAC array extracted from its drawn layout
+(capacitance only) and every other cell from its schematic with estimated
+wire loads. Schematic means a run of the block alone. Model means the
+real-number model with its parameters from that run's block runs at the same
+corner. The comparator's noise in the model is an estimate from .noise, since
+ngspice has no periodic noise analysis.
 
 .. list-table::
    :header-rows: 1
@@ -132,65 +136,221 @@ other cell is simulated from its schematic with estimated wire loads.
      - ss_cold
      - ff_hot
      - Limit
+     - Source
    * - Resolution
      - 8 bit
-     -
-     -
-     -
+     - 
+     - 
+     - 
+     - 
    * - Largest code error, eight levels at code centres
      - 0 LSB
      - 0 LSB
      - 0 LSB
      - 0 LSB at tt, 1 LSB at every corner
+     - extracted
    * - Largest residue error before the LSB decision, eight levels
-     - 0.03 LSB
-     - 0.03 LSB
-     - 0.15 LSB
-     -
+     - 0.05 LSB
+     - 0.10 LSB
+     - 0.18 LSB
+     - 
+     - extracted
    * - Analog power at 10 kS/s
      - 4.69 uW
      - 2.70 uW
      - 9.45 uW
      - 8 uW at tt
+     - extracted
    * - Analog supply current in power-down
      - 12.5 nA
      - 1.0 nA
      - 157.5 nA
      - 300 nA
+     - extracted
    * - pd release to the first valid code
-     - 71.0 us
-     - 71.0 us
-     - 71.0 us
+     - 87.0 us
+     - 87.0 us
+     - 87.0 us
      - 100 us
+     - extracted
    * - Comparator offset, sigma of 40 samples
      - 1.33 mV
-     -
-     -
+     - 
+     - 
      - 2 mV
-   * - DAC DNL at the major carries, worst of 30 samples, extracted array
+     - schematic
+   * - DAC DNL at the major carries, worst of 30 samples
      - 0.15 LSB
-     -
-     -
+     - 
+     - 
      - 0.5 LSB
-   * - Reference buffer phase margin, worst load state
+     - extracted
+   * - Reference buffer phase margin, worst load state and supply
      - 72.0 deg
      - 72.8 deg
-     - 70.1 deg
+     - 69.4 deg
      - 60 deg
-   * - Bias start-up to within 5 %
+     - schematic
+   * - Bias start-up to within 5 %, worst supply
      - 3.4 us
      - 4.1 us
      - 2.5 us
      - 20 us
+     - schematic
+   * - SNDR, 4096 samples, 103 cycles at 251.5 Hz
+     - 49.70 dB
+     - 49.67 dB
+     - 49.61 dB
+     - 45 dB
+     - model
+   * - ENOB
+     - 7.96
+     - 7.96
+     - 7.95
+     - 
+     - model
+   * - SFDR
+     - 70.0 dB
+     - 69.8 dB
+     - 69.9 dB
+     - 
+     - model
+   * - Largest DNL, code density of a slow ramp
+     - 0.15 LSB
+     - 0.21 LSB
+     - 0.24 LSB
+     - 
+     - model
+   * - Largest INL, endpoint line
+     - 0.17 LSB
+     - 0.17 LSB
+     - 0.14 LSB
+     - 
+     - model
+   * - Missing codes
+     - 0
+     - 0
+     - 0
+     - 
+     - model
+   * - Model against transistors, eight levels
+     - 0 LSB
+     - 0 LSB
+     - 0 LSB
+     - 1 LSB
+     - model and extracted
 
 The crossings of the specification's ranges (slow and cold at 1.32 V, fast and
-hot at 1.08 V, and each with the other end of the passives) were run once
-each with no mismatch; every level converted exactly and every row held, as
-the README's verification section gives.
+hot at 1.08 V, and each with the other end of the passives) were run once each
+with no mismatch, as the README's verification section gives.
 
-The logic supply's power is not included. It will come from the library once
-the control logic is hardened, and the model's SNDR once the real-number model
-is built.
+Power
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Supply
+     - At 10 kS/s, tt
+     - Source
+   * - Analog (vdd): bias, reference buffer and divider, comparator, DAC charge, drivers
+     - 4.69 uW
+     - extracted, convert bench
+   * - Control logic (vddd)
+     - 1.40 uW
+     - flow bench, typical Liberty, an estimate from set activities
+   * - Control logic leakage
+     - 40 nW
+     - flow bench, typical Liberty
+   * - Analog supply in power-down
+     - 15 nW (12.5 nA)
+     - extracted, sleep bench
+
+The logic's figure is the routed sar_control (209 cells, 3320 um2) at
+500 kHz. Most of it is the clock: the flip-flops' clock pins and the clock tree
+draw 1.28 uW with no data activity at all.
+
+Model
+-----
+
+The real-number model (model/pavoc_model.sv) takes its group capacitances,
+the top and hold nodes' capacitance, the input pair's gate leakage, vrefp and
+vcm, the reference's settling error at the decision instants, the
+comparator's nominal offset, kick residue and noise, and the analog wake time
+from block runs at each corner, and runs the real sar_control. The spectrum
+below is the coherent record of a full-scale 251.5 Hz sine at 10,001.4 S/s,
+with no window.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - DAC groups and dummy
+     - 2.034 pF
+     - 2.220 pF
+     - 1.849 pF
+   * - Top-plate node, whole
+     - 2.132 pF
+     - 2.321 pF
+     - 1.944 pF
+   * - Hold node, whole
+     - 2.134 pF
+     - 2.343 pF
+     - 1.925 pF
+   * - Analog wake time, pd release to vrefp within 0.1 LSB
+     - 6.5 us
+     - 10.0 us
+     - 4.1 us
+   * - vrefp error at the MSB's decision, input at code 0
+     - 0.006 mV
+     - 0.000 mV
+     - 0.008 mV
+   * - vrefp error at the next trial's decision
+     - 0.008 mV
+     - 0.007 mV
+     - 0.008 mV
+   * - Comparator nominal offset
+     - -0.003 mV
+     - 0.003 mV
+     - 0.007 mV
+   * - Comparator noise, an estimate from .noise
+     - 165 uV
+     - 114 uV
+     - 211 uV
+
+.. image:: spectrum.png
+   :width: 80 %
+
+.. image:: linearity.png
+   :width: 80 %
+
+Wake and matching
+-----------------
+
+The wake bench sleeps the macro with the clock stopped, releases pd at
+170 us with start held, and takes the first valid code at the centre of code
+255. The model's block run puts vrefp within 0.1 LSB of its final value
+6.5 us after pd_a falls at tt and 10.0 us at ss_cold, well inside the 52 us
+before ready.
+
+.. image:: wake.png
+   :width: 80 %
+
+.. image:: offset.png
+   :width: 80 %
+
+Control logic
+-------------
+
+sar_control is hardened on sg13g2_stdcell by the kit's stock OpenROAD flow at
+500 kHz, with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty and a
+5 % derate. The routed design has no routing or design-rule violation, and
+its worst slack is 0.126 ns, a hold path at the fast corner. The comparator
+clock comes from the clock gate sg13g2_lgcp_1 on the inverted clock, so it is
+high only in the low half of each evaluating cycle.
 
 Layout of the DAC array
 -----------------------

@@ -181,9 +181,10 @@ Figures given by valid count
 
 Run time of the convert bench
    Ten conversions at the 10 kS/s rate (1.03 ms) took about 27 CPU minutes at
-   one corner. The levels now convert every 24 us after ready, each its own
-   conversion with its level settled before the sample, and one 100 us frame
-   at 10 kS/s follows for the active power.
+   one corner. The levels now convert one after another after ready (every
+   38 us since the bits take two cycles), each its own conversion with its
+   level settled before the sample, and the last of them sits alone in one
+   100 us frame at 10 kS/s for the active power.
 
 Latch decisions and the time step
    With ngspice's truncation tolerance raised (xtrtol=7, which halved the time

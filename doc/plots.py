@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import argparse
-import csv
 import sys
 from pathlib import Path
 
@@ -75,11 +74,15 @@ def wake_plot(folder, out, run):
     save(figure, out / "wake.png")
 
 
-def offset_plot(values, out, run):
-    with open(values) as file:
-        offsets = [float(row["value"]) for row in csv.DictReader(file) if row["row"] == "comparator_offset"]
+def offset_plot(folder, out, run):
+    offsets = []
+    for log in sorted(folder.glob("tt_sample_*/run.log")):
+        found = [line.split("=")[1] for line in log.read_text().splitlines() if line.startswith("offset_mv = ")]
+        if len(found) != 1:
+            raise SystemExit(f"{log}: no single offset_mv")
+        offsets.append(float(found[0]))
     if len(offsets) != 40:
-        raise SystemExit(f"{values}: {len(offsets)} offset samples, 40 expected")
+        raise SystemExit(f"{folder}: {len(offsets)} offset samples, 40 expected")
     sigma = np.std(offsets, ddof=1)
     figure, axes = plt.subplots(figsize=SIZE)
     axes.hist(offsets, bins=12, edgecolor="black", linewidth=0.4)
@@ -99,7 +102,7 @@ def main():
     spectrum_plot(spec / "model" / "tt", arguments.out, arguments.name)
     linearity_plot(spec / "model" / "tt", arguments.out, arguments.name)
     wake_plot(spec / "wake" / "tt", arguments.out, arguments.name)
-    offset_plot(spec / "values.csv", arguments.out, arguments.name)
+    offset_plot(spec / "offset", arguments.out, arguments.name)
 
 
 if __name__ == "__main__":

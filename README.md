@@ -19,35 +19,40 @@ The input is sampled on the bottom plates of a binary-weighted DAC of 256 cap_cm
 
 ## Results
 
-Every figure below comes from `signoff run` on signoff/pavoc.toml and signoff/dac_array.toml as `.ci/run` ran them on a clean clone of commit 8daeff8 on 2026-12-25, which took 1331 s on 8 cores. The DAC array in those runs is extracted from its drawn layout (Magic, capacitance only); every other cell is simulated from its schematic with estimated wire loads.
+Every figure below comes from `signoff run` on signoff/pavoc.toml and signoff/dac_array.toml as `.ci/run` ran them on a clean clone of commit f851c0e on 2026-12-25, with an empty HOME, which took 1748 s on 8 cores and ended with SIGNOFF PASS for both configurations. The DAC array in those runs is extracted from its drawn layout (Magic, capacitance only); every other cell is simulated from its schematic with estimated wire loads. Figures marked model come from the real-number model with its parameters from that run's block runs at the same corner.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
 | levels_typical: largest code error of eight levels | 0 LSB at tt | 0 | | | met |
 | levels: largest code error of eight levels | 1 LSB | 0 | 0 | 0 | met |
-| max_residue_error_lsb, eight levels before the LSB decision (design figure, aim 0.35) | | 0.026 | 0.028 | 0.145 | |
+| max_residue_error_lsb, eight levels before the LSB decision (design figure, aim 0.35) | | 0.048 | 0.099 | 0.183 | |
 | midscale_error_lsb, codes 127 and 128 (design figure) | | 0 | 0 | 0 | |
-| kick_128_mv, kick_255_mv (design figures, budget line 0.2 mV) | | 0.26, 0.82 | 0.57, 0.57 | 0.26, 0.91 | open (pending) |
-| vrefp_excursion_mv, 5 us after a conversion (design figure) | | 284 | 243 | 298 | |
-| top_min_v, lowest top plate (design figure) | | -0.227 V | -0.234 V | -0.217 V | open (pending) |
+| kick_128_mv, kick_255_mv (design figures, budget line 0.2 mV) | | 0.24, 0.80 | 0.18, 0.54 | 0.26, 0.92 | open (pending) |
+| vrefp_excursion_mv, 5 us after a conversion (design figure) | | 284 | 261 | 298 | |
+| top_min_v, lowest top plate (design figure) | | -0.227 V | -0.231 V | -0.216 V | open (pending) |
 | active_power at 10 kS/s | 8 uW at tt | 4.69 uW | 2.70 uW | 9.45 uW | met |
 | comparator_offset, sigma of 40 samples | 2 mV | 1.334 mV | | | met |
 | comparator_offset_stretch | 1.2 mV | 1.334 mV | | | missed (stretch, pending) |
 | dac_major_carry, worst of 30 samples, extracted array | 0.5 LSB | 0.149 LSB | | | met |
-| hold_match_pct, hold_cap against the extracted top node and its run (design figure, within 2 %) | | -0.04 to 0.12 % over 30 samples | | | |
-| wake_time, pd release to the first valid code | 100 us | 71.0 us | 71.0 us | 71.0 us | met |
+| wake_time, pd release to the first valid code | 100 us | 87.0 us | 87.0 us | 87.0 us | met |
 | sleep_current, analog supply | 300 nA | 12.5 nA | 1.0 nA | 157.5 nA | met |
 | buffer_phase_margin, smallest of four load states | 60 deg | 72.0 deg | 72.8 deg | 70.1 deg | met |
-| buffer_phase_margin_supply, both supply ends | 60 deg | | 72.8 deg | 69.4 deg | met |
+| buffer_phase_margin_supply, worst of both supply ends | 60 deg | | 72.8 deg | 69.4 deg | met |
 | bias_startup, to within 5 % | 20 us | 3.37 us | 4.14 us | 2.55 us | met |
-| bias_startup_supply, both supply ends | 20 us | | 4.14 us | 2.55 us | met |
-| logic_bench, failed checks (Icarus, ideal comparator) | 0 | 0 | | | met |
+| bias_startup_supply, worst of both supply ends | 20 us | | 4.14 us | 2.55 us | met |
+| model_sndr, 4096 samples, 103 cycles at 251.5 Hz (model) | 45 dB | 49.70 dB | 49.67 dB | 49.61 dB | met |
+| model_sndr_stretch (model) | 48 dB | 49.70 dB | 49.67 dB | 49.61 dB | met |
+| enob, sfdr_db (model, design figures) | | 7.96, 70.0 dB | 7.96, 69.8 dB | 7.95, 69.9 dB | |
+| dnl_max_lsb, inl_max_lsb, missing codes, ramp of 8192 samples (model, design figures) | | 0.15, 0.17, 0 | 0.21, 0.17, 0 | 0.24, 0.14, 0 | |
+| model_agreement, eight levels on the model and on the transistors | 1 LSB | 0 | 0 | 0 | met |
+| logic_bench, failed checks (Icarus, around the model) | 0 | 0 | | | met |
 | logic_reset, unknown outputs after reset (Icarus) | 0 | 0 | | | met |
+| flow_slack, worst setup or hold slack, slow and fast corners with a 5 % derate | 0 ns | 0.126 ns | | | met |
+| flow_violations, routed | 0 | 0 | | | met |
+| logic_leakage, typical Liberty | reported | 40.3 nW | | | reported |
 | DAC array: DRC errors, LVS, area | 0, match | 0, match, 6543 um2 | | | met |
-| model_sndr, model_agreement | 45 dB, 1 LSB | | | | open: the model is not built |
-| flow_slack, flow_violations, logic_leakage | | | | | open: the flow is not built |
 
-The power at ss_cold and ff_hot is printed by the same bench; the row holds at tt only. The codes of the eight levels (0, 36, 73, 109, 146, 182, 219, 255) and of 127 and 128 came out exactly at every corner. The open items, each with its reason, are in signoff/pending, which `make test` prints.
+The power at ss_cold and ff_hot is printed by the same bench; the row holds at tt only. The codes of the eight levels (0, 36, 73, 109, 146, 182, 219, 255) and of 127 and 128 came out exactly at every corner, on the transistors and on the model. The routed control logic has 209 cells on 3320 um2 and draws an estimated 1.40 uW at 10 kS/s (flow bench, set activities), so the macro takes about 6.1 uW at tt. The four planted faults were caught: startup_open (bias_startup gave no value at ss_cold), groups_swapped (model_sndr fell to 16.6 dB), ready_one_cycle_late (6 failed checks in the logic bench) and, in dac_array.toml, unit_on_wrong_bus (LVS). The open items, each with its reason, are in signoff/pending, which `make test` prints.
 
 ## Ports
 
@@ -86,18 +91,21 @@ The benches are plain ngspice decks in benches/. Each drives vin through 1 kOhm,
 
 | bench | what it runs | runs | time a run |
 |---|---|---|---|
-| convert | whole ADC with sar_control through d_cosim: reset, wake, ten conversions 24 us apart (codes 0, 36, 73, 109, 146, 182, 219, 255, 127, 128), then one 100 us frame at 10 kS/s for the power | 3 corners | 1253 to 1282 s |
-| wake | whole ADC: sleep with the clock stopped, then pd release with start held, at the centre of code 255 | 3 corners | 535 to 541 s |
-| sleep | whole ADC in power-down, supply current averaged over 40 us of a transient | 3 corners | 139 to 164 s |
-| offset | comparator on the real DAC and hold loads, successive-approximation search in one transient, with kickback and decision time | 40 samples | 17 to 23 s |
+| convert | whole ADC with sar_control through d_cosim: reset, wake, ten conversions 38 us apart (codes 0, 36, 73, 109, 146, 182, 219, 255, 127, 128), the last of them alone in a 100 us frame at 10 kS/s for the power | 3 corners | 1097 to 1156 s |
+| agreement | its own block runs, the eight levels of convert on the whole ADC (366 us), and the same levels on the model | 3 corners | 881 to 911 s |
+| wake | whole ADC: sleep with the clock stopped, then pd release with start held, at the centre of code 255 | 3 corners | 431 to 459 s |
+| sleep | whole ADC in power-down, supply current averaged over 40 us of a transient | 3 corners | 98 to 124 s |
+| model | block runs at the corner, then the model on the sine and the ramp in Icarus | 3 corners | 87 to 101 s |
+| offset | comparator on the real DAC and hold loads, successive-approximation search in one transient, with kickback and decision time | 40 samples | about 20 s |
 | dac_dnl | dac_array alone, group capacitances by AC current, DNL at the major carries | 30 samples | under 1 s |
-| buffer_loop | loop gain of buffer, divider and load in four states | 3 corners, and ss_cold and ff_hot at both supply ends | 1 to 3 s |
-| bias_start | bias_ref from pd release against a copy held on by nodeset | 3 corners, and ss_cold and ff_hot at both supply ends | 6 to 7 s |
-| logic | sar_control testbench in Icarus (119 checks) | 1 | under 1 s |
+| buffer_loop | loop gain of buffer, divider and load in four states | 3 corners, and ss_cold and ff_hot at both supply ends | about 2 s |
+| bias_start | bias_ref from pd release against a copy held on by nodeset | 3 corners, and ss_cold and ff_hot at both supply ends | about 5 s |
+| logic | sar_control testbench in Icarus around the model (154 checks) | 1 | under 1 s |
+| flow | sar_control through the stock OpenROAD flow on 2 cores, then its timing, checks and power | 1 | 61 s |
 
 The benches' own measurements (the offset search and its decision time, the DNL arithmetic, the code read-out that convert and wake share, the wake bench's first valid code, and convert's residue errors, kicks, vrefp excursion and lowest top plate) are checked by `tests/bench_cases.py` against the cases in tests/cases/. Each case runs its bench at the typical corner with stand-ins for the comparator, the DAC array or the whole macro, and names the figures the bench must print, or must leave out for a broken input. A case that fails and is listed in tests/known_misses is printed without failing the check.
 
-The convert bench takes about 21 minutes a corner against the plan's 6-minute budget, since every transistor of the nine dac_switch cells and the kit buffers is simulated with PSP models. The planted fault tests/faults/startup_open.patch, which disconnects the start-up device of bias_ref, fails bias_startup in the signoff faults check. signoff/dac_array.toml checks the drawn array in the same CI run: the kit's KLayout DRC deck (0 errors, 7 s), LVS against the schematic with its ring of dummies (match), Magic's capacitance extraction, and dac_major_carry over 30 samples on the extracted array (worst 0.149 LSB). Its planted fault tests/faults/unit_on_wrong_bus.patch joins one unit of the drawn array to the wrong group's bus, and LVS catches it.
+The convert bench takes about 19 minutes a corner against the plan's 6-minute budget, since every transistor of the nine dac_switch cells and the kit buffers is simulated with PSP models. The faults check reruns the row of each planted fault at every corner and took 206 s: tests/faults/startup_open.patch disconnects the start-up device of bias_ref and fails bias_startup, tests/faults/groups_swapped.patch draws the array with the b6 and b5 groups exchanged and fails model_sndr, and tests/faults/ready_one_cycle_late.patch lets the wake counter run one cycle long and fails logic_bench. signoff/dac_array.toml checks the drawn array in the same CI run: the kit's KLayout DRC deck (0 errors, 6 s), LVS against the schematic with its ring of dummies (match), Magic's capacitance extraction, and dac_major_carry over 30 samples on the extracted array (worst 0.149 LSB). Its planted fault tests/faults/unit_on_wrong_bus.patch joins one unit of the drawn array to the wrong group's bus, and LVS catches it.
 
 Noise is simulated nowhere in a transient: the comparator's noise in the model is an estimate from .noise. Every cell but the DAC array is simulated from its schematic with estimated wire loads; the array is extracted from its drawn layout.
 
