@@ -78,17 +78,23 @@ def environment_file(name):
 
 
 # The project's own files are inlined, so that $ROOT in pavoc.spice reaches the d_cosim
-# model. Other includes get absolute paths.
-def inline(lines, folder, deck):
+# model and a test's stand-in can take the place of a nested include (removed). Other
+# includes get absolute paths. Returns whether the removed file was met.
+def inline(lines, folder, deck, removed=None):
+    met = False
     for line in lines:
         include = INCLUDE.match(line)
         if include:
             target = (folder / include.group(1).strip("\"'")).resolve()
+            if target == removed:
+                met = True
+                continue
             if target.is_relative_to(ROOT):
-                inline(target.read_text().splitlines(), target.parent, deck)
+                met |= inline(target.read_text().splitlines(), target.parent, deck, removed)
                 continue
             line = f".include {target}"
         deck.append(line.replace("$ROOT", str(ROOT)))
+    return met
 
 
 # The header owns vdd, vref and the temperature, so a deck's own defaults for running by

@@ -9,6 +9,10 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+from model_blocks import inline, spice_environment  # noqa: E402
+
 CASES = ROOT / "tests" / "cases"
 BUILD = ROOT / "build" / "tests" / "cases"
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
@@ -57,24 +61,6 @@ def stand_in_files(paths):
             for index, text in enumerate(texts)]
 
 
-# the project's own includes are inlined, so that a stand-in can take the place of a nested one
-def inline(lines, folder, removed, deck):
-    replaced = False
-    for line in lines:
-        include = re.match(r"^\s*\.include\s+(\S+)", line, re.I)
-        if include:
-            target = (folder / include.group(1).strip("\"'")).resolve()
-            if target == removed:
-                replaced = True
-                continue
-            if target.is_relative_to(ROOT / "benches"):
-                replaced |= inline(target.read_text().splitlines(), target.parent, removed, deck)
-                continue
-            line = f".include {target}"
-        deck.append(line.replace("$ROOT", str(ROOT)))
-    return replaced
-
-
 def build_deck(name, case, folder):
     bench = ROOT / case["bench"]
     # the case's parameters go first, because ngspice takes the braces of a B-source
@@ -88,13 +74,12 @@ def build_deck(name, case, folder):
     lines = bench.read_text().splitlines()
     deck = [lines[0], *CORNER, f".option {options}", f".include {STDCELLS}", *real, stand_ins]
     removed = (bench.parent / case["replace"]).resolve() if case.get("replace") else None
-    replaced = inline(lines[1:], bench.parent, removed, deck)
+    replaced = inline(lines[1:], bench.parent, deck, removed)
     if removed and not replaced:
         raise ValueError(f"{case['bench']} has no include of {case['replace']}")
 
     folder.mkdir(parents=True, exist_ok=True)
-    osdi = sorted((KIT / "libs.tech" / "ngspice" / "osdi").glob("*.osdi"))
-    (folder / ".spiceinit").write_text("\n".join(["set num_threads=1", *(f"osdi {path}" for path in osdi)]) + "\n")
+    spice_environment(folder)
     (folder / "run.sp").write_text("\n".join(deck) + "\n")
 
 
