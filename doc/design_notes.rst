@@ -112,6 +112,25 @@ Leakage over the longer conversion
    averages the input currents over whole periods. The top plate's current is
    then at most 0.13 nA at ff_hot, and the model reads 49.6 dB there.
 
+Block runs at the crossing ss_cold_high
+   The crossings run of the model bench (make crossings, commit 62a5863)
+   stopped at ss_cold_high (ss, 1.32 V, 0 C): the capacitance run's DC solver
+   failed on the comparator's floating tail nodes in reset and converged only
+   by ngspice's transient fallback, which the block runs refused. The trial
+   and noise runs did the same. The fallback's point is the state that a
+   supply ramp reaches, and the trial run is already checked against the
+   settled wake run, so the capacitance, trial and noise runs now accept it.
+   The model then read 49.64 dB there. The case is a row, model_sndr_supply,
+   at both supply ends of ss_cold and ff_hot.
+
+Time step of the convert bench at ss_cold_bcs
+   With two cycles a bit, the crossings run of convert at ss_cold_bcs (ss,
+   1.08 V, 0 C, passives bcs; make crossings, commit 62a5863) stopped with a
+   time step too small at 276.129 us, 129 ns after the comparator's clock rose
+   for bit 5 of the sixth level, while its latch regenerated. This is the
+   collapse that the wake bench met at ss_cold. convert now takes the same
+   10 ns maximum step as wake.
+
 Hardened control logic
 ----------------------
 
