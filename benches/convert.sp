@@ -5,9 +5,10 @@ pavoc convert: eight dc levels at code centres and the two mid-scale codes, one 
 + v(xadc.xanalog.top) v(xadc.xanalog.hold)
 
 .control
-* a 50 ns step let the time step collapse on vref_in at tt once the array was extracted, and
-* a 20 ns step in a latch's regeneration at the crossing ss_cold_bcs
-tran 10n 502u 0 10n
+* A 50 ns step let the time step collapse on vref_in at tt once the array was extracted.
+* The collapse in a latch's regeneration moves with the step: 20 ns stops at the crossing
+* ss_cold_bcs, and 10 ns at ss_cold.
+tran 10n 502u 0 20n
 
 let supply = v(vdd)
 let half = vecmax(supply) / 2

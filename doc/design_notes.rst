@@ -128,8 +128,13 @@ Time step of the convert bench at ss_cold_bcs
    1.08 V, 0 C, passives bcs; make crossings, commit 62a5863) stopped with a
    time step too small at 276.129 us, 129 ns after the comparator's clock rose
    for bit 5 of the sixth level, while its latch regenerated. This is the
-   collapse that the wake bench met at ss_cold. convert now takes the same
-   10 ns maximum step as wake.
+   collapse that the wake bench met at ss_cold. With the wake bench's 10 ns
+   maximum step the crossing ran and every level converted exactly (commit
+   2a366fa), but the CI run of that commit then stopped convert at ss_cold in
+   the same way, at 390.138 us, 138 ns after the clock rose for bit 5 of the
+   ninth level. The collapse moves with the step rather than going away, so
+   convert keeps the 20 ns step with which the CI run of f851c0e passed every
+   corner, and the crossing stays listed in signoff/pending.
 
 Hardened control logic
 ----------------------
