@@ -134,7 +134,7 @@ flow/ takes sar_control through the kit's stock OpenROAD flow (flow/run.sh, with
 
 ### Crossings
 
-`make crossings CROSSING_JOBS=6` ran the shortest bench of each block once, with no mismatch, at the crossings that the specification's ranges allow, on commit ecbd0dd on 2026-12-25 with the DAC array extracted. The convert runs of ss_cold_high, ss_cold_bcs and ff_hot_wcs are marked ecbd0dd-dirty: while they ran, the only uncommitted change was text in doc/design_notes.rst. Every block worked at every crossing, and every row it prints was met; no case had to be mended.
+`make crossings` ran the shortest bench of each block once, with no mismatch, at the crossings that the specification's ranges allow, with the DAC array extracted. offset, buffer_loop and bias_start ran on commit ecbd0dd, before the bits took two cycles, which does not touch those blocks. wake, convert and model ran on 62a5863. Three of those convert runs are marked 62a5863-dirty, because edits of the model bench and of the documents were uncommitted while they ran. Two runs failed there and were mended: the model bench's block runs at ss_cold_high refused ngspice's transient operating point, and were run again on 2a366fa once they accepted it (design notes, Block runs at the crossing ss_cold_high), and convert at ss_cold_bcs stopped with a time step too small in a latch's regeneration. With a 10 ns maximum step it ran on 2a366fa and is the run shown, but that step stopped convert at ss_cold in CI, so convert keeps its 20 ns step and the crossing is listed in signoff/pending. Every other run worked, and every row it prints was met.
 
 | bench | figure | ss_cold_high (ss, 1.32 V, 0 C, wcs) | ff_hot_low (ff, 1.08 V, 70 C, bcs) | ss_cold_bcs (ss, 1.08 V, 0 C, bcs) | ff_hot_wcs (ff, 1.32 V, 70 C, wcs) |
 |---|---|---|---|---|---|
@@ -143,15 +143,17 @@ flow/ takes sar_control through the kit's stock OpenROAD flow (flow/run.sh, with
 | buffer_loop | phase margin, worst load state | 73.7 deg | 69.4 deg | 69.6 deg | 73.9 deg |
 | buffer_loop | loop gain | 66.6 dB | 62.2 dB | 64.1 dB | 65.0 dB |
 | bias_start | start-up to within 5 % | 3.94 us | 2.52 us | 3.16 us | 3.28 us |
-| wake | pd release to the first valid code | 71.0 us | 71.0 us | 71.0 us | 71.0 us |
-| convert | largest code error of eight levels | 0 LSB | 0 LSB | 0 LSB | 0 LSB |
-| convert | max_residue_error_lsb | 0.027 | 0.118 | 0.080 | 0.160 |
-| convert | kick_128_mv, kick_255_mv | 0.46, 1.21 | 0.15, 0.48 | 0.14, 0.41 | 0.29, 1.08 |
-| convert | vrefp_excursion_mv | 283 | 234 | 235 | 300 |
+| wake | pd release to the first valid code | 87.0 us | 87.0 us | 87.0 us | 87.0 us |
+| convert | largest code error of eight levels | 0 LSB | 0 LSB | 0 LSB (10 ns step) | 0 LSB |
+| convert | max_residue_error_lsb | 0.061 | 0.152 | 0.068 | 0.208 |
+| convert | kick_128_mv, kick_255_mv | 0.36, 1.20 | 0.15, 0.48 | 0.15, 0.41 | 0.30, 1.08 |
+| convert | vrefp_excursion_mv | 296 | 233 | 235 | 304 |
 | convert | top_min_v | -0.240 V | -0.210 V | -0.223 V | -0.227 V |
-| convert | analog power at 10 kS/s | 3.54 uW | 7.28 uW | 4.46 uW | 5.84 uW |
+| convert | analog power at 10 kS/s | 3.55 uW | 7.28 uW | 4.46 uW | 5.85 uW |
+| model | sndr_db (model) | 49.64 dB | 49.60 dB | 49.69 dB | 49.62 dB |
+| model | dnl_max_lsb, inl_max_lsb (model) | 0.18, 0.21 | 0.24, 0.14 | 0.24, 0.22 | 0.18, 0.12 |
 
-Run times of one ngspice thread, six runs side by side: offset 17 to 20 s, buffer_loop 6 to 10 s, bias_start 15 to 18 s, wake 339 to 356 s, convert 1072 to 1233 s. The buffer_loop and bias_start runs also took each crossing at both supply ends. make writes the same table, with the exit status of each run, to build/crossings/results.md.
+Run times of one ngspice thread, eight runs side by side: offset 17 to 20 s, buffer_loop 6 to 10 s, bias_start 15 to 18 s, wake 477 to 505 s, convert 1175 to 1212 s (1557 s with the 10 ns step), model 91 to 93 s (409 s for ss_cold_high, which also ran both supply ends of that crossing). make writes the same table, with the exit status and commit of each run, to build/crossings/results.md.
 
 ## Tree
 
