@@ -118,7 +118,7 @@ Ports
 Characteristics
 ---------------
 
-The figures come from the signoff run that the CI made on commit f851c0e
+The figures come from the signoff run that the CI made on commit 0024df3
 (2026-12-25), at the corners tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C,
 passives wcs) and ff_hot (1.32 V, 70 C, passives bcs). Extracted means a
 whole-circuit run with the DAC array extracted from its drawn layout

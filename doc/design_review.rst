@@ -257,7 +257,9 @@ runs of their own. No requirement was eased.
        about 217 of the 240 CPU minutes that 8 cores give in 30 minutes.
      - medium
      - Kept: the levels need 38 us each, and the power frame is the tenth
-       level's slot. The measured times are in the README.
+       level's slot. The CI run of 0024df3 took 2062 s, over the 30-minute
+       aim, because agreement's transistor runs started after convert's.
+       The measured times are in the README.
      - CI wall time in the README
    * - G3
      - A start that arrives during a conversion is ignored, for 17 cycles

@@ -19,7 +19,7 @@ The input is sampled on the bottom plates of a binary-weighted DAC of 256 cap_cm
 
 ## Results
 
-Every figure below comes from `signoff run` on signoff/pavoc.toml and signoff/dac_array.toml as `.ci/run` ran them on a clean clone of commit f851c0e on 2026-12-25, with an empty HOME, which took 1748 s on 8 cores and ended with SIGNOFF PASS for both configurations. The DAC array in those runs is extracted from its drawn layout (Magic, capacitance only); every other cell is simulated from its schematic with estimated wire loads. Figures marked model come from the real-number model with its parameters from that run's block runs at the same corner.
+Every figure below comes from `signoff run` on signoff/pavoc.toml and signoff/dac_array.toml as `.ci/run` ran them on a clean clone of commit 0024df3 on 2026-12-25, with an empty HOME, which took 2062 s on 8 cores and ended with SIGNOFF PASS for both configurations. The run of f851c0e, whose convert and model benches were the same, gave the same figures in 1748 s. The DAC array in those runs is extracted from its drawn layout (Magic, capacitance only); every other cell is simulated from its schematic with estimated wire loads. Figures marked model come from the real-number model with its parameters from that run's block runs at the same corner.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
@@ -42,6 +42,7 @@ Every figure below comes from `signoff run` on signoff/pavoc.toml and signoff/da
 | bias_startup_supply, worst of both supply ends | 20 us | | 4.14 us | 2.55 us | met |
 | model_sndr, 4096 samples, 103 cycles at 251.5 Hz (model) | 45 dB | 49.70 dB | 49.67 dB | 49.61 dB | met |
 | model_sndr_stretch (model) | 48 dB | 49.70 dB | 49.67 dB | 49.61 dB | met |
+| model_sndr_supply, worst of both supply ends (model) | 45 dB | | 49.64 dB | 49.60 dB | met |
 | enob, sfdr_db (model, design figures) | | 7.96, 70.0 dB | 7.96, 69.8 dB | 7.95, 69.9 dB | |
 | dnl_max_lsb, inl_max_lsb, missing codes, ramp of 8192 samples (model, design figures) | | 0.15, 0.17, 0 | 0.21, 0.17, 0 | 0.24, 0.14, 0 | |
 | model_agreement, eight levels on the model and on the transistors | 1 LSB | 0 | 0 | 0 | met |
@@ -91,11 +92,11 @@ The benches are plain ngspice decks in benches/. Each drives vin through 1 kOhm,
 
 | bench | what it runs | runs | time a run |
 |---|---|---|---|
-| convert | whole ADC with sar_control through d_cosim: reset, wake, ten conversions 38 us apart (codes 0, 36, 73, 109, 146, 182, 219, 255, 127, 128), the last of them alone in a 100 us frame at 10 kS/s for the power | 3 corners | 1097 to 1156 s |
-| agreement | its own block runs, the eight levels of convert on the whole ADC (366 us), and the same levels on the model | 3 corners | 881 to 911 s |
-| wake | whole ADC: sleep with the clock stopped, then pd release with start held, at the centre of code 255 | 3 corners | 431 to 459 s |
-| sleep | whole ADC in power-down, supply current averaged over 40 us of a transient | 3 corners | 98 to 124 s |
-| model | block runs at the corner, then the model on the sine and the ramp in Icarus | 3 corners | 87 to 101 s |
+| convert | whole ADC with sar_control through d_cosim: reset, wake, ten conversions 38 us apart (codes 0, 36, 73, 109, 146, 182, 219, 255, 127, 128), the last of them alone in a 100 us frame at 10 kS/s for the power | 3 corners | 1317 to 1376 s |
+| agreement | its own block runs, the eight levels of convert on the whole ADC (366 us), and the same levels on the model | 3 corners | 1122 to 1166 s |
+| wake | whole ADC: sleep with the clock stopped, then pd release with start held, at the centre of code 255 | 3 corners | 501 to 554 s |
+| sleep | whole ADC in power-down, supply current averaged over 40 us of a transient | 3 corners | 101 to 135 s |
+| model | block runs at the corner, then the model on the sine and the ramp in Icarus | 3 corners | 107 to 115 s |
 | offset | comparator on the real DAC and hold loads, successive-approximation search in one transient, with kickback and decision time | 40 samples | about 20 s |
 | dac_dnl | dac_array alone, group capacitances by AC current, DNL at the major carries | 30 samples | under 1 s |
 | buffer_loop | loop gain of buffer, divider and load in four states | 3 corners, and ss_cold and ff_hot at both supply ends | about 2 s |
@@ -105,7 +106,7 @@ The benches are plain ngspice decks in benches/. Each drives vin through 1 kOhm,
 
 The benches' own measurements (the offset search and its decision time, the DNL arithmetic, the code read-out that convert and wake share, the wake bench's first valid code, and convert's residue errors, kicks, vrefp excursion and lowest top plate) are checked by `tests/bench_cases.py` against the cases in tests/cases/. Each case runs its bench at the typical corner with stand-ins for the comparator, the DAC array or the whole macro, and names the figures the bench must print, or must leave out for a broken input. A case that fails and is listed in tests/known_misses is printed without failing the check.
 
-The convert bench takes about 19 minutes a corner against the plan's 6-minute budget, since every transistor of the nine dac_switch cells and the kit buffers is simulated with PSP models. The faults check reruns the row of each planted fault at every corner and took 206 s: tests/faults/startup_open.patch disconnects the start-up device of bias_ref and fails bias_startup, tests/faults/groups_swapped.patch draws the array with the b6 and b5 groups exchanged and fails model_sndr, and tests/faults/ready_one_cycle_late.patch lets the wake counter run one cycle long and fails logic_bench. signoff/dac_array.toml checks the drawn array in the same CI run: the kit's KLayout DRC deck (0 errors, 6 s), LVS against the schematic with its ring of dummies (match), Magic's capacitance extraction, and dac_major_carry over 30 samples on the extracted array (worst 0.149 LSB). Its planted fault tests/faults/unit_on_wrong_bus.patch joins one unit of the drawn array to the wrong group's bus, and LVS catches it.
+The convert bench takes about 22 minutes a corner against the plan's 6-minute budget, since every transistor of the nine dac_switch cells and the kit buffers is simulated with PSP models. The faults check reruns the row of each planted fault at every corner and took 207 s: tests/faults/startup_open.patch disconnects the start-up device of bias_ref and fails bias_startup, tests/faults/groups_swapped.patch draws the array with the b6 and b5 groups exchanged and fails model_sndr, and tests/faults/ready_one_cycle_late.patch lets the wake counter run one cycle long and fails logic_bench. signoff/dac_array.toml checks the drawn array in the same CI run: the kit's KLayout DRC deck (0 errors, 6 s), LVS against the schematic with its ring of dummies (match), Magic's capacitance extraction, and dac_major_carry over 30 samples on the extracted array (worst 0.149 LSB). Its planted fault tests/faults/unit_on_wrong_bus.patch joins one unit of the drawn array to the wrong group's bus, and LVS catches it.
 
 Noise is simulated nowhere in a transient: the comparator's noise in the model is an estimate from .noise. Every cell but the DAC array is simulated from its schematic with estimated wire loads; the array is extracted from its drawn layout.
 
