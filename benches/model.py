@@ -23,6 +23,9 @@ RAMP_SAMPLES = 256 * 32
 LSB = 0.8 / 256
 LEVELS = [0, 36, 73, 109, 146, 182, 219, 255]
 
+# the convert deck takes 20 to 25 minutes a corner on one thread
+CONVERT_SECONDS = 3600
+
 # the parameters that pavoc_model reads, in the order written
 PARAMETERS = ([f"c_b{bit}" for bit in range(8)] + ["c_dummy", "c_top_total", "c_hold_total"]
               + [f"leak_top_a_{index}" for index in range(9)] + [f"leak_hold_a_{index}" for index in range(9)]
@@ -148,49 +151,62 @@ def model_levels(folder, values):
                           folder / f"level_{level}.txt")[0]) for level in LEVELS]
 
 
-# the eight levels on the transistors: the agreement deck through the corner's header and netlist
-def transistor_levels(folder):
-    figures = run_deck(ROOT / "benches" / "agreement.sp", folder / "transistors")
-    codes = {}
-    for name, value in figures.items():
-        if name.startswith("transistor_slot_"):
-            slot = int(name.removeprefix("transistor_slot_"))
-            if slot in codes or not 0 <= slot < len(LEVELS):
-                raise RecordError(f"the transistor run gave slot {slot} twice or out of range")
-            codes[slot] = int(value)
-    if sorted(codes) != list(range(len(LEVELS))):
-        raise RecordError(f"the transistor run converted slots {sorted(codes)}, not all eight levels")
-    return [codes[slot] for slot in range(len(LEVELS))]
+# The largest difference between the model's codes and the transistors' codes of the same
+# levels, from the code_LEVEL figures of the convert deck. A level the transistors did not
+# convert gives no figure, rather than a difference against nothing.
+def code_difference(model_codes, transistor_figures):
+    differences = []
+    for level, model_code in zip(LEVELS, model_codes, strict=True):
+        name = f"code_{level}"
+        if name not in transistor_figures:
+            raise RecordError(f"the transistor run gave no {name}")
+        code = transistor_figures[name]
+        if not math.isfinite(code) or code != int(code) or not 0 <= code <= 255:
+            raise RecordError(f"the transistor run gave {name} = {code}, not a code")
+        differences.append(abs(int(code) - model_code))
+    return max(differences)
 
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("bench", choices=["sndr", "agreement"])
+    parser.add_argument("bench", choices=["sndr", "convert"])
     arguments = parser.parse_args()
     folder = Path(os.environ["SIGNOFF_DIR"])
-    values = corner_parameters(folder)
 
+    # convert: the levels on the transistors first, so that their figures stand even where
+    # the model's block runs fail, then the same levels on the model at the corner
+    if arguments.bench == "convert":
+        transistors = run_deck(ROOT / "benches" / "convert.sp", folder / "transistors", timeout=CONVERT_SECONDS)
+        for name, value in transistors.items():
+            print(f"{name} = {value:.6g}")
+        sys.stdout.flush()
+
+    values = corner_parameters(folder)
     if arguments.bench == "sndr":
         figures = sndr_bench(folder, values)
     else:
         model = model_levels(folder, values)
-        transistors = transistor_levels(folder)
         figures = {f"model_code_{level}": code for level, code in zip(LEVELS, model)}
-        figures.update({f"transistor_code_{level}": code for level, code in zip(LEVELS, transistors)})
-        figures["code_diff_lsb"] = max(abs(a - b) for a, b in zip(model, transistors))
+        figures["code_diff_lsb"] = code_difference(model, transistors)
 
-    # the block figures the model ran on, in the units of the datasheet
-    print(f"c_array_pf = {sum(values[name] for name in PARAMETERS[:9]) * 1e12:.6g}")
-    print(f"c_top_pf = {values['c_top_total'] * 1e12:.6g}")
-    print(f"c_hold_pf = {values['c_hold_total'] * 1e12:.6g}")
-    print(f"vrefp_v = {values['vrefp_v']:.6g}")
-    print(f"vcm_v = {values['vcm_v']:.6g}")
-    print(f"t_ready_us = {values['t_ready_us']:.6g}")
-    print(f"vrefp_error_128_mv = {values['vrefp_error_128_v'] * 1e3:.6g}")
-    print(f"vrefp_error_64_mv = {values['vrefp_error_64_v'] * 1e3:.6g}")
-    print(f"offset_nominal_mv = {values['offset_v'] * 1e3:.6g}")
-    print(f"kick_residue_mv = {values['kick_v'] * 1e3:.6g}")
-    print(f"noise_uv = {values['noise_v'] * 1e6:.6g}")
+    # the block figures the model ran on, in the units of the datasheet; in convert they
+    # carry a prefix, since the deck prints its own vrefp_v and vcm_v
+    prefix = "block_" if arguments.bench == "convert" else ""
+    blocks = {
+        "c_array_pf": sum(values[name] for name in PARAMETERS[:9]) * 1e12,
+        "c_top_pf": values["c_top_total"] * 1e12,
+        "c_hold_pf": values["c_hold_total"] * 1e12,
+        "vrefp_v": values["vrefp_v"],
+        "vcm_v": values["vcm_v"],
+        "t_ready_us": values["t_ready_us"],
+        "vrefp_error_128_mv": values["vrefp_error_128_v"] * 1e3,
+        "vrefp_error_64_mv": values["vrefp_error_64_v"] * 1e3,
+        "offset_nominal_mv": values["offset_v"] * 1e3,
+        "kick_residue_mv": values["kick_v"] * 1e3,
+        "noise_uv": values["noise_v"] * 1e6,
+    }
+    for name, value in blocks.items():
+        print(f"{prefix}{name} = {value:.6g}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
 

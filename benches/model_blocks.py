@@ -146,7 +146,7 @@ def figures_of(log):
     return found
 
 
-def run_deck(deck_path, folder, header=None, netlist=None, strict_op=False):
+def run_deck(deck_path, folder, header=None, netlist=None, strict_op=False, timeout=1800):
     header = Path(header or environment_file("SIGNOFF_HEADER")).resolve()
     netlist = Path(netlist or environment_file("SIGNOFF_NETLIST")).resolve()
     folder = Path(folder)
@@ -155,9 +155,9 @@ def run_deck(deck_path, folder, header=None, netlist=None, strict_op=False):
 
     try:
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=spice_environment(folder),
-                                capture_output=True, text=True, timeout=1800)
+                                capture_output=True, text=True, timeout=timeout)
     except subprocess.TimeoutExpired:
-        raise BlockError(f"{folder.name}: ngspice did not finish in 30 minutes") from None
+        raise BlockError(f"{folder.name}: ngspice did not finish in {timeout} s") from None
     log = result.stdout + "\n" + result.stderr
     (folder / "run.log").write_text(log)
 

@@ -65,7 +65,16 @@ def broken_parameters(folder, name, edit):
     return fails(model.run_model, model.compile_model(folder), path, "sine", 16, folder / "unused.txt")
 
 
+# the convert deck's code_LEVEL figures, with some codes moved or taken out
+def transistor_codes(changes=None, removed=None):
+    figures = {f"code_{level}": float(level) for level in model.LEVELS}
+    figures.update(changes or {})
+    figures.pop(removed, None)
+    return figures
+
+
 def cases(folder):
+    exact = list(model.LEVELS)
     coherent = quantized_sine(1.99972e-6)
     wide = np.full(256, 32)
     wide[40], wide[200] = 0, 64
@@ -96,6 +105,17 @@ def cases(folder):
             folder, "short.par", lambda lines: [line for line in lines if not line.startswith("noise_v")]),
         "parameter_file_twice": lambda: broken_parameters(
             folder, "twice.par", lambda lines: [line.replace("c_b0 =", "c_b1 =") for line in lines]),
+        "code_diff_exact": lambda: near(model.code_difference(exact, transistor_codes()), 0, 0),
+        "code_diff_worst_first": lambda: near(model.code_difference(
+            exact, transistor_codes({"code_0": 3.0, "code_255": 254.0})), 3, 0),
+        "code_diff_worst_last": lambda: near(model.code_difference(
+            exact, transistor_codes({"code_0": 1.0, "code_255": 252.0})), 3, 0),
+        "code_diff_model_side": lambda: near(model.code_difference(
+            [*exact[:2], 71, *exact[3:]], transistor_codes()), 2, 0),
+        "code_diff_level_missing": lambda: fails(model.code_difference, exact, transistor_codes(removed="code_109")),
+        "code_diff_mid_rail": lambda: fails(model.code_difference, exact, transistor_codes({"code_146": -1000.0})),
+        "code_diff_not_a_code": lambda: fails(model.code_difference, exact, transistor_codes({"code_36": 36.5})),
+        "code_diff_nan": lambda: fails(model.code_difference, exact, transistor_codes({"code_182": math.nan})),
         "parameters_missing": lambda: fails(model.write_parameters, {"c_b7": 1e-12}, folder / "partial.par"),
         "parameters_nan": lambda: fails(model.write_parameters,
                                         {name: math.nan for name in model.PARAMETERS}, folder / "nan.par"),

@@ -1,16 +1,0 @@
-about = "the first conversion gives no valid, so slot 0 has no code and the others keep their own"
-bench = "benches/agreement.sp"
-replace = "../spice/pavoc.spice"
-stand_in = ["pavoc.spice", "convert_script.spice"]
-circuit = """
-.param pavoc_sleeps=1 pavoc_sleep_from=0 pavoc_stuck_bit=-1 pavoc_stuck_level=0 pavoc_supply=3.9u
-.param convert_first_valid=134u convert_valids=7
-.param convert_code1=0 convert_code2=36 convert_code3=73 convert_code4=109 convert_code5=146 convert_code6=182
-.param convert_code7=219 convert_code8=255 convert_code9=127 convert_code10=128
-"""
-missing = ["transistor_slot_0"]
-
-[expect]
-transistor_slot_1 = [36, 0]
-transistor_slot_7 = [255, 0]
-conversions = [7, 0]
