@@ -1,12 +1,17 @@
-about = "only nine conversions end, so the tenth level (code 128) has no code, and the fixed top plate gives no residue figure"
+about = "only ten conversions end, so the last level (code 36) has no code and no figure that needs all eight levels, and the fixed top plate gives no residue figure"
 bench = "benches/convert.sp"
 replace = "../spice/pavoc.spice"
 stand_in = ["pavoc.spice", "convert_script.spice"]
 circuit = """
 .param pavoc_sleeps=1 pavoc_sleep_from=0 pavoc_stuck_bit=-1 pavoc_stuck_level=0 pavoc_supply=3.9u
-.param convert_first_valid=96u convert_valids=9
-.param convert_code1=0 convert_code2=36 convert_code3=73 convert_code4=109 convert_code5=146 convert_code6=182
-.param convert_code7=219 convert_code8=255 convert_code9=127 convert_code10=128
+.param convert_first=1 convert_valids=10
+.param convert_code1=0 convert_code2=255 convert_code3=255 convert_code4=219 convert_code5=182 convert_code6=146
+.param convert_code7=128 convert_code8=127 convert_code9=109 convert_code10=73 convert_code11=36
 """
-missing = ["midscale_error_lsb", "kick_128_mv", "residue_error_0", "max_residue_error_lsb"]
-printed = ["max_error_lsb", "kick_255_mv", "vrefp_excursion_mv"]
+missing = ["code_36", "max_error_lsb", "residue_error_0", "max_residue_error_lsb"]
+printed = ["midscale_error_lsb", "kick_255_mv", "kick_128_mv", "vrefp_excursion_mv", "power_uw"]
+
+[expect]
+conversions = [10, 0]
+code_73 = [73, 0]
+step_error_lsb = [0, 0]

@@ -4,9 +4,9 @@ replace = "../spice/pavoc.spice"
 stand_in = ["pavoc.spice", "convert_script.spice", "convert_analog.spice"]
 circuit = """
 .param pavoc_sleeps=1 pavoc_sleep_from=0 pavoc_stuck_bit=-1 pavoc_stuck_level=0 pavoc_supply=3.9u
-.param convert_first_valid=96u convert_valids=10
-.param convert_code1=0 convert_code2=36 convert_code3=73 convert_code4=109 convert_code5=146 convert_code6=182
-.param convert_code7=219 convert_code8=255 convert_code9=127 convert_code10=128
+.param convert_first=1 convert_valids=11
+.param convert_code1=0 convert_code2=255 convert_code3=255 convert_code4=219 convert_code5=182 convert_code6=146
+.param convert_code7=128 convert_code8=127 convert_code9=109 convert_code10=73 convert_code11=36
 .param convert_vrefp=0.84 convert_attenuation=0.85 convert_hold=0.427
 .param convert_error1=0.37 convert_error2=-0.11 convert_error3=0.23 convert_error4=0.05
 .param convert_error5=-0.29 convert_error6=0.16 convert_error7=-0.08 convert_error8=0.31

@@ -4,19 +4,32 @@ replace = "../spice/pavoc.spice"
 stand_in = ["pavoc.spice", "convert_script.spice", "convert_analog.spice"]
 circuit = """
 .param pavoc_sleeps=1 pavoc_sleep_from=0 pavoc_stuck_bit=-1 pavoc_stuck_level=0 pavoc_supply=3.9u
-.param convert_first_valid=96u convert_valids=10
-.param convert_code1=0 convert_code2=36 convert_code3=73 convert_code4=109 convert_code5=146 convert_code6=182
-.param convert_code7=219 convert_code8=255 convert_code9=127 convert_code10=128
+.param convert_first=1 convert_valids=11
+.param convert_code1=0 convert_code2=255 convert_code3=255 convert_code4=219 convert_code5=182 convert_code6=146
+.param convert_code7=128 convert_code8=127 convert_code9=109 convert_code10=73 convert_code11=36
 .param convert_vrefp=0.76 convert_attenuation=0.93 convert_hold=0.369
 .param convert_error1=0.12 convert_error2=-0.21 convert_error3=0.05 convert_error4=0.33
 .param convert_error5=-0.18 convert_error6=0.09 convert_error7=0.27 convert_error8=-0.41
-* the msb trial of conversion k starts at 24 us + 38 us k and is decided 5 us later,
-* and its lsb evaluates from 56 us + 38 us k for 1 us
+* every conversion's residue is 5 mV lower from 1 us to 4 us after its sample, in the first
+* 3 us of its msb trial, and 1.5 mV higher from 33 us to 34 us, while its lsb evaluates
 .subckt convert_events top vrefp vss
-vtop top settle pulse(0 1.5m 94u 1n 1n 0.99u 38u)
-vsettle settle vss pulse(0 -5m 62u 1n 1n 2.998u 38u)
+x1 top s1 convert_settle e0={convert_e1}
+x2 s1 s2 convert_settle e0={convert_e2}
+x3 s2 s3 convert_settle e0={convert_e3}
+x4 s3 s4 convert_settle e0={convert_e4}
+x5 s4 s5 convert_settle e0={convert_e5}
+x6 s5 s6 convert_settle e0={convert_e6}
+x7 s6 s7 convert_settle e0={convert_e7}
+x8 s7 s8 convert_settle e0={convert_e8}
+x9 s8 s9 convert_settle e0={convert_e9}
+x10 s9 s10 convert_settle e0={convert_e10}
+x11 s10 vss convert_settle e0={convert_e11}
 vvrefp vrefp vss 0
 .ends convert_events
+.subckt convert_settle plus minus e0=0
+vsettle plus minus pwl(0 0 {e0+1u} 0 {e0+1.001u} -5m {e0+3.999u} -5m {e0+4u} 0
++ {e0+33u} 0 {e0+33.001u} 1.5m {e0+33.991u} 1.5m {e0+33.992u} 0)
+.ends convert_settle
 """
 
 [expect]
