@@ -7,7 +7,7 @@ CELLS := comparator dac_array dac_switch cm_switch hold_cap bias_ref ref_buffer 
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 SUBCKTS := $(CELLS:%=build/cells/%.subckt.spice)
 
-.PHONY: all netlists cosim layout plots schematics convert logic flow check test crossings clean
+.PHONY: all netlists cosim layout plots schematics convert logic flow check test crossings spacing clean
 
 all: netlists cosim layout convert
 
@@ -126,6 +126,17 @@ crossings: netlists cosim layout
 	@$(MAKE) --no-print-directory -j$(CROSSING_JOBS) $(CROSSING_LOGS)
 	python3 signoff/crossings/table.py build/crossings > build/crossings/results.md
 	@cat build/crossings/results.md
+
+# full-scale steps between conversions at every corner and crossing, for the datasheet's
+# start spacing, never run by CI
+SPACING_CORNERS := tt ss_cold ff_hot $(CROSSINGS)
+SPACING_LOGS := $(SPACING_CORNERS:%=build/crossings/spacing/%.log)
+
+spacing: netlists cosim layout
+	@rm -f $(SPACING_LOGS)
+	@$(MAKE) --no-print-directory -j$(CROSSING_JOBS) $(SPACING_LOGS)
+	python3 signoff/crossings/table.py build/crossings $(SPACING_CORNERS) > build/crossings/spacing.md
+	@cat build/crossings/spacing.md
 
 # Each run gets its own out folder, so parallel runs share no build/signoff folder.
 # A failed run is kept in its log and does not stop the others.

@@ -3,6 +3,15 @@ import sys
 from pathlib import Path
 
 CROSSINGS = ["ss_cold_high", "ff_hot_low", "ss_cold_bcs", "ff_hot_wcs"]
+CORNERS = {
+    "tt": ("tt", "1.2 V", "27 C", "typ"),
+    "ss_cold": ("ss", "1.08 V", "0 C", "wcs"),
+    "ff_hot": ("ff", "1.32 V", "70 C", "bcs"),
+    "ss_cold_high": ("ss", "1.32 V", "0 C", "wcs"),
+    "ff_hot_low": ("ff", "1.08 V", "70 C", "bcs"),
+    "ss_cold_bcs": ("ss", "1.08 V", "0 C", "bcs"),
+    "ff_hot_wcs": ("ff", "1.32 V", "70 C", "wcs"),
+}
 
 # figures of each bench, and the row that judges the first of them at a crossing
 BENCHES = {
@@ -10,9 +19,11 @@ BENCHES = {
     "buffer_loop": (["phase_margin_deg", "loop_gain_db"], "buffer_phase_margin"),
     "bias_start": (["settle_us"], "bias_startup"),
     "wake": (["first_valid_us"], "wake_time"),
-    "convert": (["max_error_lsb", "max_residue_error_lsb", "kick_128_mv", "kick_255_mv",
-                 "vrefp_excursion_mv", "top_min_v", "power_uw"], "levels"),
+    "convert": (["max_error_lsb", "max_residue_error_lsb", "step_error_lsb", "code_diff_lsb", "kick_128_mv",
+                 "kick_255_mv", "vrefp_excursion_mv", "top_min_v", "power_uw"], "levels"),
     "model": (["sndr_db", "dnl_max_lsb", "inl_max_lsb"], "model_sndr"),
+    "spacing": (["shortest_spacing_cycles"] + [f"step_{way}_{cycles}" for cycles in (27, 24, 22, 20, 18)
+                                               for way in ("up", "down")], None),
 }
 
 FIGURE = re.compile(r"^[A-Za-z_]\w*=\S+$")
@@ -77,40 +88,42 @@ def cell(run, figure, row):
 
 def main():
     folder = Path(sys.argv[1])
+    crossings = sys.argv[2:] or CROSSINGS
+    unknown = [name for name in crossings if name not in CORNERS]
+    if unknown:
+        sys.exit(f"table.py: unknown corner {', '.join(unknown)}")
     runs = {}
     for bench in BENCHES:
-        for crossing in CROSSINGS:
+        for crossing in crossings:
             log = folder / bench / f"{crossing}.log"
             if log.exists():
                 runs[bench, crossing] = read_run(log, bench, crossing)
 
-    print("# Crossings of the specification's ranges\n")
-    print("One nominal run of each bench at each crossing, no mismatch, schematic netlists "
+    print("# Crossings of the specification's ranges\n" if crossings == CROSSINGS else "# Corners and crossings\n")
+    print("One nominal run of each bench at each corner, no mismatch, schematic netlists "
           "with the DAC array extracted from its layout. "
           "The status in parentheses is signoff's verdict on the row named beside the figure; it reads "
           "'on the schematic' because the other cells have no layout. "
           "A run that printed no figure reads error, and a figure that was not printed reads missing.\n")
-    print("| crossing | process | vdd | temp | res, cap, hbt |")
+    print("| corner | process | vdd | temp | res, cap, hbt |")
     print("|---|---|---|---|---|")
-    print("| ss_cold_high | ss | 1.32 V | 0 C | wcs |")
-    print("| ff_hot_low | ff | 1.08 V | 70 C | bcs |")
-    print("| ss_cold_bcs | ss | 1.08 V | 0 C | bcs |")
-    print("| ff_hot_wcs | ff | 1.32 V | 70 C | wcs |")
+    for name in crossings:
+        print(f"| {name} | " + " | ".join(CORNERS[name]) + " |")
     print()
 
-    print("| bench | figure | row | " + " | ".join(CROSSINGS) + " |")
-    print("|---|---|---|" + "---|" * len(CROSSINGS))
+    print("| bench | figure | row | " + " | ".join(crossings) + " |")
+    print("|---|---|---|" + "---|" * len(crossings))
     for bench, (figures, row) in BENCHES.items():
-        if not any((bench, crossing) in runs for crossing in CROSSINGS):
+        if not any((bench, crossing) in runs for crossing in crossings):
             continue
         for index, figure in enumerate(figures):
             judged = row if index == 0 else None
             limit = ""
             if judged:
                 limits = {runs[bench, c]["rows"].get(judged, ("", ""))[1]
-                          for c in CROSSINGS if (bench, c) in runs}
+                          for c in crossings if (bench, c) in runs}
                 limit = f"{judged}, {' '.join(sorted(l for l in limits if l))}".rstrip(", ")
-            cells = [cell(runs.get((bench, crossing)), figure, judged) for crossing in CROSSINGS]
+            cells = [cell(runs.get((bench, crossing)), figure, judged) for crossing in crossings]
             print(f"| {bench} | {figure} | {limit} | " + " | ".join(cells) + " |")
     print()
 
