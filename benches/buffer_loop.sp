@@ -1,4 +1,4 @@
-reference buffer loop gain with divider and dac load
+reference buffer loop gain with divider and dac load, both sides of the break loaded
 .include ../spice/wire_loads.spice
 
 .param wvrefp=1u wvcm=1u
@@ -17,20 +17,22 @@ xwires 0 0 vrefp vcm 0 0 0 0 0 0 0 0 0 0 0 wire_loads
 xdac vrefp 0 cap_cmim w={wvrefp} l={wvrefp} m=1
 xtop vcm 0 cap_cmim w={wvcm} l={wvcm} m=1
 
-* loop broken at the amplifier input
-lbreak fb fbx 1e6
-cbreak fbx drive 1
-vdrive drive 0 dc 0 ac 1
+* loop broken between the divider tap and the amplifier input, which stay joined at dc;
+* the series source and the shunt current source are switched on in turn
+vinject fbx fb dc 0 ac 0
+iinject 0 fbx dc 0 ac 0
 
 .nodeset v(xbias.vn)=0.2 v(ibias)={vdd-0.45}
 
 .control
-save v(fb) v(fbx) v(vrefp)
+save v(fb) v(fbx) v(vrefp) i(vinject)
 * series values: full 0.29 pF, code 128 0.56 pF; tracking puts top plate and hold (4.6 pF) on vcm
 set dacw = ( 1u 1u 13.7u 19.1u )
 set topw = ( 55u 1u 1u 1u )
 set worst = 1000
 set lowgain = 1000
+set complete = 1
+set measured = 0
 foreach name tracking empty full code128
   alterparam wvrefp = $dacw[1]
   alterparam wvcm = $topw[1]
@@ -38,25 +40,73 @@ foreach name tracking empty full code128
   shift topw
   reset
   op
+
+  * voltage injection
+  alter vinject acmag = 1
+  alter iinject acmag = 0
   ac dec 40 1 1e9
-  let loop = -v(fb)/v(fbx)
+  let tv = -v(fb)/v(fbx)
+  set voltage = $curplot
+
+  * current injection; the share of it that flows into the divider side passes vinject
+  alter vinject acmag = 0
+  alter iinject acmag = 1
+  ac dec 40 1 1e9
+  let iy = i(vinject)
+
+  * middlebrook's double injection, 1/(1 + t) = 1/(1 + tv) + 1/(1 + ti) with ti = iy/(1 - iy),
+  * written so that an unloaded input (iy = 1) gives t = tv
+  let tvc = {$voltage}.tv
+  let loop = (iy*(tvc + 1) - 1)/(tvc + 2 - iy*(tvc + 1))
   let mag = db(loop)
   let phase = 180/pi*cph(loop)
+
+  * a failed meas keeps the vector it found, so each starts from an impossible value,
+  * and the crossover is sought only where the gain falls through 0 db
+  let gain = -1000
+  let crossover = -1
+  let lag = 1000
   meas ac gain find mag at=10
-  meas ac crossover when mag=0 cross=1
-  meas ac lag find phase when mag=0 cross=1
-  let margin = 180 + lag
-  let mhz = crossover/1e6
-  echo "margin_$name = $&margin"
-  echo "crossover_mhz_$name = $&mhz"
-  if margin < $worst
-    set worst = "$&margin"
+  if gain > 0 and vecmin(mag) < 0
+    meas ac crossover when mag=0 cross=1
+    meas ac lag find phase when mag=0 cross=1
   end
-  if gain < $lowgain
-    set lowgain = "$&gain"
+  if crossover > 0 and lag < 360 and gain > -1000
+    let count = $measured + 1
+    set measured = "$&count"
+    let margin = 180 + lag
+    let mhz = crossover/1e6
+    echo "margin_$name = $&margin"
+    echo "crossover_mhz_$name = $&mhz"
+    echo "loop_gain_db_$name = $&gain"
+
+    * gain margin where the phase reaches -180 deg, if it does below 1 ghz
+    let below = -1000
+    if vecmin(phase) < -180
+      meas ac below find mag when phase=-180 cross=1
+    end
+    if below > -1000
+      let gm = -below
+      echo "gain_margin_db_$name = $&gm"
+    end
+
+    if margin < $worst
+      set worst = "$&margin"
+    end
+    if gain < $lowgain
+      set lowgain = "$&gain"
+    end
+  else
+    echo "no crossover or low-frequency gain found in the $name state"
+    set complete = 0
   end
 end
-echo "phase_margin_deg = $worst"
-echo "loop_gain_db = $lowgain"
+echo "load_states_measured = $measured"
+if $complete = 1
+  echo "phase_margin_deg = $worst"
+  echo "loop_gain_db = $lowgain"
+else
+  echo "a load state gave no figure, so phase_margin_deg and loop_gain_db are not printed"
+end
 .endc
 .end
