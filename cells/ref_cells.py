@@ -106,7 +106,7 @@ def ref_buffer(path, ntail, nsink, nsource, lz, wc):
     s.text(0, 860, "miller compensation")
     s.res(0, 960, "RZ", "o1", "cz", lz)
     s.cap(200, 960, "CC", "cz", "vrefp", wc, wc)
-    s.text(300, 940, "0.5 pf and 65 kohm: 60 deg from an empty dac to code 128")
+    s.text(300, 940, "0.5 pf and 146 kohm: the zero also covers the pole of the divider tap on the input gate")
 
     s.text(0, 1060, "power-down")
     s.mos(0, 1160, "MOFF", "n", "o1", "pd", "vss", "vss", "0.3", "0.5")
@@ -128,5 +128,5 @@ def ref_divider(path, lu):
 
 out = sys.argv[1]
 bias_ref(f"{out}/bias_ref.sch", "55.5")
-ref_buffer(f"{out}/ref_buffer.sch", 4, 14, 33, "20", "18")
+ref_buffer(f"{out}/ref_buffer.sch", 4, 14, 33, "45", "18")
 ref_divider(f"{out}/ref_divider.sch", "61.5")
