@@ -331,8 +331,135 @@ Corner spread of the bias
 
 Tracking load on vcm
    While cm is high the top plate and the hold capacitor (about 4.6 pF) hang on
-   vcm and cut the buffer's feedback factor above about 200 kHz, so tracking is
-   the worst of the load states. buffer_loop includes it.
+   vcm and cut the buffer's feedback factor above about 200 kHz, so tracking was
+   the worst of the load states on the bench with the inductor break.
+   buffer_loop includes it. With the amplifier input loaded, code 128 is the
+   worst state at most corners, and tracking at ss_cold.
+
+Phase margin with the amplifier input loaded
+   buffer_loop broke the loop at the amplifier's input with an inductor and a
+   large capacitor, so the divider's fb tap drove nothing, and the pole of its
+   source resistance (about 375 kOhm) with the input pair's gate (about 0.1 pF)
+   was missing. The bench now breaks the loop between the tap and the gate and
+   injects there twice, once with a series voltage source and once with a shunt
+   current source, and combines the two AC runs into the loop gain with both
+   sides loaded (Middlebrook's double injection). Its known-answer cases run a
+   linear stand-in whose margin follows from its poles, and the inductor break
+   reads that stand-in 24.7 deg high. On the loaded bench the buffer as it was
+   (Miller capacitor of 18 um square, about 0.49 pF, nulling resistor of 20 um
+   of rhigh, 65 kOhm) gave 63.9, 68.5 and 57.4 deg at tt, ss_cold and ff_hot,
+   and 58.3 deg at ff_hot at 1.08 V, each at code 128.
+
+   The nulling resistor is now 45 um long (146 kOhm). Its zero moves down
+   towards the crossover and returns the phase that the tap's pole takes,
+   while the crossover, the operating point and the loop gain stay where they
+   were. A larger Miller capacitor pulls the crossover down towards the lag that
+   vcm's load puts into the tracking state, so tracking became the worst state
+   there. A longer resistor costs gain margin instead. The attempts, as the
+   smallest margin of the four load states with its corner:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Miller capacitor
+        - nulling resistor
+        - corners run
+        - smallest margin
+        - crossover at code 128
+        - gain margin at code 128
+      * - 18 um
+        - 20 um
+        - all, and the crossings
+        - 57.4 deg, ff_hot
+        - 1.39 MHz
+        - 14.1 dB
+      * - 24 um
+        - 20 um
+        - ff_hot
+        - 64.9 deg, ff_hot at 1.08 V, tracking
+        - 0.84 MHz
+        -
+      * - 22 um
+        - 30 um
+        - ff_hot
+        - 67.7 deg, ff_hot at 1.08 V, tracking
+        - 1.00 MHz
+        -
+      * - 18 um
+        - 30 um
+        - ff_hot
+        - 61.4 deg, ff_hot
+        - 1.42 MHz
+        -
+      * - 18 um
+        - 35 um
+        - all, and the crossings
+        - 63.4 deg, ff_hot
+        - 1.44 MHz
+        -
+      * - 18 um
+        - 40 um
+        - all, and the crossings
+        - 65.3 deg, ff_hot
+        - 1.46 MHz
+        -
+      * - 18 um
+        - 45 um
+        - all, and the crossings
+        - 67.2 deg, ff_hot
+        - 1.48 MHz
+        - 12.6 dB
+      * - 18 um
+        - 50 um
+        - ff_hot, ss_cold
+        - 69.0 deg, ff_hot
+        - 1.51 MHz
+        -
+      * - 18 um
+        - 60 um
+        - ff_hot, ss_cold
+        - 72.2 deg, ff_hot
+        - 1.58 MHz
+        - 9.9 dB
+
+   The gain margins are the ff_hot figures. 45 um meets the 65 deg aim at
+   every corner, crossing and supply end with 2 deg to spare and keeps more
+   than 12 dB of gain margin. The smallest loop gain is still 62.2 dB, at
+   ff_hot and 1.08 V.
+
+   The model bench's block runs of the reference moved little (schematic
+   cells, extracted array, before and after the change, at the corner's own
+   supply):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - corner
+        - vrefp_error_128_mv
+        - vrefp_error_64_mv
+        - t_ready_us
+      * - tt
+        - 0.0055, then 0.0058
+        - 0.0080, then 0.0090
+        - 6.50, then 6.64
+      * - ss_cold
+        - 0, then 0.0006
+        - 0.0071, then -0.0078
+        - 10.01, then 10.09
+      * - ss_cold at 1.32 V
+        - -0.153, then -0.166
+        - -0.159, then -0.175
+        - 8.11, then 7.80
+      * - ff_hot
+        - 0.0080, then 0.0079
+        - 0.0083, then 0.0083
+        - 4.06, then 4.17
+      * - ff_hot at 1.08 V
+        - 0.0030, then 0.0031
+        - 0.0036, then 0.0039
+        - 4.72, then 4.82
+
+   model_sndr kept its figures (49.70, 49.67 and 49.61 dB).
 
 vrefp after the trial that follows a rejected MSB
    The model bench's block run of the reference with the real DAC load (schematic

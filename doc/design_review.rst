@@ -285,3 +285,37 @@ gave no valid from an abandoned conversion and no comparator pulse outside a
 conversion; the clock gate cannot glitch, because eval changes only while clk
 is high; the kick and the LSB residue on transistors moved by less than
 0.13 mV at ff_hot.
+
+Plan review of the reference's second design
+--------------------------------------------
+
+One reviewer, who had only the specification, the plan and the landed tree,
+worked the revision of the reference by hand and with short ngspice runs of
+copies of the project's benches. H1 bears on the first buffer as it stands,
+and was fixed on it. No requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 20
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+   * - H1
+     - buffer_loop broke the loop at the amplifier's input, so the divider's
+       fb tap drove nothing and the pole of its source resistance with the
+       input pair's gate (about 0.1 pF) was missing. Measured with that load,
+       the code-128 state gave 57.4 deg at ff_hot against 70.1 deg on the
+       bench, so buffer_phase_margin failed there.
+     - high
+     - buffer_loop injects a series voltage and a shunt current at the break
+       and combines the two AC runs (Middlebrook's double injection), and
+       prints no margin for a state where a measure finds nothing. The
+       nulling resistor of ref_buffer grows from 20 to 45 um of rhigh (65 to
+       146 kOhm), so the smallest margin is 67.2 deg, at ff_hot. Fixed.
+     - buffer_loop at every corner, supply end and crossing
+       (buffer_phase_margin, buffer_phase_margin_supply); the known-answer
+       cases buffer_loop_loaded, buffer_loop_unloaded, buffer_loop_inductor
+       and buffer_loop_no_crossover in make check
