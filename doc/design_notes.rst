@@ -348,12 +348,13 @@ Phase margin with the amplifier input loaded
    reads that stand-in 24.7 deg high. On the loaded bench the buffer as it was
    (Miller capacitor of 18 um square, about 0.49 pF, nulling resistor of 20 um
    of rhigh, 65 kOhm) gave 63.9, 68.5 and 57.4 deg at tt, ss_cold and ff_hot,
-   and 58.3 deg at ff_hot at 1.08 V, each at code 128.
+   58.3 deg at ff_hot at 1.08 V and 60.4 deg at the crossing ss_cold_bcs at
+   1.32 V, each at code 128.
 
    The nulling resistor is now 45 um long (146 kOhm). Its zero moves down
-   towards the crossover and returns the phase that the tap's pole takes,
-   while the crossover, the operating point and the loop gain stay where they
-   were. A larger Miller capacitor pulls the crossover down towards the lag that
+   towards the crossover and returns the phase that the tap's pole takes.
+   The crossover rises by 6 % at ff_hot, and the operating point and the loop
+   gain stay where they were, because the resistor carries no DC current. A larger Miller capacitor pulls the crossover down towards the lag that
    vcm's load puts into the tracking state, so tracking became the worst state
    there. A longer resistor costs gain margin instead. The attempts, as the
    smallest margin of the four load states with its corner:
