@@ -241,7 +241,7 @@ runs of their own. No requirement was eased.
      - severity
      - fix or reason for none
      - test or run that covers it
-   * - G1
+   * - T1
      - The model charged the top plate with the mean of a reset state and a
        DC evaluation state with the latch held in precharge (2.3 nA at ff_hot
        near 0 V), over a conversion now 34 us long. It read 47.65 dB at ff_hot,
@@ -251,7 +251,7 @@ runs of their own. No requirement was eased.
      - The leakage block run clocks the comparator as a conversion does and
        averages whole periods. Fixed.
      - model at ff_hot (model_sndr, 49.6 dB), agreement
-   * - G2
+   * - T2
      - convert grows from 400 us to 502 us, about 27 minutes a run at
        ss_cold, and agreement runs 366 us on transistors at three corners,
        about 217 of the 240 CPU minutes that 8 cores give in 30 minutes.
@@ -261,7 +261,7 @@ runs of their own. No requirement was eased.
        aim, because agreement's transistor runs started after convert's.
        The measured times are in the README.
      - CI wall time in the README
-   * - G3
+   * - T3
      - A start that arrives during a conversion is ignored, for 17 cycles
        after the sampling edge instead of 9. The logic testbench's held start
        left a conversion running into its next case.
@@ -269,7 +269,7 @@ runs of their own. No requirement was eased.
      - The minimum start spacing of 18 cycles is given in the datasheet. The
        testbench waits for a held start's last conversion to end.
      - tests/sar_control_tb.sv
-   * - G4
+   * - T4
      - The README and the datasheet still described one cycle a bit and a
        71 us wake.
      - low
