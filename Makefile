@@ -7,7 +7,8 @@ CELLS := comparator dac_array dac_switch cm_switch hold_cap bias_ref ref_buffer 
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 SUBCKTS := $(CELLS:%=build/cells/%.subckt.spice)
 
-.PHONY: all netlists cosim layout plots schematics convert logic flow check test crossings clean
+.PHONY: all netlists cosim layout plots schematics convert logic flow logic_edges logic_gates check test crossings clean
+.PHONY: build/tests/gates_routed_tb
 
 all: netlists cosim layout convert
 
@@ -90,8 +91,30 @@ logic: build/tests/sar_control_tb $(LOGIC_PARAMETERS)
 flow:
 	@flow/run.sh
 
+# Reset and pd on a rising clock edge, changed in one assignment with the clock, on the RTL
+# and on the routed netlist of make flow with the kit's cell models
+ROUTED := build/flow/results/ihp-sg13g2/sar_control/base/6_final.v
+GATE_RUN = @timeout 300 vvp -n $< > $<.out; status=$$?; cat $<.out | grep -v '^\$$finish\|finish called'; \
+	  [ $$status -eq 0 ] || { echo "$< stopped with status $$status"; exit 1; }; \
+	  grep -qE '^[0-9]+ passed, 0 failed$$' $<.out || { echo "$< did not pass"; exit 1; }
+
+build/tests/gates_rtl_tb: rtl/sar_control.sv tests/sar_control_gates_tb.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^ $(KIT_VERILOG) 2> $@.log || { grep -v 'sorry: ifnone' $@.log; exit 1; }
+
+build/tests/gates_routed_tb: tests/sar_control_gates_tb.sv
+	@test -s $(ROUTED) || { echo "no routed netlist $(ROUTED), run make flow"; exit 1; }
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $(ROUTED) $^ $(KIT_VERILOG) 2> $@.log || { grep -v 'sorry: ifnone' $@.log; exit 1; }
+
+logic_edges: build/tests/gates_rtl_tb
+	$(GATE_RUN)
+
+logic_gates: build/tests/gates_routed_tb
+	$(GATE_RUN)
+
 # a listed miss in tests/known_misses is printed and does not fail the check
-check: build/tests/sar_control_tb $(LOGIC_PARAMETERS) netlists
+check: build/tests/sar_control_tb $(LOGIC_PARAMETERS) netlists cosim logic_edges
 	@mkdir -p build/schematics
 	python3 cells/dac_array.py > build/schematics/dac_array.sch
 	python3 cells/ref_cells.py build/schematics
@@ -105,6 +128,7 @@ check: build/tests/sar_control_tb $(LOGIC_PARAMETERS) netlists
 	  grep '^FAIL' build/tests/sar_control_tb.log | grep -F -f tests/known_misses | sed 's/^/known miss: /' || true; \
 	  grep -E '^[0-9]+ passed, [0-9]+ failed$$' build/tests/sar_control_tb.log || { echo "the logic testbench did not finish"; exit 1; }; \
 	  if [ -s build/tests/new_misses ]; then cat build/tests/new_misses; exit 1; fi
+	timeout 900 python3 tests/logic_modes.py
 	timeout 1200 python3 tests/bench_cases.py --jobs 2
 	timeout 300 python3 tests/model_cases.py
 

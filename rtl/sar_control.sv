@@ -1,5 +1,7 @@
 module sar_control #(
-    parameter int WAKE_CYCLES = 24
+    // vrefp settles within 0.1 lsb 10.0 us after pd_a falls at ss_cold, the slowest corner
+    // or crossing. Half again is 15.0 us, so 8 cycles of 2 us.
+    parameter int WAKE_CYCLES = 8
 ) (
     input  logic       clk,
     input  logic       rst_n,

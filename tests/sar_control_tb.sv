@@ -5,7 +5,7 @@ module sar_control_tb;
   localparam real PERIOD = 2000.0;
   localparam real LSB = 0.8 / 256.0;
   localparam int SYNC_CYCLES = 2;
-  localparam int WAKE_CYCLES = 24;
+  localparam int WAKE_CYCLES = 8;
 
   logic       clk = 1'b0;
   logic       clk_run = 1'b1;
@@ -100,27 +100,38 @@ module sar_control_tb;
     if (pd_a || cm || smp) stray_decisions++;
   end
 
-  // clock edges from each release of pd or rst_n to ready
+  // Rising edges from each release of pd or rst_n to ready, counted strictly after the
+  // release. A release on a rising edge may or may not be seen by that edge, as with any
+  // synchroniser, so ready then rises one edge earlier or on time.
   logic awake;
   int   release_edges = 0;
   int   releases = 0;
   int   wakes = 0;
   time  ready_rose;
+  time  release_time = 0;
+  bit   release_on_edge = 1'b0;
 
   assign awake = rst_n && !pd;
 
-  always @(posedge clk or negedge awake)
-    if (!awake) release_edges <= 0;
-    else if (!ready) release_edges <= release_edges + 1;
+  always @(posedge awake) begin
+    releases++;
+    release_time  = $time;
+    release_edges = 0;
+  end
 
-  always @(posedge awake) releases++;
+  always @(posedge clk) if ($time > release_time && !ready) release_edges++;
 
   always @(posedge ready) begin
     ready_rose = $time;
     #1;
     wakes++;
-    check(release_edges == SYNC_CYCLES + WAKE_CYCLES,
-          $sformatf("ready rose %0d clock edges after the release, not %0d", release_edges, SYNC_CYCLES + WAKE_CYCLES));
+    if (release_on_edge)
+      check(release_edges == SYNC_CYCLES + WAKE_CYCLES || release_edges == SYNC_CYCLES + WAKE_CYCLES - 1,
+            $sformatf("ready rose %0d clock edges after a release on an edge, not %0d or %0d", release_edges,
+                      SYNC_CYCLES + WAKE_CYCLES - 1, SYNC_CYCLES + WAKE_CYCLES));
+    else
+      check(release_edges == SYNC_CYCLES + WAKE_CYCLES,
+            $sformatf("ready rose %0d clock edges after the release, not %0d", release_edges, SYNC_CYCLES + WAKE_CYCLES));
   end
 
   always @(negedge ready) check(!awake, "ready fell while awake");
@@ -217,6 +228,84 @@ module sar_control_tb;
     @(negedge clk) start = 1'b1;
     @(negedge clk) start = 1'b0;
     first_valid(22, code, seen);
+  endtask
+
+  // reset and pd asserted and released on a rising edge, on a falling edge or between edges
+  typedef enum {RISING, FALLING, BETWEEN} instant_t;
+
+  function automatic string instant_name(input instant_t instant);
+    case (instant)
+      RISING:  return "on a rising edge";
+      FALLING: return "on a falling edge";
+      default: return "between edges";
+    endcase
+  endfunction
+
+  // the next rising edge, the falling edge after it, or a point in between
+  task automatic wait_instant(input instant_t instant);
+    @(posedge clk);
+    case (instant)
+      RISING:  ;
+      FALLING: @(negedge clk);
+      default: #(PERIOD * 0.3);
+    endcase
+  endtask
+
+  // A conversion is abandoned on the edge that sets its second trial, which changes the
+  // plates, or in the cycle after it. The assertions avoid the comparator's evaluation
+  // half-cycle, because a falling edge there latches eval into the clock gate at the same
+  // instant as the clear. An edge that coincides with the assertion may clear the code.
+  task automatic mode_change(input bit by_reset, input instant_t asserted, input instant_t released_at,
+                             input int value);
+    string name;
+    int    held, valids_before, result, trial;
+    bit    converted;
+
+    if (by_reset) name = "rst_n";
+    else name = "pd";
+    name = $sformatf("%s asserted %s and released %s", name, instant_name(asserted), instant_name(released_at));
+    check(ready && !pd_a, {name, ": not awake before the case"});
+    held = data;
+    set_level(value);
+    @(negedge clk) start = 1'b1;
+    @(negedge clk) start = 1'b0;
+    cycles(2);
+    check(!cm && !smp && dac != 0, {name, ": not converting before the assertion"});
+    valids_before = valids;
+    trial = dac;
+
+    wait_instant(asserted);
+    if (asserted != RISING) trial = dac;
+    if (by_reset) rst_n = 1'b0;
+    else pd = 1'b1;
+    #1;
+    check(cm && !smp && pd_a && !ready && !valid,
+          $sformatf("%s: cm %b, smp %b, pd_a %b, ready %b, valid %b at once", name, cm, smp, pd_a, ready, valid));
+    if (asserted == RISING) check(dac != trial, {name, ": the asserting edge neither set the trial nor cleared it"});
+    else check(dac == trial, {name, ": the code left the plates before the next clock edge"});
+    check(data == (by_reset ? 0 : held), $sformatf("%s: data %0d at once, not %0d", name, data, by_reset ? 0 : held));
+    check_known({"with ", name});
+    cycles(1);
+    check(dac == 0, $sformatf("%s: dac %0d after the next clock edge, not 0", name, dac));
+    cycles(2);
+
+    wait_instant(released_at);
+    release_on_edge = released_at == RISING;
+    if (by_reset) rst_n = 1'b1;
+    else pd = 1'b0;
+    #1;
+    check(!ready && pd_a && cm, {name, ": awake at the release"});
+    cycles(SYNC_CYCLES + WAKE_CYCLES - 2);
+    check(!ready, {name, ": ready rose before the wake count"});
+    cycles(2);
+    check(ready && !pd_a, {name, ": not ready after the wake count"});
+    release_on_edge = 1'b0;
+    check(valids == valids_before, {name, ": a valid followed the abandoned conversion"});
+    check(data == (by_reset ? 0 : held), $sformatf("%s: data %0d after the wake, not %0d", name, data, by_reset ? 0 : held));
+
+    convert(value, result, converted);
+    check(converted && result == value, $sformatf("%s: the next conversion of %0d gave %0d", name, value, result));
+    cycles(2);
   endtask
 
   int code;
@@ -373,12 +462,20 @@ module sar_control_tb;
     check(seen && code == 20, $sformatf("first code after a reset in a conversion is %0d", code));
     cycles(2);
 
+    // mode changes against the clock
+    mode_change(1'b1, RISING, RISING, 45);
+    mode_change(1'b1, FALLING, FALLING, 210);
+    mode_change(1'b1, BETWEEN, BETWEEN, 3);
+    mode_change(1'b0, RISING, RISING, 133);
+    mode_change(1'b0, FALLING, FALLING, 250);
+    mode_change(1'b0, BETWEEN, RISING, 64);
+
     check(ends == valids && ends > 0, $sformatf("%0d ends of conversion for %0d valid pulses", ends, valids));
     check(sequence_errors == 0,
           $sformatf("%0d errors in the end-of-conversion sequence, first %s", sequence_errors, first_sequence_error));
     check(stray_decisions == 0, $sformatf("%0d decisions outside a conversion", stray_decisions));
     check(timing_errors == 0, $sformatf("%0d decisions off their edge, first %s", timing_errors, first_timing_error));
-    check(wakes == releases && releases == 5, $sformatf("ready rose %0d times after %0d releases", wakes, releases));
+    check(wakes == releases && releases == 11, $sformatf("ready rose %0d times after %0d releases", wakes, releases));
     unknown += unknown_edges;
     check(unknown_edges == 0, $sformatf("%0d edges with an unknown output, first %s", unknown_edges, first_unknown));
     report();
@@ -386,8 +483,8 @@ module sar_control_tb;
 
   // a sequence that waits for an edge that never comes still ends with the figures
   initial begin
-    #(PERIOD * 1000);
-    check(1'b0, "the testbench did not finish within 1000 cycles");
+    #(PERIOD * 1600);
+    check(1'b0, "the testbench did not finish within 1600 cycles");
     report();
   end
 
