@@ -162,6 +162,41 @@ Decision on the edge that stops the clock
    a conversion counted one. pd now rises a tenth of a cycle after that edge,
    as a host's asynchronous pd would.
 
+Control logic against the clock
+-------------------------------
+
+Wake count from the measured wake time
+   With 24 wake cycles the first valid code came 87 us after the release of
+   pd at every corner, a 13 % margin to the 100 us row that the logic spent
+   while the analog part had long been ready. The model bench's wake block run
+   gives 4.06 to 10.01 us from pd_a's release to vrefp within 0.1 LSB over the
+   three corners and four crossings, the slowest at ss_cold and at 1.08 V of
+   ss_cold_high. WAKE_CYCLES is now 8, which holds that time and half again.
+   The planted fault compared the counter with WAKE_CYCLES instead of
+   WAKE_CYCLES - 1. The counter is now 3 bits wide, so that value would be 0
+   and ready would rise early, not late. The fault now raises WAKE_CYCLES by
+   one.
+
+Reset on a clock edge in the co-simulation
+   In a whole-circuit run at tt with rst_n falling at 135 us, on the rising
+   edge that ends a valid, pd_a stayed low, ready high and data at its code.
+   A copy of the Verilator library whose input and step functions logged
+   their calls showed that the model took rst_n 34 ps before the clock's
+   input change and reset at once, so its outputs changed twice within one
+   analog step. ngspice's d_cosim posts outputs after each replayed input
+   change, and the second posting marks every output it does not change
+   itself as unchanged, so the first change never reaches the circuit. The
+   model keeps the new values, and the library reports a change only against
+   its own last value, so they are never sent again. The same deck with the
+   d_cosim delay at 25 ns, above the 20 ns maximum step, lost the reset in
+   the same way. pavoc_logic alone, with its kit buffers and the same
+   sources, reset at every offset of rst_n from the edge between -0.5 and
+   +0.05 ns, also on an edge that ends a valid. The loss needs both input
+   changes in one analog step, which the whole circuit's time steps gave.
+   The RTL resets on the same edge in Icarus, in the Verilator library and on
+   the routed netlist, so no change to it is made. The whole-circuit case
+   stays in the measurement cases as a listed miss.
+
 Benches
 -------
 

@@ -285,3 +285,49 @@ gave no valid from an abandoned conversion and no comparator pulse outside a
 conversion; the clock gate cannot glitch, because eval changes only while clk
 is high; the kick and the LSB residue on transistors moved by less than
 0.13 mV at ff_hot.
+
+Review of the finished specification
+------------------------------------
+
+The specification's rows were reviewed on the landed tree with whole-circuit
+runs and with stimuli other than the benches' own. The findings on the control
+logic are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 20
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+   * - G2
+     - WAKE_CYCLES was 24 (48 us) while the analog part is ready 4.1 to
+       10.0 us after pd_a falls, so the first valid code came 87 us after the
+       release of pd against the 100 us row. The margin was spent by the
+       logic, not by the circuit.
+     - medium
+     - WAKE_CYCLES is 8. The slowest wake time over the corners and crossings
+       is 10.0 us (ss_cold, and ss_cold_high at 1.08 V), and half again is
+       15.0 us, so 8 cycles of 2 us.
+     - the model bench's wake block run at every corner and crossing
+       (t_ready_us); the logic testbench's count of 10 edges from release to
+       ready; wake at ss_cold (first_valid_us)
+   * - G10
+     - A reset asserted on a rising clock edge was lost in the whole-circuit
+       co-simulation: with rst_n low from 135 to 145 us, cm, ready, pd_a and
+       data kept their values. A trace of the Verilator library's inputs and
+       outputs showed that the model did reset. ngspice's d_cosim posts the
+       outputs of each input change it replays, and when two input changes
+       that each move outputs fall in one analog step (rst_n and then clk,
+       34 ps apart), the second posting marks the first one's outputs as
+       unchanged. Those outputs never reach the circuit, and the model holds
+       them, so they are never sent again.
+     - medium
+     - None in the design, which resets on the same edge in Icarus, in
+       Verilator and on the routed netlist. The co-simulation's loss is an
+       open tool item.
+     - the logic testbench's mode changes on and between edges; the deck of
+       pavoc_logic alone (tests/logic_modes.py, make check); the routed
+       netlist with the coincident edge (make logic_gates)
