@@ -313,7 +313,7 @@ logic are below.
        15.0 us, so 8 cycles of 2 us.
      - the model bench's wake block run at every corner and crossing
        (t_ready_us); the logic testbench's count of 10 edges from release to
-       ready; wake at ss_cold (first_valid_us)
+       ready; wake at ss_cold (first_valid_us 55.0 us)
    * - G10
      - A reset asserted on a rising clock edge was lost in the whole-circuit
        co-simulation: with rst_n low from 135 to 145 us, cm, ready, pd_a and
@@ -325,9 +325,10 @@ logic are below.
        unchanged. Those outputs never reach the circuit, and the model holds
        them, so they are never sent again.
      - medium
-     - None in the design, which resets on the same edge in Icarus, in
-       Verilator and on the routed netlist. The co-simulation's loss is an
-       open tool item.
+     - None in the design, which resets on the same edge in Icarus, in the
+       Verilator library and on the routed netlist. The co-simulation's loss
+       is an open tool item.
      - the logic testbench's mode changes on and between edges; the deck of
        pavoc_logic alone (tests/logic_modes.py, make check); the routed
-       netlist with the coincident edge (make logic_gates)
+       netlist with the coincident edge (make logic_gates); the whole-circuit
+       case reset_on_edge, a listed miss of make check
