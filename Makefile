@@ -132,10 +132,14 @@ check: build/tests/sar_control_tb $(LOGIC_PARAMETERS) netlists cosim logic_edges
 	timeout 1200 python3 tests/bench_cases.py --jobs 2
 	timeout 300 python3 tests/model_cases.py
 
+# The routed netlist that the flow bench leaves in build/flow then takes the reset and pd on
+# a clock edge, in place of the whole-circuit case that the co-simulation loses.
 test: netlists cosim layout check
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  signoff run $$config || status=1; \
 	done; \
+	echo "reset and pd on clock edges, routed netlist:"; \
+	$(MAKE) --no-print-directory logic_gates || status=1; \
 	echo "open items in signoff/pending:"; grep -v '^#' signoff/pending | sed '/^$$/d'; \
 	exit $${status:-0}
 
