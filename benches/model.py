@@ -176,7 +176,8 @@ def main():
     # convert: the levels on the transistors first, so that their figures stand even where
     # the model's block runs fail, then the same levels on the model at the corner
     if arguments.bench == "convert":
-        transistors = run_deck(ROOT / "benches" / "convert.sp", folder / "transistors", timeout=CONVERT_SECONDS)
+        transistors = run_deck(ROOT / "benches" / "convert.sp", folder / "transistors", timeout=CONVERT_SECONDS,
+                               echoed=True)
         for name, value in transistors.items():
             print(f"{name} = {value:.6g}")
         sys.stdout.flush()

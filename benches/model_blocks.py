@@ -62,6 +62,8 @@ TROUBLE = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|\berror:|simulation\(s\) abor
                      r"^undefined parameter|unable to open input file|failed!|not available or has zero length|"
                      r"^too (few|many) parameters for subcircuit|unknown subckt", re.I)
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+# a deck's own echo of a figure, "name = value", as against the padded line of a measure
+ECHOED = re.compile(r"^([A-Za-z_]\w*) = (\S+)$")
 TEMPERATURE = re.compile(r"Doing analysis at TEMP = (\S+)")
 CORNER_PARAMETER = re.compile(r"\s(vdd|vref)\s*=\s*(\{[^}]*\}|\S+)", re.I)
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.I)
@@ -134,10 +136,10 @@ def spice_environment(folder):
     return dict(os.environ, SPICE_USERINIT_DIR=str(folder))
 
 
-def figures_of(log):
+def figures_of(log, pattern=FIGURE):
     found = {}
     for line in log.splitlines():
-        match = FIGURE.match(line)
+        match = pattern.match(line)
         if match:
             try:
                 found[match.group(1).lower()] = float(match.group(2))
@@ -146,7 +148,7 @@ def figures_of(log):
     return found
 
 
-def run_deck(deck_path, folder, header=None, netlist=None, strict_op=False, timeout=1800):
+def run_deck(deck_path, folder, header=None, netlist=None, strict_op=False, timeout=1800, echoed=False):
     header = Path(header or environment_file("SIGNOFF_HEADER")).resolve()
     netlist = Path(netlist or environment_file("SIGNOFF_NETLIST")).resolve()
     folder = Path(folder)
@@ -174,7 +176,7 @@ def run_deck(deck_path, folder, header=None, netlist=None, strict_op=False, time
         raise BlockError(f"{folder.name}: the deck ran no analysis")
     if expected and any(abs(value - float(expected)) > 0.01 for value in temperatures):
         raise BlockError(f"{folder.name}: ran at {sorted(temperatures)} C, not at the corner's {expected} C")
-    return figures_of(log)
+    return figures_of(log, ECHOED if echoed else FIGURE)
 
 
 def expect(figures, names, run):

@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 import model  # noqa: E402
+import model_blocks  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 
@@ -105,6 +106,9 @@ def cases(folder):
             folder, "short.par", lambda lines: [line for line in lines if not line.startswith("noise_v")]),
         "parameter_file_twice": lambda: broken_parameters(
             folder, "twice.par", lambda lines: [line.replace("c_b0 =", "c_b1 =") for line in lines]),
+        "echoed_figures": lambda: near(len(model_blocks.figures_of(
+            "code_at             =  3.600000e+01\ncode_36 = 36\nvrefp_high = 0.8 at= 7.4e-05\n step = 1\nkick_255_mv = 0.91\n",
+            model_blocks.ECHOED)), 2, 0),
         "code_diff_exact": lambda: near(model.code_difference(exact, transistor_codes()), 0, 0),
         "code_diff_worst_first": lambda: near(model.code_difference(
             exact, transistor_codes({"code_0": 3.0, "code_255": 254.0})), 3, 0),
