@@ -94,9 +94,12 @@ Settling instants of the block run
    is decided a full cycle later. It now reads vrefp at the instants where
    sar_control decides the MSB and the trial after it.
 
-The code vector in the agreement deck
+The code vector in a deck
    The agreement deck named its rounded code code, which shadowed the code node
    that readout.spice builds, so every read after the first failed. It is now
+   level_code. The spacing deck made the same slip in its first run at ss_cold,
+   which read every conversion after the first as code 0 and the longest
+   spacing as missed. Its rounded code is converted_code, and convert prints
    level_code.
 
 Leakage over the longer conversion
@@ -370,6 +373,24 @@ Tracking load on vcm
    the worst of the load states on the bench with the inductor break.
    buffer_loop includes it. With the amplifier input loaded, code 128 is the
    worst state at most corners, and tracking at ss_cold.
+
+Full-scale steps between conversions
+   The end of a conversion hands the bottom plates from the code to the next
+   vin while cm is closed, so a step between two samples pushes its charge
+   through the cm switches into vcm (about 0.8 pC for a full-scale step), and
+   the buffer's loop answers through fb. The spacing deck (make spacing)
+   converts the centres of codes 0 and 255 in turn, with a step up and a step
+   down at 27, 24, 22, 20 and 18 cycles between starts. Every step down
+   converted exactly, at every corner and crossing. A step up at 18 cycles
+   converted code 255's centre as 236 at tt, 68 at ss_cold, 237 at
+   ss_cold_high and 89 at ss_cold_bcs, and at 20 cycles as 229 at ss_cold.
+   From 22 cycles on every step converted within 1 LSB (code 254 once, at
+   ff_hot_wcs and 22 cycles). The shortest start spacing for a full-scale step
+   is therefore 22 cycles, set by ss_cold, and the datasheet gives it, while
+   the logic still takes a start 18 cycles after the one before. A path from
+   vcm to the top and hold nodes that takes the step's charge faster is left to
+   the reference's second design. convert keeps one step up at 22 cycles at
+   every corner (step_error_lsb).
 
 Phase margin with the amplifier input loaded
    buffer_loop broke the loop at the amplifier's input with an inductor and a
