@@ -7,7 +7,7 @@ CELLS := comparator dac_array dac_switch cm_switch hold_cap bias_ref ref_buffer 
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 SUBCKTS := $(CELLS:%=build/cells/%.subckt.spice)
 
-.PHONY: all netlists cosim layout plots schematics convert logic flow check test crossings clean
+.PHONY: all netlists cosim layout plots schematics convert logic flow check test crossings codes clean
 
 all: netlists cosim layout convert
 
@@ -137,6 +137,32 @@ build/crossings/%.log:
 	echo "crossing_exit = $$?" >> $@.part; \
 	echo "crossing_seconds = $$(( $$(date +%s) - start ))" >> $@.part; \
 	echo "crossing_commit = $$(git describe --always --dirty)" >> $@.part; \
+	mv $@.part $@
+
+# sixteen codes drawn with a fixed seed, one run folder a corner, never run by CI.
+# A run that stops short or misses a code exits non-zero, and the target fails after all have run.
+CODES_CORNERS ?= tt ss_cold ff_hot $(CROSSINGS)
+CODES_JOBS ?= 2
+CODES_LOGS := $(CODES_CORNERS:%=build/codes/%.log)
+
+codes: netlists cosim layout
+	@rm -f $(CODES_LOGS)
+	@$(MAKE) --no-print-directory -j$(CODES_JOBS) $(CODES_LOGS)
+	@for log in $(CODES_LOGS); do \
+	  corner=$$(basename $$log .log); \
+	  echo "$$corner: $$(grep -h '^codes_' $$log | tr '\n' ' ')"; \
+	  grep -h '^code_\|^error_\|^max_error_lsb\|^codes:\|Timestep too small' build/codes/$$corner/spec/codes/$$corner/run.log 2>/dev/null | tr '\n' ' '; echo; \
+	  grep -q '^codes_exit = 0$$' $$log || status=1; \
+	done; exit $${status:-0}
+
+build/codes/%.log:
+	@mkdir -p $(@D)
+	@echo "codes at $*"
+	@start=$$(date +%s); \
+	signoff sim -j 1 --samples 0 --out build/codes/$* signoff/crossings/pavoc.toml codes --corner $* > $@.part 2>&1; \
+	echo "codes_exit = $$?" >> $@.part; \
+	echo "codes_seconds = $$(( $$(date +%s) - start ))" >> $@.part; \
+	echo "codes_commit = $$(git describe --always --dirty)" >> $@.part; \
 	mv $@.part $@
 
 clean:
