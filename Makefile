@@ -151,7 +151,7 @@ codes: netlists cosim layout
 	@for log in $(CODES_LOGS); do \
 	  corner=$$(basename $$log .log); \
 	  echo "$$corner: $$(grep -h '^codes_' $$log | tr '\n' ' ')"; \
-	  grep -h '^code_\|^error_\|^max_error_lsb\|^codes:\|Timestep too small' build/codes/$$corner/spec/codes/$$corner/run.log 2>/dev/null | tr '\n' ' '; echo; \
+	  grep -h '^code_[0-9]\|^error_\|^max_error_lsb\|^codes:\|Timestep too small' build/codes/$$corner/spec/codes/$$corner/run.log 2>/dev/null | tr '\n' ' '; echo; \
 	  grep -q '^codes_exit = 0$$' $$log || status=1; \
 	done; exit $${status:-0}
 

@@ -134,7 +134,8 @@ Time step of the convert bench at ss_cold_bcs
    the same way, at 390.138 us, 138 ns after the clock rose for bit 5 of the
    ninth level. The collapse moves with the step rather than going away, so
    convert keeps the 20 ns step with which the CI run of f851c0e passed every
-   corner, and the crossing stays listed in signoff/pending.
+   corner, and the crossing stays listed in signoff/pending. The cause is given
+   under NaN in the comparator's fast edges.
 
 Hardened control logic
 ----------------------
@@ -248,6 +249,118 @@ Time step of the wake bench at ss_cold
    (71.0 us from pd release, signoff sim at commit 66a979e with the step
    changed). The bench now takes 10 ns, for margin against the same collapse
    elsewhere; it runs beside convert in CI, which takes longer.
+
+NaN in the comparator's fast edges
+   The stops of the whole-circuit benches are not a slow node starving the
+   step. A copy of the convert deck at ss_cold_bcs that saved every
+   comparator node stopped at 276.129 us as convert does, and a deck that
+   converts code 182 first stopped in 136 s at 90.136 us, 130 ns after the
+   comparator's clock rose for bit 1. ngspice gave the cause as unrecorded.
+   After the stop every device of the vdd domain showed NaN currents, and in
+   the comparator-alone deck below ngdebug printed the first node of the
+   matrix as NaN at every retry. So one Newton iteration returns NaN, each
+   retry at a shorter step evidently starts from it, and the step falls to
+   2.5e-20 s. The node that a stop names is only the first one checked.
+
+   At the last accepted point every node lay within the rails, and each stop
+   fell in a fast edge of the comparator. x and y are kicked
+   about 80 mV above vdd when the clock rises and float there, and the stops
+   came as the latch regenerated out of that state (x at 0.99 V and y at
+   0.81 V at the last point of the code-182 deck). In the comparator alone,
+   other stops came 1.5 to 2.2 ns into the clock's fall, when the precharge devices start to conduct
+   while the foot's clock switch is still on.
+
+   The comparator alone reproduces it in seconds. The comparator_steps deck
+   drives it through 200 decisions at random overdrives with convert's step
+   setting. It stopped at ss_cold_bcs (123.0 us) and at tt (26.1 us), and
+   six stimuli each stopped under every change tried.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change to the comparator-alone deck at ss_cold_bcs
+        - Stimuli that stopped
+      * - none; trapezoidal method; reltol 1e-3; maxord 1; KLU; cshunt 1 fF;
+          trtol 1; gmin 1e-9; the kit's NQS model (rfmode=1)
+        - every one (3 to 6 a change)
+      * - the tt corner
+        - 5 of 6
+      * - ideal clock; output buffer replaced by a resistor
+        - 6 of 6
+      * - 1 fF on x and y, on sx and sy, on foot and sink, on limit, stop and
+          switched, or on qstack and qbstack
+        - 6 of 6 each
+      * - 10 fF on x and y
+        - 4 of 4
+      * - plain capacitor for the tail's cap_cmim; resistor for the limiter;
+          output latch removed
+        - 6, 6 and 5 of 6
+      * - one group of devices in ngspice's built-in level 1 MOS (clock
+          inverter, tail, input pair, latch, second stage or output latch)
+        - 2 or 3 of 3 each
+      * - latch and second stage (12 devices) in the level 1 MOS
+        - 1 of 6
+      * - every device of the comparator in the level 1 MOS
+        - 1 of 3
+
+   The built-in MOS limits each iteration's voltage step, and the kit's PSP
+   103.6 has no such limiting in its Verilog-A, so the likely mechanism is an
+   unlimited iteration through a fast regenerative edge that a PSP device
+   answers with NaN. The instance that returns it was not isolated. A copy of
+   the kit's model files without induced gate noise (swign=0) stopped at the
+   same instants.
+
+   In the whole circuit, 1 fF on sx and sy, on foot and sink, on limit, stop
+   and switched, or on all nine inner nodes let the code-182 deck run to
+   140 us, while the same changes left the comparator alone stopping. A deck
+   that runs therefore shows only that its stimulus missed the fault. No
+   circuit or deck change was found that removes it, so the comparator and
+   the step settings are unchanged. The deck runs with `signoff sim
+   signoff/crossings/pavoc.toml comparator_steps --corner tt`.
+
+   The codes deck converts sixteen codes drawn with a fixed seed, one
+   conversion every 38 us from reset as in convert, with convert's step
+   setting (make codes, one run folder a corner in build/codes). Its runs on
+   the unchanged circuit are below.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Result
+        - Run time
+      * - tt
+        - every code exact
+        - 1466 s
+      * - ss_cold
+        - stopped at 310.152 us, about 150 ns after the comparator's clock rose
+          in the seventh conversion (code 210)
+        - 648 s
+      * - ff_hot
+        - ran; codes 8 and 36 read 9 and 37
+        - 1308 s
+      * - ss_cold_high
+        - stopped at 584.085 us, naming vref_in, about 80 ns after the
+          comparator's clock rose in the fourteenth conversion (code 211)
+        - 1120 s
+      * - ss_cold_bcs
+        - ran; codes 8, 36 and 69 read 9, 37 and 70
+        - 1464 s
+      * - ff_hot_low
+        - FF_HOT_LOW
+        - FF_HOT_LOW_S
+      * - ff_hot_wcs
+        - FF_HOT_WCS
+        - FF_HOT_WCS_S
+
+Codes one high after a full-scale step
+   In the codes deck at ff_hot and at ss_cold_bcs, code 8 read 9 after code
+   243, and code 36 read 37 in the conversion after that. A deck of the same
+   spacing that converted 243, 8 and 36 at ff_hot read 243, 9 and 37, while
+   8 and 36 from reset read exactly (signoff sim of probe decks). The error
+   therefore comes from the conversion of 243 two conversions earlier, as
+   with the full-scale steps between samples at 19 cycles in the design
+   review. It was not mended here.
 
 Late decisions in the offset search
    A stand-in comparator that decided 600 ns after its clock edge, after the

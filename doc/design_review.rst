@@ -285,3 +285,35 @@ gave no valid from an abandoned conversion and no comparator pulse outside a
 conversion; the clock gate cannot glitch, because eval changes only while clk
 is high; the kick and the LSB residue on transistors moved by less than
 0.13 mV at ff_hot.
+
+Review of the finished specification
+------------------------------------
+
+After every row had passed in a clean-clone CI run of a7d4001, a reviewer read
+the netlists and the waveforms of the benches node by node and converted other
+stimuli than the benches' own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 20
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+   * - G3
+     - Whole-circuit transients stop with a time step too small while the
+       comparator's latch regenerates, and where they stop moves with the
+       stimulus. convert at the crossing ss_cold_bcs stops at 276 us, and a
+       deck with seven other codes near the top of the range stops at
+       ss_cold at 188 us. A 10 ns step mends one case and breaks another.
+     - high
+     - Not mended. One Newton iteration in a fast edge of the comparator
+       returns NaN from the kit's PSP devices, and every shorter retry
+       inherits it (design notes, NaN in the comparator's fast edges). No
+       change of the comparator's inner nodes, of the integration options or
+       of the clock removed it from the comparator alone, so the step
+       settings are unchanged and convert at ss_cold_bcs stays pending.
+     - comparator_steps at ss_cold_bcs and tt; codes at every corner and
+       crossing (make codes); convert at ss_cold_bcs
