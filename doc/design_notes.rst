@@ -280,20 +280,20 @@ NaN in the comparator's fast edges
 
       * - Change to the comparator-alone deck at ss_cold_bcs
         - Stimuli that stopped
-      * - none; trapezoidal method; reltol 1e-3; maxord 1; KLU; cshunt 1 fF;
-          trtol 1; gmin 1e-9; the kit's NQS model (rfmode=1)
+      * - none, trapezoidal method, reltol 1e-3, maxord 1, KLU, cshunt 1 fF,
+          trtol 1, gmin 1e-9 or the kit's NQS model (rfmode=1)
         - every one (3 to 6 a change)
       * - the tt corner
         - 5 of 6
-      * - ideal clock; output buffer replaced by a resistor
+      * - ideal clock, or output buffer replaced by a resistor
         - 6 of 6
       * - 1 fF on x and y, on sx and sy, on foot and sink, on limit, stop and
           switched, or on qstack and qbstack
         - 6 of 6 each
       * - 10 fF on x and y
         - 4 of 4
-      * - plain capacitor for the tail's cap_cmim; resistor for the limiter;
-          output latch removed
+      * - plain capacitor for the tail's cap_cmim, resistor for the limiter,
+          or output latch removed
         - 6, 6 and 5 of 6
       * - one group of devices in ngspice's built-in level 1 MOS (clock
           inverter, tail, input pair, latch, second stage or output latch)
@@ -333,29 +333,31 @@ NaN in the comparator's fast edges
         - every code exact
         - 1466 s
       * - ss_cold
-        - stopped at 310.152 us, about 150 ns after the comparator's clock rose
-          in the seventh conversion (code 210)
+        - stopped at 310.152 us, about 150 ns after the comparator's clock
+          rose in the seventh conversion (code 210)
         - 648 s
       * - ff_hot
-        - ran; codes 8 and 36 read 9 and 37
+        - ran, codes 8 and 36 read 9 and 37
         - 1308 s
       * - ss_cold_high
         - stopped at 584.085 us, naming vref_in, about 80 ns after the
           comparator's clock rose in the fourteenth conversion (code 211)
         - 1120 s
       * - ss_cold_bcs
-        - ran; codes 8, 36 and 69 read 9, 37 and 70
+        - ran, codes 8, 36 and 69 read 9, 37 and 70
         - 1464 s
       * - ff_hot_low
-        - FF_HOT_LOW
-        - FF_HOT_LOW_S
+        - ran, codes 8, 36 and 69 read 9, 37 and 70
+        - 1287 s
       * - ff_hot_wcs
-        - FF_HOT_WCS
-        - FF_HOT_WCS_S
+        - every code exact
+        - 1316 s
 
 Codes one high after a full-scale step
-   In the codes deck at ff_hot and at ss_cold_bcs, code 8 read 9 after code
-   243, and code 36 read 37 in the conversion after that. A deck of the same
+   In the codes deck at ff_hot, ss_cold_bcs and ff_hot_low, code 8 read 9
+   after code 243, and code 36 read 37 in the conversion after that. At
+   ss_cold_bcs and ff_hot_low code 69 also read 70, two conversions after
+   code 222. A deck of the same
    spacing that converted 243, 8 and 36 at ff_hot read 243, 9 and 37, while
    8 and 36 from reset read exactly (signoff sim of probe decks). The error
    therefore comes from the conversion of 243 two conversions earlier, as
