@@ -302,6 +302,21 @@ logic are below.
      - severity
      - fix or reason for none
      - test or run that covers it
+   * - G3
+     - Whole-circuit transients stop with a time step too small while the
+       comparator's latch regenerates, and where they stop moves with the
+       stimulus. convert at the crossing ss_cold_bcs stops at 276 us, and a
+       deck with seven other codes near the top of the range stops at
+       ss_cold at 188 us. A 10 ns step mends one case and breaks another.
+     - high
+     - Not mended. One Newton iteration in a fast edge of the comparator
+       returns NaN from the kit's PSP devices, and every shorter retry
+       inherits it (design notes, NaN in the comparator's fast edges). No
+       change of the comparator's inner nodes, of the integration options or
+       of the clock removed it from the comparator alone, so the step
+       settings are unchanged and convert at ss_cold_bcs stays pending.
+     - comparator_steps at ss_cold_bcs and tt; codes at every corner and
+       crossing (make codes); convert at ss_cold_bcs
    * - G2
      - WAKE_CYCLES was 24 (48 us) while the analog part is ready 4.1 to
        10.0 us after pd_a falls, so the first valid code came 87 us after the
