@@ -354,7 +354,10 @@ NaN in the comparator's fast edges
    that runs therefore shows only that its stimulus missed the fault. No
    circuit or deck change was found that removes it, so the comparator and
    the step settings are unchanged. The deck runs with `signoff sim
-   signoff/crossings/pavoc.toml comparator_steps --corner tt`.
+   signoff/crossings/pavoc.toml comparator_steps --corner tt`. A charge
+   tolerance of 1e-16 let that deck run its 402 us at tt, in 92 s where it
+   stopped after 5 s, and moved the stop at ss_cold_bcs from 123.0 to
+   185.0 us, so it is not taken either.
 
    The codes deck converts sixteen codes drawn with a fixed seed, one
    conversion every 38 us from reset as in convert, with convert's step
