@@ -50,12 +50,20 @@ Timing
      - e0 + 17.5 cycles
    * - earliest next sampling edge
      - e0 + 18 cycles
+   * - next sampling edge for a full-scale step within 1 LSB
+     - e0 + 22 cycles
    * - ready after pd falls or rst_n rises
-     - 26 cycles (2 to synchronise, 24 to wake)
+     - 10 cycles (2 to synchronise, 8 to wake)
 
 A start sampled during a conversion is ignored, so starts must be at least 18
-cycles apart. At 500 kHz one start every 50 cycles gives 10 kS/s. A start
-taken before ready is held until ready rises.
+cycles apart. A step of the input between two samples pushes its charge
+through the common-mode switches into the common mode, which the reference
+then restores, so the starts must be at least 22 cycles apart for a
+full-scale step to convert within 1 LSB at every corner. At 18 cycles a
+full-scale step up converted as much as 187 codes low at the slow, cold
+corner. Steps down converted exactly at every spacing from 18 cycles. At
+500 kHz one start every 50 cycles gives 10 kS/s. A start taken before ready
+is held until ready rises.
 
 Power-down and wake
 -------------------
@@ -67,8 +75,10 @@ valid. Its trial code stays on the bottom plates, which follow vrefp down to
 vss as the buffer turns off, until the first clock edge in power-down clears
 it. A reset acts in the same way. data[7:0]
 keeps the last code. After pd falls, or after rst_n rises with pd low, the
-logic waits 2 clock cycles to synchronise the release and 24 more for the
-bias, the buffer and the common mode to settle, then raises ready. A start
+logic waits 2 clock cycles to synchronise the release and 8 more for the
+bias, the buffer and the common mode to settle, then raises ready. The 8
+cycles hold the slowest analog wake time over the corners and crossings
+(10.0 us, pd release to vrefp within 0.1 LSB) and half of it again. A start
 that arrives earlier is held and taken once ready rises. The first conversion
 after wake is valid. The clock may be stopped while pd is high.
 
@@ -118,8 +128,8 @@ Ports
 Characteristics
 ---------------
 
-The figures come from the signoff run that the CI made on commit 0024df3
-(2026-12-25), at the corners tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C,
+The figures come from the signoff run that .ci/run made on a clean clone of
+commit be7dfc9 (2026-12-25), at the corners tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C,
 passives wcs) and ff_hot (1.32 V, 70 C, passives bcs). Extracted means a
 whole-circuit run with the DAC array extracted from its drawn layout
 (capacitance only) and every other cell from its schematic with estimated
@@ -151,8 +161,14 @@ ngspice has no periodic noise analysis.
      - extracted
    * - Largest residue error before the LSB decision, eight levels
      - 0.05 LSB
-     - 0.10 LSB
-     - 0.18 LSB
+     - 0.05 LSB
+     - 0.20 LSB
+     - 
+     - extracted
+   * - Code error of a full-scale step up, 22 cycles after a conversion of code 0
+     - 0 LSB
+     - 0 LSB
+     - 0 LSB
      - 
      - extracted
    * - Analog power at 10 kS/s
@@ -168,9 +184,9 @@ ngspice has no periodic noise analysis.
      - 300 nA
      - extracted
    * - pd release to the first valid code
-     - 87.0 us
-     - 87.0 us
-     - 87.0 us
+     - 55.0 us
+     - 55.0 us
+     - 55.0 us
      - 100 us
      - extracted
    * - Comparator offset, sigma of 40 samples
@@ -185,10 +201,11 @@ ngspice has no periodic noise analysis.
      - 
      - 0.5 LSB
      - extracted
-   * - Reference buffer phase margin, worst load state and supply
-     - 72.0 deg
-     - 72.8 deg
-     - 69.4 deg
+   * - Reference buffer phase margin, worst load state and supply, loop
+       loaded on both sides of the break
+     - 74.6 deg
+     - 76.6 deg
+     - 67.2 deg
      - 60 deg
      - schematic
    * - Bias start-up to within 5 %, worst supply
@@ -199,8 +216,8 @@ ngspice has no periodic noise analysis.
      - schematic
    * - SNDR, 4096 samples, 103 cycles at 251.5 Hz
      - 49.70 dB
-     - 49.67 dB
-     - 49.61 dB
+     - 49.70 dB
+     - 49.65 dB
      - 45 dB
      - model
    * - ENOB
@@ -210,9 +227,9 @@ ngspice has no periodic noise analysis.
      - 
      - model
    * - SFDR
-     - 70.0 dB
-     - 69.8 dB
-     - 69.9 dB
+     - 69.6 dB
+     - 68.9 dB
+     - 69.4 dB
      - 
      - model
    * - Largest DNL, code density of a slow ramp
@@ -257,18 +274,18 @@ Power
      - 4.69 uW
      - extracted, convert bench
    * - Control logic (vddd)
-     - 1.40 uW
+     - 1.35 uW
      - flow bench, typical Liberty, an estimate from set activities
    * - Control logic leakage
-     - 40 nW
+     - 39 nW
      - flow bench, typical Liberty
    * - Analog supply in power-down
      - 15 nW (12.5 nA)
      - extracted, sleep bench
 
-The logic's figure is the routed sar_control (209 cells, 3320 um2) at
-500 kHz. Most of it is the clock: the flip-flops' clock pins and the clock tree
-draw 1.28 uW with no data activity at all.
+The logic's figure is the routed sar_control (196 cells, 3186 um2) at
+500 kHz. Most of it is the clock, which runs through every idle cycle of the
+frame.
 
 Model
 -----
@@ -301,16 +318,16 @@ with no window.
      - 2.343 pF
      - 1.925 pF
    * - Analog wake time, pd release to vrefp within 0.1 LSB
-     - 6.5 us
-     - 10.0 us
-     - 4.1 us
+     - 6.6 us
+     - 10.1 us
+     - 4.2 us
    * - vrefp error at the MSB's decision, input at code 0
      - 0.006 mV
-     - 0.000 mV
+     - 0.001 mV
      - 0.008 mV
    * - vrefp error at the next trial's decision
-     - 0.008 mV
-     - 0.007 mV
+     - 0.009 mV
+     - -0.008 mV
      - 0.008 mV
    * - Comparator nominal offset
      - -0.003 mV
@@ -333,8 +350,8 @@ Wake and matching
 The wake bench sleeps the macro with the clock stopped, releases pd at
 170 us with start held, and takes the first valid code at the centre of code
 255. The model's block run puts vrefp within 0.1 LSB of its final value
-6.5 us after pd_a falls at tt and 10.0 us at ss_cold, well inside the 52 us
-before ready.
+6.6 us after pd_a falls at tt and 10.1 us at ss_cold, inside the 16 us of the
+wake count.
 
 .. image:: wake.png
    :width: 80 %
@@ -348,7 +365,7 @@ Control logic
 sar_control is hardened on sg13g2_stdcell by the kit's stock OpenROAD flow at
 500 kHz, with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty and a
 5 % derate. The routed design has no routing or design-rule violation, and
-its worst slack is 0.126 ns, a hold path at the fast corner. The comparator
+its worst slack is 0.127 ns. The comparator
 clock comes from the clock gate sg13g2_lgcp_1 on the inverted clock, so it is
 high only in the low half of each evaluating cycle.
 

@@ -249,6 +249,13 @@ Run time of the convert bench
    level settled before the sample, and the last of them sits alone in one
    100 us frame at 10 kS/s for the active power.
 
+   The agreement bench converted the same levels on the whole circuit a second
+   time (about 19 minutes a corner), and the sign-off runs took 143 to 189 CPU
+   minutes. convert now runs the model on its own levels, adds the full-scale
+   step and converts the levels downwards so that no level follows a large
+   step, in 520 us. The sign-off runs of the CI run of be7dfc9 took about
+   110 CPU minutes, convert 18 to 19 minutes a corner.
+
 Latch decisions and the time step
    With ngspice's truncation tolerance raised (xtrtol=7, which halved the time
    points of the whole circuit) and a 50 ns maximum step, the comparator's latch

@@ -289,9 +289,11 @@ is high; the kick and the LSB residue on transistors moved by less than
 Review of the finished specification
 ------------------------------------
 
-The specification's rows were reviewed on the landed tree with whole-circuit
-runs and with stimuli other than the benches' own. The findings on the control
-logic are below.
+After every row had passed in a clean-clone CI run of a7d4001, the netlists
+and the benches' waveforms were read node by node and other stimuli than the
+benches' own were converted. Each finding is given with its state after the
+work on the sign-off. Those marked open wait for the reference's second
+design or the drawn comparator.
 
 .. list-table::
    :header-rows: 1
@@ -302,6 +304,30 @@ logic are below.
      - severity
      - fix or reason for none
      - test or run that covers it
+   * - G1
+     - The reference's class-A output cannot source a trial's charge. In the
+       wake bench vrefp fell from 0.8 V to 0.56 to 0.62 V and overshot to
+       0.91 to 0.92 V at every trial, the MSB handover dipped the top plate
+       to -0.23 V, the kick through vrefp was 0.80 mV at trial 255, and the
+       output stage's 3.3 uA was most of the 4.69 uW.
+     - medium
+     - Open. The reference's second design (a class-AB output) takes it up,
+       and the first design keeps two cycles a bit.
+     - convert (power_uw, kicks, top_min_v, residue errors); the model
+       bench's trial block run; pending kickback_with_vrefp and top_plate_dip
+   * - G2
+     - WAKE_CYCLES was 24 (48 us) while the analog part is ready 4.1 to
+       10.0 us after pd_a falls, so the first valid code came 87 us after the
+       release of pd against the 100 us row. The margin was spent by the
+       logic, not by the circuit.
+     - medium
+     - WAKE_CYCLES is 8. The slowest wake time over the corners and crossings
+       is 10.0 us (ss_cold, and ss_cold_high at 1.08 V), and half again is
+       15.0 us, so 8 cycles of 2 us.
+     - the model bench's wake block run at every corner and crossing
+       (t_ready_us); the logic testbench's count of 10 edges from release to
+       ready; wake at every corner (first_valid_us 55.0 us in the CI run
+       of be7dfc9)
    * - G3
      - Whole-circuit transients stop with a time step too small while the
        comparator's latch regenerates, and where they stop moves with the
@@ -317,18 +343,61 @@ logic are below.
        settings are unchanged and convert at ss_cold_bcs stays pending.
      - comparator_steps at ss_cold_bcs and tt; codes at every corner and
        crossing (make codes); convert at ss_cold_bcs
-   * - G2
-     - WAKE_CYCLES was 24 (48 us) while the analog part is ready 4.1 to
-       10.0 us after pd_a falls, so the first valid code came 87 us after the
-       release of pd against the 100 us row. The margin was spent by the
-       logic, not by the circuit.
+   * - G4
+     - CI's sign-off runs took 143 and about 189 CPU minutes in two runs of
+       the same benches, because convert and agreement each simulated the
+       eight levels on the whole circuit, which a machine of 2 cores could
+       not finish in two hours.
+     - high
+     - convert converts the levels once on the transistors, makes its own
+       block runs and converts the same levels on the model, and prints
+       code_diff_lsb, which model_agreement reads. The agreement bench is
+       gone. Fixed.
+     - the README's bench table: about 110 CPU minutes of sign-off runs in
+       the clean-clone CI run of be7dfc9; model_agreement at every corner
+   * - G5
+     - The comparator's offset sigma is 1.33 mV over 40 samples, above the
+       1.2 mV stretch row, and the comparator is not drawn.
      - medium
-     - WAKE_CYCLES is 8. The slowest wake time over the corners and crossings
-       is 10.0 us (ss_cold, and ss_cold_high at 1.08 V), and half again is
-       15.0 us, so 8 cycles of 2 us.
-     - the model bench's wake block run at every corner and crossing
-       (t_ready_us); the logic testbench's count of 10 edges from release to
-       ready; wake at ss_cold (first_valid_us 55.0 us)
+     - Open. The pair is sized for the stretch and drawn after the
+       reference's second design.
+     - comparator_offset_stretch (pending offset_stretch)
+   * - G6
+     - The leaf schematics are grids of devices joined by net labels, and
+       bias_ref and ref_buffer are typed out by a script though they are not
+       regular.
+     - medium
+     - Open. The reference cells become wired schematics with the
+       reference's second design, the other leaves with the drawn comparator.
+     - make's netlisting; the check of each netlist against its schematic
+   * - G7
+     - The control logic draws an estimated 1.35 to 1.40 uW, about a quarter
+       of the macro's power, because the clock runs through the idle cycles of
+       every frame and the wake count.
+     - low
+     - Open. Clock gating of the idle logic comes with the register bank.
+     - the flow bench's power estimate
+   * - G8
+     - Analog power is 9.45 uW at ff_hot and 7.28 uW at the crossing
+       ff_hot_low. The row holds at tt only.
+     - low
+     - Open, for the reference's second design.
+     - convert's power_uw at every corner; make crossings
+   * - G9
+     - Two conversions 19 cycles apart (the datasheet allowed 18) with a
+       0.4 V step between their samples: the centre of code 191 converted as
+       188 at ss_cold. The step's charge goes through the cm switches into
+       vcm, and the loop pulls vrefp down.
+     - medium
+     - The spacing deck measured full-scale steps up and down at 27, 24, 22,
+       20 and 18 cycles at every corner and crossing. Steps down converted
+       exactly everywhere. A step up converted within 1 LSB from 22 cycles
+       on, and at 20 cycles code 255's centre read 229 at ss_cold. The
+       datasheet gives 22 cycles, and convert keeps one step up at that
+       spacing at every corner. A faster path for the step's charge is left
+       to the reference's second design.
+     - make spacing (all corners and crossings); convert's step_error_lsb at
+       every corner
    * - G10
      - A reset asserted on a rising clock edge was lost in the whole-circuit
        co-simulation: with rst_n low from 135 to 145 us, cm, ready, pd_a and
@@ -348,14 +417,14 @@ logic are below.
        netlist with the coincident edge (make logic_gates); the whole-circuit
        case reset_on_edge, a listed miss of make check
 
-
 Plan review of the reference's second design
 --------------------------------------------
 
 One reviewer, who had only the specification, the plan and the landed tree,
 worked the revision of the reference by hand and with short ngspice runs of
 copies of the project's benches. H1 bears on the first buffer as it stands,
-and was fixed on it. No requirement was eased.
+and was fixed on it. The others apply to the second design and the drawn
+comparator. No requirement was eased.
 
 .. list-table::
    :header-rows: 1
@@ -382,3 +451,35 @@ and was fixed on it. No requirement was eased.
        (buffer_phase_margin, buffer_phase_margin_supply); the known-answer
        cases buffer_loop_loaded, buffer_loop_unloaded, buffer_loop_inductor
        and buffer_loop_no_crossover in make check
+   * - H2
+     - An AC-coupled class-AB output with both devices off in power-down:
+       the coupling capacitor holds 1.2 V asleep and 0.53 V awake and returns
+       only through its high-value bias element, so nothing sources vrefp for
+       160 us or more after pd falls.
+     - medium
+     - For the second design: the bias element is shorted while pd is high
+       and through the wake count, or the translinear form is used.
+     - wake at every corner; the model bench's wake block run
+   * - H3
+     - In the AC-coupled form the loop controls only the NMOS, and a 0.6 uA
+       stage that includes the 0.5 uA divider leaves the sink 6 nA at ss_cold.
+     - medium
+     - For the second design: the quiescent current is the sink's standing
+       current with the divider excluded, at least 0.2 uA at ss_cold.
+     - buffer_loop's loop gain at every corner and crossing
+   * - H4
+     - A longer input pair raises the kick: at 15.2 um2 a device, 4u/3.8u
+       kicks 1.90 mV at tt against 0.93 mV for 4u/2u.
+     - medium
+     - For the comparator's resizing: the area grows in width, bounded by
+       kick_255_mv at every corner.
+     - comparator_offset_stretch; convert's kick_255_mv
+   * - H5
+     - The CPU table rested on the faster of two runs of the same benches,
+       and a drawn comparator's configuration would run its 40 offset
+       samples a second time.
+     - medium
+     - The README's bench table gives the CPU minutes of the clean-clone CI
+       run. The offset rows move into the comparator's own limits when it is
+       drawn.
+     - the README's bench table

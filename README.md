@@ -19,41 +19,43 @@ The input is sampled on the bottom plates of a binary-weighted DAC of 256 cap_cm
 
 ## Results
 
-Every figure below comes from `signoff run` on signoff/pavoc.toml and signoff/dac_array.toml as `.ci/run` ran them on a clean clone of commit 0024df3 on 2026-12-25, with an empty HOME, which took 2062 s on 8 cores and ended with SIGNOFF PASS for both configurations. The run of f851c0e, whose convert and model benches were the same, gave the same figures in 1748 s. The DAC array in those runs is extracted from its drawn layout (Magic, capacitance only); every other cell is simulated from its schematic with estimated wire loads. Figures marked model come from the real-number model with its parameters from that run's block runs at the same corner.
+Every figure below comes from `signoff run` on signoff/pavoc.toml and signoff/dac_array.toml as `.ci/run` ran them on a clean clone of commit be7dfc9 on 2026-12-25, with an empty HOME and shared/ beside the clone. The run took 1613 s on 8 cores and ended with SIGNOFF PASS for both configurations. The DAC array in that run is extracted from its drawn layout (Magic, capacitance only); every other cell is simulated from its schematic with estimated wire loads. Figures marked model come from the real-number model with its parameters from that run's block runs at the same corner.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
 | levels_typical: largest code error of eight levels | 0 LSB at tt | 0 | | | met |
 | levels: largest code error of eight levels | 1 LSB | 0 | 0 | 0 | met |
-| max_residue_error_lsb, eight levels before the LSB decision (design figure, aim 0.35) | | 0.048 | 0.099 | 0.183 | |
+| max_residue_error_lsb, eight levels before the LSB decision (design figure, aim 0.35) | | 0.048 | 0.050 | 0.196 | |
 | midscale_error_lsb, codes 127 and 128 (design figure) | | 0 | 0 | 0 | |
-| kick_128_mv, kick_255_mv (design figures, budget line 0.2 mV) | | 0.24, 0.80 | 0.18, 0.54 | 0.26, 0.92 | open (pending) |
-| vrefp_excursion_mv, 5 us after a conversion (design figure) | | 284 | 261 | 298 | |
-| top_min_v, lowest top plate (design figure) | | -0.227 V | -0.231 V | -0.216 V | open (pending) |
+| step_error_lsb, full-scale step up 22 cycles after a conversion of code 0 (design figure) | | 0 | 0 | 0 | |
+| kick_128_mv, kick_255_mv (design figures, budget line 0.2 mV) | | 0.26, 0.91 | 0.19, 0.59 | 0.29, 1.06 | open (pending) |
+| vrefp_excursion_mv, 5 us after a conversion, the full-scale step included (design figure) | | 455 | 186 | 533 | |
+| top_min_v, lowest top plate (design figure) | | -0.228 V | -0.235 V | -0.218 V | open (pending) |
 | active_power at 10 kS/s | 8 uW at tt | 4.69 uW | 2.70 uW | 9.45 uW | met |
 | comparator_offset, sigma of 40 samples | 2 mV | 1.334 mV | | | met |
 | comparator_offset_stretch | 1.2 mV | 1.334 mV | | | missed (stretch, pending) |
 | dac_major_carry, worst of 30 samples, extracted array | 0.5 LSB | 0.149 LSB | | | met |
-| wake_time, pd release to the first valid code | 100 us | 87.0 us | 87.0 us | 87.0 us | met |
+| wake_time, pd release to the first valid code | 100 us | 55.0 us | 55.0 us | 55.0 us | met |
 | sleep_current, analog supply | 300 nA | 12.5 nA | 1.0 nA | 157.5 nA | met |
-| buffer_phase_margin, smallest of four load states | 60 deg | 72.0 deg | 72.8 deg | 70.1 deg | met |
-| buffer_phase_margin_supply, worst of both supply ends | 60 deg | | 72.8 deg | 69.4 deg | met |
+| buffer_phase_margin, smallest of four load states, loop loaded on both sides | 60 deg | 74.6 deg | 76.6 deg | 67.2 deg | met |
+| buffer_phase_margin_supply, worst of both supply ends | 60 deg | | 76.6 deg | 67.2 deg | met |
+| loop_gain_db, smallest of four load states (design figure) | | 65.0 dB | 65.1 dB | 64.1 dB | |
 | bias_startup, to within 5 % | 20 us | 3.37 us | 4.14 us | 2.55 us | met |
 | bias_startup_supply, worst of both supply ends | 20 us | | 4.14 us | 2.55 us | met |
-| model_sndr, 4096 samples, 103 cycles at 251.5 Hz (model) | 45 dB | 49.70 dB | 49.67 dB | 49.61 dB | met |
-| model_sndr_stretch (model) | 48 dB | 49.70 dB | 49.67 dB | 49.61 dB | met |
-| model_sndr_supply, worst of both supply ends (model) | 45 dB | | 49.64 dB | 49.60 dB | met |
-| enob, sfdr_db (model, design figures) | | 7.96, 70.0 dB | 7.96, 69.8 dB | 7.95, 69.9 dB | |
+| model_sndr, 4096 samples, 103 cycles at 251.5 Hz (model) | 45 dB | 49.70 dB | 49.70 dB | 49.65 dB | met |
+| model_sndr_stretch (model) | 48 dB | 49.70 dB | 49.70 dB | 49.65 dB | met |
+| model_sndr_supply, worst of both supply ends (model) | 45 dB | | 49.67 dB | 49.65 dB | met |
+| enob, sfdr_db (model, design figures) | | 7.96, 69.6 dB | 7.96, 68.9 dB | 7.95, 69.4 dB | |
 | dnl_max_lsb, inl_max_lsb, missing codes, ramp of 8192 samples (model, design figures) | | 0.15, 0.17, 0 | 0.21, 0.17, 0 | 0.24, 0.14, 0 | |
-| model_agreement, eight levels on the model and on the transistors | 1 LSB | 0 | 0 | 0 | met |
+| model_agreement, eight levels of the convert bench on the model and on the transistors | 1 LSB | 0 | 0 | 0 | met |
 | logic_bench, failed checks (Icarus, around the model) | 0 | 0 | | | met |
 | logic_reset, unknown outputs after reset (Icarus) | 0 | 0 | | | met |
-| flow_slack, worst setup or hold slack, slow and fast corners with a 5 % derate | 0 ns | 0.126 ns | | | met |
+| flow_slack, worst setup or hold slack, slow and fast corners with a 5 % derate | 0 ns | 0.127 ns | | | met |
 | flow_violations, routed | 0 | 0 | | | met |
-| logic_leakage, typical Liberty | reported | 40.3 nW | | | reported |
+| logic_leakage, typical Liberty | reported | 38.9 nW | | | reported |
 | DAC array: DRC errors, LVS, area | 0, match | 0, match, 6543 um2 | | | met |
 
-The power at ss_cold and ff_hot is printed by the same bench; the row holds at tt only. The codes of the eight levels (0, 36, 73, 109, 146, 182, 219, 255) and of 127 and 128 came out exactly at every corner, on the transistors and on the model. The routed control logic has 209 cells on 3320 um2 and draws an estimated 1.40 uW at 10 kS/s (flow bench, set activities), so the macro takes about 6.1 uW at tt. The four planted faults were caught: startup_open (bias_startup gave no value at ss_cold), groups_swapped (model_sndr fell to 16.6 dB), ready_one_cycle_late (6 failed checks in the logic bench) and, in dac_array.toml, unit_on_wrong_bus (LVS). The open items, each with its reason, are in signoff/pending, which `make test` prints.
+The power at ss_cold and ff_hot is printed by the same bench; the row holds at tt only. The codes of the eight levels (0, 36, 73, 109, 146, 182, 219, 255), of 127 and 128 and of the full-scale step came out exactly at every corner, on the transistors, and the eight levels also on the model. The routed control logic has 196 cells on 3186 um2 and draws an estimated 1.35 uW at 10 kS/s (flow bench, set activities), so the macro takes about 6.0 uW at tt. The four planted faults were caught: startup_open (bias_startup gave no value at ss_cold), groups_swapped (model_sndr fell to 16.6 dB), ready_one_cycle_late (18 failed checks in the logic bench) and, in dac_array.toml, unit_on_wrong_bus (LVS). The open items, each with its reason, are in signoff/pending, which `make test` prints. The shortest start spacing for a full-scale step and the codes of the sixteen-code deck come from runs outside CI (Start spacing, Sixteen codes).
 
 ## Ports
 
@@ -71,7 +73,7 @@ The power at ss_cold and ff_hot is printed by the same bench; the row holds at t
 | valid | output | high for one cycle when data is new |
 | ready | output | high once the wake time has elapsed |
 
-A conversion takes 17 clock cycles. The rising edge that takes start opens the common-mode switches (the sampling instant) and sets the MSB trial, which the input gates release half a cycle later. Each bit takes two cycles: the trial is set on a rising edge and the comparator evaluates in the low half of the next cycle, so vrefp has 3 us to recover from each trial (4 us from the MSB). The edge that ends a conversion closes the common-mode switches while the bottom plates still hold the final code, and the input gates take them back to vin half a cycle later. A start that arrives during a conversion is ignored, so starts must be at least 18 cycles apart. The code is cleared only by the first clock edge in power-down and replaced by the MSB trial at the next sampling edge. After pd falls, or rst_n rises with pd low, ready rises after 2 synchroniser cycles and 24 wake cycles (52 us). A start that arrives earlier waits for ready. pd raised during a conversion abandons it, and no valid follows. pd or rst_n closes the common-mode switches at once but leaves the code on the bottom plates until a clock edge, so the plates follow vrefp down with the buffer.
+A conversion takes 17 clock cycles. The rising edge that takes start opens the common-mode switches (the sampling instant) and sets the MSB trial, which the input gates release half a cycle later. Each bit takes two cycles: the trial is set on a rising edge and the comparator evaluates in the low half of the next cycle, so vrefp has 3 us to recover from each trial (4 us from the MSB). The edge that ends a conversion closes the common-mode switches while the bottom plates still hold the final code, and the input gates take them back to vin half a cycle later. A start that arrives during a conversion is ignored, so starts must be at least 18 cycles apart, and at least 22 cycles apart for a full-scale step between two samples to convert within 1 LSB. The code is cleared only by the first clock edge in power-down and replaced by the MSB trial at the next sampling edge. After pd falls, or rst_n rises with pd low, ready rises after 2 synchroniser cycles and 8 wake cycles (20 us), which hold the slowest analog wake time over the corners and crossings (10.0 us) and half of it again. A start that arrives earlier waits for ready. pd raised during a conversion abandons it, and no valid follows. pd or rst_n closes the common-mode switches at once but leaves the code on the bottom plates until a clock edge, so the plates follow vrefp down with the buffer.
 
 ## Building and testing
 
@@ -82,7 +84,7 @@ The project needs these tools, all on the chip machine image:
 - OpenROAD with Yosys and OpenROAD-flow-scripts under `$FLOW_HOME`, for the control logic's flow.
 - Python 3 with numpy, for the model bench's spectrum and code density.
 
-`make` netlists the leaf cells from cells/, builds the Verilator library of sar_control, draws the DAC array (`make layout`, GDS in build/gds/) and converts the eight levels at the typical corner, printing the codes. `make flow` takes sar_control through the kit's stock OpenROAD flow in build/flow and prints its slack, violations, leakage and power. `make plots` draws the datasheet's pictures from a finished signoff run (`PLOT_RUN`, default build/signoff/pavoc) into doc/, installing matplotlib from the registry into build/plot_env; CI does not run it. `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges and writes build/crossings/results.md; CI does not run it either. `make test` is the test command: the project's own checks (`make check`: generated schematics against their generators, Verilator lint, the sar_control testbench in Icarus around the model, and the known-answer cases of the benches' and the model bench's measurements), then `signoff run` on each configuration in signoff/, then the open items. `.ci/run` installs what CI needs and calls `make test`.
+`make` netlists the leaf cells from cells/, builds the Verilator library of sar_control, draws the DAC array (`make layout`, GDS in build/gds/) and converts the eight levels at the typical corner, printing the codes. `make flow` takes sar_control through the kit's stock OpenROAD flow in build/flow and prints its slack, violations, leakage and power. `make plots` draws the datasheet's pictures from a finished signoff run (`PLOT_RUN`, default build/signoff/pavoc) into doc/, installing matplotlib from the registry into build/plot_env; CI does not run it. `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges and writes build/crossings/results.md, `make spacing` runs the spacing deck at every corner and crossing and writes build/crossings/spacing.md, and `make codes` runs the sixteen-code deck at every corner and crossing in build/codes; CI runs none of them. `make test` is the test command: the project's own checks (`make check`: generated schematics against their generators, Verilator lint, the sar_control testbench in Icarus around the model, reset and pd on and between clock edges on the RTL and on pavoc_logic alone in ngspice, and the known-answer cases of the benches' and the model bench's measurements), then `signoff run` on each configuration in signoff/, then the reset and pd edge cases on the routed netlist that the flow bench leaves (`make logic_gates`), then the open items. `.ci/run` installs what CI needs and calls `make test`.
 
 One bench at one corner runs with `signoff sim signoff/pavoc.toml BENCH --corner tt`.
 
@@ -90,23 +92,26 @@ One bench at one corner runs with `signoff sim signoff/pavoc.toml BENCH --corner
 
 The benches are plain ngspice decks in benches/. Each drives vin through 1 kOhm, the clock and control inputs with 5 ns edges through a source resistance, and vref_in from the corner's vref through 10 kOhm, and ramps the supplies from 0 V so that the circuit powers up with rst_n low. Run times are wall-clock seconds of one ngspice thread in the CI run above.
 
-| bench | what it runs | runs | time a run |
-|---|---|---|---|
-| convert | whole ADC with sar_control through d_cosim: reset, wake, ten conversions 38 us apart (codes 0, 36, 73, 109, 146, 182, 219, 255, 127, 128), the last of them alone in a 100 us frame at 10 kS/s for the power | 3 corners | 1317 to 1376 s |
-| agreement | its own block runs, the eight levels of convert on the whole ADC (366 us), and the same levels on the model | 3 corners | 1122 to 1166 s |
-| wake | whole ADC: sleep with the clock stopped, then pd release with start held, at the centre of code 255 | 3 corners | 501 to 554 s |
-| sleep | whole ADC in power-down, supply current averaged over 40 us of a transient | 3 corners | 101 to 135 s |
-| model | block runs at the corner, then the model on the sine and the ramp in Icarus | 3 corners | 107 to 115 s |
-| offset | comparator on the real DAC and hold loads, successive-approximation search in one transient, with kickback and decision time | 40 samples | about 20 s |
-| dac_dnl | dac_array alone, group capacitances by AC current, DNL at the major carries | 30 samples | under 1 s |
-| buffer_loop | loop gain of buffer, divider and load in four states | 3 corners, and ss_cold and ff_hot at both supply ends | about 2 s |
-| bias_start | bias_ref from pd release against a copy held on by nodeset | 3 corners, and ss_cold and ff_hot at both supply ends | about 5 s |
-| logic | sar_control testbench in Icarus around the model (154 checks) | 1 | under 1 s |
-| flow | sar_control through the stock OpenROAD flow on 2 cores, then its timing, checks and power | 1 | 61 s |
+The CPU minutes are the sums of the wall-clock times of the runs in the CI run above, each of one ngspice or Icarus thread (the flow's on 2 cores), read from their run folders. The sign-off runs took about 110 CPU minutes in all, and the whole `.ci/run`, with the build and `make check`, 114 CPU minutes (user and system time of /usr/bin/time), so a machine of 2 cores needs about an hour.
 
-The benches' own measurements (the offset search and its decision time, the DNL arithmetic, the code read-out that convert and wake share, the wake bench's first valid code, and convert's residue errors, kicks, vrefp excursion and lowest top plate) are checked by `tests/bench_cases.py` against the cases in tests/cases/. Each case runs its bench at the typical corner with stand-ins for the comparator, the DAC array or the whole macro, and names the figures the bench must print, or must leave out for a broken input. A case that fails and is listed in tests/known_misses is printed without failing the check.
+| bench | what it runs | runs | time a run | CPU minutes |
+|---|---|---|---|---|
+| convert | whole ADC with sar_control through d_cosim: reset, wake, code 0, a full-scale step to code 255 22 cycles later, then every 38 us the levels downwards from 255 with 128 and 127 among them, the last (code 36) alone in a 100 us frame at 10 kS/s for the power (520 us); then its own block runs and the eight levels on the model | 3 corners | 1049 to 1124 s | 54.5 |
+| wake | whole ADC: sleep with the clock stopped, then pd release with start held, at the centre of code 255 | 3 corners | 424 to 454 s | 21.9 |
+| offset | comparator on the real DAC and hold loads, successive-approximation search in one transient, with kickback and decision time | 40 samples | 14 to 23 s | 10.6 |
+| model | block runs at the corner, then the model on the sine and the ramp in Icarus | 3 corners and both supply ends of ss_cold and ff_hot | 74 to 91 s | 9.4 |
+| sleep | whole ADC in power-down, supply current averaged over 40 us of a transient | 3 corners | 97 to 112 s | 5.2 |
+| flow | sar_control through the stock OpenROAD flow on 2 cores, then its timing, checks and power | 1 | 73 s | 2.4 |
+| bias_start | bias_ref from pd release against a copy held on by nodeset | 3 corners and both supply ends | 4 to 6 s | 0.6 |
+| buffer_loop | loop gain of buffer, divider and load in four states, by double injection at the amplifier's input | 3 corners and both supply ends | 2 to 3 s | 0.3 |
+| dac_dnl | dac_array alone, group capacitances by AC current, DNL at the major carries | 30 samples | under 1 s | 0.1 |
+| logic | sar_control testbench in Icarus around the model (256 checks) | 1 | under 1 s | 0 |
+| faults | the rows of the three planted faults at every corner | 3 | 145 s in all | about 4 |
+| dac_array.toml | DRC, LVS, extraction and dac_major_carry of the drawn array, with its fault | 1 | 14 s in all | 0.3 |
 
-The convert bench takes about 22 minutes a corner against the plan's 6-minute budget, since every transistor of the nine dac_switch cells and the kit buffers is simulated with PSP models. The faults check reruns the row of each planted fault at every corner and took 207 s: tests/faults/startup_open.patch disconnects the start-up device of bias_ref and fails bias_startup, tests/faults/groups_swapped.patch draws the array with the b6 and b5 groups exchanged and fails model_sndr, and tests/faults/ready_one_cycle_late.patch lets the wake counter run one cycle long and fails logic_bench. signoff/dac_array.toml checks the drawn array in the same CI run: the kit's KLayout DRC deck (0 errors, 6 s), LVS against the schematic with its ring of dummies (match), Magic's capacitance extraction, and dac_major_carry over 30 samples on the extracted array (worst 0.149 LSB). Its planted fault tests/faults/unit_on_wrong_bus.patch joins one unit of the drawn array to the wrong group's bus, and LVS catches it.
+The benches' own measurements (the offset search and its decision time, the DNL arithmetic, the code read-out that convert and wake share, the wake bench's first valid code, convert's residue errors, kicks, step error, vrefp excursion and lowest top plate, and buffer_loop's margin by double injection) are checked by `tests/bench_cases.py` against the cases in tests/cases/. Each case runs its bench at the typical corner with stand-ins for the comparator, the DAC array or the whole macro, and names the figures the bench must print, or must leave out for a broken input. A case that fails and is listed in tests/known_misses is printed without failing the check. buffer_loop's cases run a linear stand-in, a two-pole amplifier driving a divider whose tap drives an 8 nF input, whose margin of 45.28 deg follows from its three poles; the bench reads 45.27 deg, and the former break at the amplifier's input, kept as a deck of its own in tests/cases, reads 69.94 deg, the margin without the input's pole.
+
+The convert bench takes about 18 minutes a corner against the plan's 6-minute budget, since every transistor of the nine dac_switch cells and the kit buffers is simulated with PSP models. The faults check reruns the row of each planted fault at every corner and took 145 s: tests/faults/startup_open.patch disconnects the start-up device of bias_ref and fails bias_startup, tests/faults/groups_swapped.patch draws the array with the b6 and b5 groups exchanged and fails model_sndr, and tests/faults/ready_one_cycle_late.patch raises the wake count by one cycle and fails logic_bench. signoff/dac_array.toml checks the drawn array in the same CI run: the kit's KLayout DRC deck (0 errors, 6 s), LVS against the schematic with its ring of dummies (match), Magic's capacitance extraction, and dac_major_carry over 30 samples on the extracted array (worst 0.149 LSB). Its planted fault tests/faults/unit_on_wrong_bus.patch joins one unit of the drawn array to the wrong group's bus, and LVS catches it.
 
 Noise is simulated nowhere in a transient: the comparator's noise in the model is an estimate from .noise. Every cell but the DAC array is simulated from its schematic with estimated wire loads; the array is extracted from its drawn layout.
 
@@ -125,23 +130,23 @@ The model bench (benches/model.py sndr) takes every parameter from block runs at
 | nominal offset, kick residue | benches/offset.sp without mismatch |
 | comparator noise (an estimate) | .noise of the first stage held at an evaluation point, integrated to 1/(2 t_int), with t_int from a transient |
 
-It then clocks sar_control at 1.99972 us, so that a 50-cycle frame gives 10,001.4 S/s and 4096 samples of a 251.5 Hz full-scale sine hold exactly 103 cycles, and prints sndr_db, enob and sfdr_db from the coherent record with no window, and dnl_max_lsb, inl_max_lsb and missing_codes from the code density of a slow ramp of 8192 samples. The agreement bench (benches/model.py agreement) makes its own block runs, converts the eight levels on the transistors (benches/agreement.sp, the stimulus of convert) and on the model, and prints code_diff_lsb. `tests/model_cases.py` checks the measurements: the model as an ideal quantizer reads 49.80 dB in the bench as built, the same record at exactly 10 kS/s 31.59 dB, half the amplitude 43.77 dB, and a short, unterminated, miscounted, non-numeric or out-of-range record, a wrong signal bin, and a parameter file with a name missing or given twice are refused.
+It then clocks sar_control at 1.99972 us, so that a 50-cycle frame gives 10,001.4 S/s and 4096 samples of a 251.5 Hz full-scale sine hold exactly 103 cycles, and prints sndr_db, enob and sfdr_db from the coherent record with no window, and dnl_max_lsb, inl_max_lsb and missing_codes from the code density of a slow ramp of 8192 samples. The convert bench (benches/model.py convert) runs benches/convert.sp on the transistors, then makes its own block runs at the corner, converts the same eight levels on the model, and prints code_diff_lsb, the largest difference, so the whole circuit converts the levels once for both rows. `tests/model_cases.py` checks the measurements: the model as an ideal quantizer reads 49.80 dB in the bench as built, the same record at exactly 10 kS/s 31.59 dB, half the amplitude 43.77 dB, and a short, unterminated, miscounted, non-numeric or out-of-range record, a wrong signal bin, and a parameter file with a name missing or given twice are refused. code_diff_lsb reads 3 with the worst level first or last and 2 from the model's side, and a level left out, a mid-rail code, a fraction or NaN is refused.
 
 ### Control logic
 
-sar_control's comparator clock comes from the kit's clock gate sg13g2_lgcp_1 on the inverted clock with eval as its gate, which Icarus and Verilator simulate from the kit's Verilog. The logic testbench (tests/sar_control_tb.sv, run by `make logic`) drives sar_control around the model at the nominal parameters of tests/cases/model_nominal.par, which are the plan's design values typed in by hand (7.6 fF units, a 150 fF top-plate parasitic, vrefp 0.8 V, no leakage), not block runs. It checks the codes of twelve levels, eight decisions a conversion at their instants, valid, ready exactly 26 edges after each release, pd_a during a conversion, a start during wake, pd and reset in a conversion, sleep with the clock stopped, and unknown outputs from reset on.
+sar_control's comparator clock comes from the kit's clock gate sg13g2_lgcp_1 on the inverted clock with eval as its gate, which Icarus and Verilator simulate from the kit's Verilog. The logic testbench (tests/sar_control_tb.sv, run by `make logic`) drives sar_control around the model at the nominal parameters of tests/cases/model_nominal.par, which are the plan's design values typed in by hand (7.6 fF units, a 150 fF top-plate parasitic, vrefp 0.8 V, no leakage), not block runs. It checks the codes of twelve levels, eight decisions a conversion at their instants, valid, ready exactly 10 edges after each release, pd_a during a conversion, a start during wake, pd and reset in a conversion, asserted and released on a rising edge, on a falling edge and between edges, sleep with the clock stopped, and unknown outputs from reset on. tests/logic_modes.py runs the same mode changes on pavoc_logic alone in ngspice, with its kit buffers and d_cosim, and tests/sar_control_gates_tb.sv changes rst_n or pd in one assignment with the rising clock on the RTL (`make logic_edges`) and on the routed netlist (`make logic_gates`). In the whole-circuit co-simulation a reset that falls in one analog step with a rising clock edge is lost, because d_cosim drops the outputs of the first of two input changes replayed in one step; the case tests/cases/reset_on_edge shows it as a listed miss, and signoff/pending holds it as a tool item.
 
 flow/ takes sar_control through the kit's stock OpenROAD flow (flow/run.sh, with flow/config.mk and flow/constraint.sdc) at 500 kHz, with CORNERS = slow fast, the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty and a 5 % derate. sg13g2_lgcp_1 is taken out of the platform's dont_use list. flow/report.tcl reads the routed design again with both corners and prints worst_slack_ns (setup and hold), violations (routing DRC, antenna, and max slew, capacitance and fanout at both corners) and the cell count and area. flow/power.tcl prints leakage_nw and logic_power_uw at the typical Liberty, the latter an estimate from set activities.
 
 ### Crossings
 
-`make crossings` ran the shortest bench of each block once, with no mismatch, at the crossings that the specification's ranges allow, with the DAC array extracted. offset, buffer_loop and bias_start ran on commit ecbd0dd, before the bits took two cycles, which does not touch those blocks. wake, convert and model ran on 62a5863. Three of those convert runs are marked 62a5863-dirty, because edits of the model bench and of the documents were uncommitted while they ran. Two runs failed there and were mended: the model bench's block runs at ss_cold_high refused ngspice's transient operating point, and were run again on 2a366fa once they accepted it (design notes, Block runs at the crossing ss_cold_high), and convert at ss_cold_bcs stopped with a time step too small in a latch's regeneration. With a 10 ns maximum step it ran on 2a366fa and is the run shown, but that step stopped convert at ss_cold in CI, so convert keeps its 20 ns step and the crossing is listed in signoff/pending. Every other run worked, and every row it prints was met.
+`make crossings` ran the shortest bench of each block once, with no mismatch, at the crossings that the specification's ranges allow, with the DAC array extracted. offset and bias_start ran on commit ecbd0dd, before the bits took two cycles, which does not touch those blocks. buffer_loop ran on ed8daac with the loop measured by double injection and the longer nulling resistor (signoff sim at each crossing, both supply ends). wake, convert and model ran on 62a5863, before the wake count of 8 cycles and the new nulling resistor, and were not run again at the crossings; convert at ss_cold_bcs stopped again on 2954da2. Three of those convert runs are marked 62a5863-dirty, because edits of the model bench and of the documents were uncommitted while they ran. Two runs failed there and were mended: the model bench's block runs at ss_cold_high refused ngspice's transient operating point, and were run again on 2a366fa once they accepted it (design notes, Block runs at the crossing ss_cold_high), and convert at ss_cold_bcs stopped with a time step too small in a latch's regeneration. With a 10 ns maximum step it ran on 2a366fa and is the run shown, but that step stopped convert at ss_cold in CI, so convert keeps its 20 ns step and the crossing is listed in signoff/pending. Every other run worked, and every row it prints was met.
 
 | bench | figure | ss_cold_high (ss, 1.32 V, 0 C, wcs) | ff_hot_low (ff, 1.08 V, 70 C, bcs) | ss_cold_bcs (ss, 1.08 V, 0 C, bcs) | ff_hot_wcs (ff, 1.32 V, 70 C, wcs) |
 |---|---|---|---|---|---|
 | offset | nominal offset | -0.003 mV | 0.009 mV | 0.009 mV | -0.005 mV |
 | offset | decision time at 1.56 mV | 71.3 ns | 82.5 ns | 113.8 ns | 63.4 ns |
-| buffer_loop | phase margin, worst load state | 73.7 deg | 69.4 deg | 69.6 deg | 73.9 deg |
+| buffer_loop | phase margin, worst load state, loaded on both sides | 77.8 deg | 67.8 deg | 71.0 deg | 76.9 deg |
 | buffer_loop | loop gain | 66.6 dB | 62.2 dB | 64.1 dB | 65.0 dB |
 | bias_start | start-up to within 5 % | 3.94 us | 2.52 us | 3.16 us | 3.28 us |
 | wake | pd release to the first valid code | 87.0 us | 87.0 us | 87.0 us | 87.0 us |
@@ -155,6 +160,24 @@ flow/ takes sar_control through the kit's stock OpenROAD flow (flow/run.sh, with
 | model | dnl_max_lsb, inl_max_lsb (model) | 0.18, 0.21 | 0.24, 0.14 | 0.24, 0.22 | 0.18, 0.12 |
 
 Run times of one ngspice thread, eight runs side by side: offset 17 to 20 s, buffer_loop 6 to 10 s, bias_start 15 to 18 s, wake 477 to 505 s, convert 1175 to 1212 s (1557 s with the 10 ns step), model 91 to 93 s (409 s for ss_cold_high, which also ran both supply ends of that crossing). make writes the same table, with the exit status and commit of each run, to build/crossings/results.md.
+
+### Start spacing
+
+The spacing deck (benches/spacing.sp, `make spacing`) converts the centres of codes 0 and 255 in turn from 60 us after reset, with a full-scale step up and a step down at each of 27, 24, 22, 20 and 18 cycles between starts, and prints each code's error and the shortest spacing from which every longer one converts both steps within 1 LSB. It ran once at every corner and crossing, with no mismatch and the array extracted: at ss_cold and ss_cold_bcs on 3fe327c, at ss_cold_high and ff_hot_wcs on 1ff4a66, at ff_hot_low on 3fe327c, and at tt and ff_hot on 7dc8562 with a design note uncommitted, each in 910 to 1114 s. Every step down converted exactly.
+
+| step up, error in LSB | tt | ss_cold | ff_hot | ss_cold_high | ff_hot_low | ss_cold_bcs | ff_hot_wcs |
+|---|---|---|---|---|---|---|---|
+| 27 and 24 cycles | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| 22 cycles | 0 | 0 | 0 | 0 | 0 | 0 | 1 |
+| 20 cycles | 0 | 26 | 0 | 0 | 0 | 0 | 0 |
+| 18 cycles | 19 | 187 | 1 | 18 | 7 | 166 | 1 |
+| shortest spacing | 20 | 22 | 18 | 20 | 20 | 20 | 18 |
+
+The datasheet therefore gives 22 cycles, and convert keeps one step up at that spacing at every corner (step_error_lsb).
+
+### Sixteen codes
+
+The codes deck (benches/codes.sp, `make codes`) converts codes 121 131 193 243 8 36 210 242 63 79 222 108 69 211 65 104, drawn by benches/codes.py with numpy.random.default_rng(1), one conversion every 38 us from reset with convert's step setting. It ran once at every corner and crossing on c6cff75, before the wake count and the nulling resistor changed. At tt and ff_hot_wcs every code was exact. At ff_hot, ss_cold_bcs and ff_hot_low it ran through, and codes 8 and 36 (and 69 at the two crossings) read one high after a near full-scale step down; that is listed in signoff/pending as codes_after_step. At ss_cold it stopped with a time step too small at 310.152 us and at ss_cold_high at 584.085 us, which is listed as psp_nan_step: one Newton iteration in a fast edge of the comparator returns NaN from the kit's PSP devices (design notes, NaN in the comparator's fast edges). The comparator_steps deck reproduces it in seconds on the comparator alone.
 
 ## Tree
 
