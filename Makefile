@@ -182,27 +182,17 @@ build/crossings/%.log:
 # A run that stops short or misses a code exits non-zero, and the target fails after all have run.
 CODES_CORNERS ?= tt ss_cold ff_hot $(CROSSINGS)
 CODES_JOBS ?= 2
-CODES_LOGS := $(CODES_CORNERS:%=build/codes/%.log)
+CODES_LOGS := $(CODES_CORNERS:%=build/crossings/codes/%.log)
 
 codes: netlists cosim layout
 	@rm -f $(CODES_LOGS)
 	@$(MAKE) --no-print-directory -j$(CODES_JOBS) $(CODES_LOGS)
 	@for log in $(CODES_LOGS); do \
 	  corner=$$(basename $$log .log); \
-	  echo "$$corner: $$(grep -h '^codes_' $$log | tr '\n' ' ')"; \
-	  grep -h '^code_[0-9]\|^error_\|^max_error_lsb\|^codes:\|Timestep too small' build/codes/$$corner/spec/codes/$$corner/run.log 2>/dev/null | tr '\n' ' '; echo; \
-	  grep -q '^codes_exit = 0$$' $$log || status=1; \
+	  echo "$$corner: $$(grep -h '^crossing_' $$log | tr '\n' ' ')"; \
+	  grep -h '^code_[0-9]\|^error_\|^max_error_lsb\|^codes:\|Timestep too small' build/crossings/codes/$$corner/spec/codes/$$corner/run.log 2>/dev/null | tr '\n' ' '; echo; \
+	  grep -q '^crossing_exit = 0$$' $$log || status=1; \
 	done; exit $${status:-0}
-
-build/codes/%.log:
-	@mkdir -p $(@D)
-	@echo "codes at $*"
-	@start=$$(date +%s); \
-	signoff sim -j 1 --samples 0 --out build/codes/$* signoff/crossings/pavoc.toml codes --corner $* > $@.part 2>&1; \
-	echo "codes_exit = $$?" >> $@.part; \
-	echo "codes_seconds = $$(( $$(date +%s) - start ))" >> $@.part; \
-	echo "codes_commit = $$(git describe --always --dirty)" >> $@.part; \
-	mv $@.part $@
 
 clean:
 	rm -rf build

@@ -368,7 +368,7 @@ NaN in the comparator's fast edges
 
    The codes deck converts sixteen codes drawn with a fixed seed, one
    conversion every 38 us from reset as in convert, with convert's step
-   setting (make codes, one run folder a corner in build/codes). Its runs on
+   setting (make codes, one run folder a corner in build/crossings/codes). Its runs on
    the unchanged circuit are below.
 
    .. list-table::

@@ -84,7 +84,7 @@ The project needs these tools, all on the chip machine image:
 - OpenROAD with Yosys and OpenROAD-flow-scripts under `$FLOW_HOME`, for the control logic's flow.
 - Python 3 with numpy, for the model bench's spectrum and code density.
 
-`make` netlists the leaf cells from cells/, builds the Verilator library of sar_control, draws the DAC array (`make layout`, GDS in build/gds/) and converts the eight levels at the typical corner, printing the codes. `make flow` takes sar_control through the kit's stock OpenROAD flow in build/flow and prints its slack, violations, leakage and power. `make plots` draws the datasheet's pictures from a finished signoff run (`PLOT_RUN`, default build/signoff/pavoc) into doc/, installing matplotlib from the registry into build/plot_env; CI does not run it. `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges and writes build/crossings/results.md, `make spacing` runs the spacing deck at every corner and crossing and writes build/crossings/spacing.md, and `make codes` runs the sixteen-code deck at every corner and crossing in build/codes; CI runs none of them. `make test` is the test command: the project's own checks (`make check`: generated schematics against their generators, Verilator lint, the sar_control testbench in Icarus around the model, reset and pd on and between clock edges on the RTL and on pavoc_logic alone in ngspice, and the known-answer cases of the benches' and the model bench's measurements), then `signoff run` on each configuration in signoff/, then the reset and pd edge cases on the routed netlist that the flow bench leaves (`make logic_gates`), then the open items. `.ci/run` installs what CI needs and calls `make test`.
+`make` netlists the leaf cells from cells/, builds the Verilator library of sar_control, draws the DAC array (`make layout`, GDS in build/gds/) and converts the eight levels at the typical corner, printing the codes. `make flow` takes sar_control through the kit's stock OpenROAD flow in build/flow and prints its slack, violations, leakage and power. `make plots` draws the datasheet's pictures from a finished signoff run (`PLOT_RUN`, default build/signoff/pavoc) into doc/, installing matplotlib from the registry into build/plot_env; CI does not run it. `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges and writes build/crossings/results.md, `make spacing` runs the spacing deck at every corner and crossing and writes build/crossings/spacing.md, and `make codes` runs the sixteen-code deck at every corner and crossing in build/crossings/codes; CI runs none of them. `make test` is the test command: the project's own checks (`make check`: generated schematics against their generators, Verilator lint, the sar_control testbench in Icarus around the model, reset and pd on and between clock edges on the RTL and on pavoc_logic alone in ngspice, and the known-answer cases of the benches' and the model bench's measurements), then `signoff run` on each configuration in signoff/, then the reset and pd edge cases on the routed netlist that the flow bench leaves (`make logic_gates`), then the open items. `.ci/run` installs what CI needs and calls `make test`.
 
 One bench at one corner runs with `signoff sim signoff/pavoc.toml BENCH --corner tt`.
 
