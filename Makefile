@@ -8,6 +8,7 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 SUBCKTS := $(CELLS:%=build/cells/%.subckt.spice)
 
 .PHONY: all netlists cosim layout plots schematics convert logic flow logic_edges logic_gates check test crossings spacing codes clean
+.PHONY: limited diagnostic equality steps comparator_seeds comparator_check
 .PHONY: build/tests/gates_routed_tb
 
 all: netlists cosim layout convert
@@ -52,6 +53,30 @@ build/gds/dac_array.gds: layout/dac_array.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/dac_array.tcl < /dev/null > build/gds/dac_array.log 2>&1 \
 	  || { tail -20 build/gds/dac_array.log; exit 1; }
 	@test -s $@ || { tail -20 build/gds/dac_array.log; echo "magic wrote no $@"; exit 1; }
+
+# Copies of the kit's PSP 103.6, each from a patch in kit/ on the kit's source, built with the
+# kit's own compiler flags into a view of the kit (PDK_ROOT=build/kit_NAME) whose other files
+# link to the kit. The sign-off keeps the kit's build.
+KIT := $(PDK_ROOT)/ihp-sg13g2
+VIEW_OSDI := ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
+LIMITED_KIT := $(CURDIR)/build/kit_limited
+
+limited: build/kit_limited/$(VIEW_OSDI)
+
+build/kit_%/$(VIEW_OSDI): kit/psp103_%.patch
+	@rm -rf build/kit_$* && mkdir -p build/kit_$*/ihp-sg13g2/libs.tech/ngspice/osdi
+	@cp -r $(KIT)/libs.tech/verilog-a/psp103 build/kit_$*/psp103
+	patch -s -d build/kit_$*/psp103 -p1 < $<
+	@for entry in $(KIT)/* $(KIT)/libs.tech/* $(KIT)/libs.tech/ngspice/* $(KIT)/libs.tech/ngspice/.spiceinit \
+	    $(KIT)/libs.tech/ngspice/osdi/*; do \
+	  path=$${entry#$(KIT)/}; \
+	  case $$path in \
+	    libs.tech|libs.tech/ngspice|libs.tech/ngspice/osdi|libs.tech/ngspice/osdi/psp103.osdi) ;; \
+	    *) ln -s $$entry build/kit_$*/ihp-sg13g2/$$path ;; \
+	  esac; \
+	done
+	cd build/kit_$*/psp103 && openvaf-r -D__NGSPICE__ --target_cpu generic -o $(CURDIR)/$@ psp103.va > ../openvaf.log 2>&1 \
+	  || { tail -20 ../openvaf.log; exit 1; }
 
 # the datasheet's pictures, committed; CI does not draw them. The curves come from the
 # finished signoff run of pavoc.toml in PLOT_RUN, which PLOT_NAME names in their titles.
@@ -166,17 +191,52 @@ spacing: netlists cosim layout
 	python3 signoff/crossings/table.py build/crossings $(SPACING_CORNERS) > build/crossings/spacing.md
 	@cat build/crossings/spacing.md
 
-# Each run gets its own out folder, so parallel runs share no build/signoff folder.
-# A failed run is kept in its log and does not stop the others.
-build/crossings/%.log:
+# One bench at one corner, each run in its own out folder (build/GROUP/BENCH/CORNER), so parallel
+# runs share no build/signoff folder. Runs outside the sign-off take the limited copy of PSP; the
+# equality runs take the kit's build beside it. A failed run is kept in its log and does not stop
+# the others. A group named seed_N runs the comparator_steps deck of that seed.
+RUN_KIT = $(LIMITED_KIT)
+RUN_SAMPLES = --samples 0
+RUN_GROUP = $(firstword $(subst /, ,$*))
+RUN_VARS = $(if $(filter seed_%,$(RUN_GROUP)),-D steps_deck=$(RUN_GROUP))
+build/equality/kit/%.log: RUN_KIT = $(PDK_ROOT)
+build/equality/%.log: RUN_SAMPLES =
+build/checks/%.log: RUN_VARS = -D steps_deck=check
+
+define bench_run
 	@mkdir -p $(@D)
-	@echo "$(*D) at $(*F)"
+	@echo "$(notdir $(*D)) at $(*F) with $(RUN_KIT)"
 	@start=$$(date +%s); \
-	signoff sim -j 1 --samples 0 --out build/crossings/$* signoff/crossings/pavoc.toml $(*D) --corner $(*F) > $@.part 2>&1; \
+	PDK_ROOT=$(RUN_KIT) signoff sim -j 1 $(RUN_SAMPLES) $(RUN_VARS) --out $(basename $@) signoff/crossings/pavoc.toml \
+	  $(notdir $(*D)) --corner $(*F) > $@.part 2>&1; \
 	echo "crossing_exit = $$?" >> $@.part; \
 	echo "crossing_seconds = $$(( $$(date +%s) - start ))" >> $@.part; \
 	echo "crossing_commit = $$(git describe --always --dirty)" >> $@.part; \
+	echo "crossing_kit = $(RUN_KIT)" >> $@.part; \
 	mv $@.part $@
+endef
+
+build/crossings/%.log: | build/kit_limited/$(VIEW_OSDI)
+	$(bench_run)
+
+build/equality/%.log: | build/kit_limited/$(VIEW_OSDI)
+	$(bench_run)
+
+build/checks/%.log: | build/kit_limited/$(VIEW_OSDI) build/comparator_steps/check.sp
+	$(bench_run)
+
+# every bench of pavoc.toml at tt, and the whole-circuit benches at the other two corners, once
+# with the kit's build and once with the limited copy, never run by CI
+EQUALITY_RUNS := $(foreach bench,convert wake model,$(addprefix $(bench)/,tt ss_cold ff_hot)) \
+  $(addsuffix /tt,sleep offset dac_dnl buffer_loop bias_start)
+EQUALITY_LOGS := $(foreach kit,kit limited,$(EQUALITY_RUNS:%=build/equality/$(kit)/%.log))
+EQUALITY_JOBS ?= 8
+
+equality: netlists cosim layout
+	@rm -f $(EQUALITY_LOGS)
+	@$(MAKE) --no-print-directory -j$(EQUALITY_JOBS) $(EQUALITY_LOGS)
+	python3 signoff/crossings/compare.py build/equality/kit build/equality/limited > build/equality/results.md
+	@cat build/equality/results.md
 
 # sixteen codes drawn with a fixed seed, one run folder a corner, never run by CI.
 # A run that stops short or misses a code exits non-zero, and the target fails after all have run.
