@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 SUBCKTS := $(CELLS:%=build/cells/%.subckt.spice)
 
 .PHONY: all netlists cosim layout plots schematics convert logic flow logic_edges logic_gates check test crossings spacing codes clean
-.PHONY: limited diagnostic equality steps comparator_seeds comparator_check
+.PHONY: limited diagnostic equality settings steps comparator_seeds comparator_check robustness
 .PHONY: build/tests/gates_routed_tb
 
 all: netlists cosim layout convert
@@ -92,14 +92,21 @@ plots: build/gds/dac_array.gds build/plot_env/bin/python
 	$(PYTHON_EXE) layout/plot_array.py $< doc/dac_array.png
 	build/plot_env/bin/python doc/plots.py $(PLOT_RUN) "$(PLOT_NAME)"
 
-# the regular and the scripted schematics are committed beside their generators
+# the regular and the scripted schematics, and the decks of many conversions, are committed
+# beside their generators
 schematics:
 	python3 cells/dac_array.py > cells/dac_array.sch
 	python3 cells/ref_cells.py cells
+	python3 benches/codes.py codes > benches/codes.sp
+	python3 benches/codes.py steps > benches/steps.sp
 
-# eight levels at the typical corner, codes printed
-convert: netlists cosim
-	signoff sim signoff/pavoc.toml convert --corner tt
+# the eight levels at the typical corner, ending with their codes and the rows
+convert: netlists cosim layout
+	@echo "convert at tt: the whole ADC on transistors from reset (code 0, a full-scale step, then the levels"
+	@echo "downwards), then its block runs and the same levels on the model; about 20 minutes on one core,"
+	@echo "with its log in build/convert.log"
+	@signoff sim -j 1 --out build/convert signoff/pavoc.toml convert --corner tt > build/convert.log 2>&1; \
+	status=$$?; python3 benches/levels_table.py build/convert build/convert.log || status=1; exit $$status
 
 # sar_control in Icarus around the real-number model at its nominal parameters, with the reset test.
 # Icarus has no support for some specify paths of other cells in the kit's file, and says so.
@@ -146,6 +153,9 @@ check: build/tests/sar_control_tb $(LOGIC_PARAMETERS) netlists cosim logic_edges
 	@for sheet in dac_array bias_ref ref_buffer ref_divider; do \
 	  cmp -s build/schematics/$$sheet.sch cells/$$sheet.sch || { echo "cells/$$sheet.sch differs from its generator"; exit 1; }; \
 	done
+	@for deck in codes steps; do \
+	  python3 benches/codes.py $$deck | cmp -s - benches/$$deck.sp || { echo "benches/$$deck.sp differs from its generator"; exit 1; }; \
+	done
 	verilator --lint-only -Wall $(VERILATOR_KIT) --top-module sar_control rtl/sar_control.sv $(KIT_VERILOG)
 	verilator --lint-only -Wall $(VERILATOR_KIT) --top-module pavoc_cosim rtl/pavoc_cosim.sv rtl/sar_control.sv $(KIT_VERILOG)
 	@timeout 300 vvp -n $< +model_parameters=$(LOGIC_PARAMETERS) > build/tests/sar_control_tb.log; \
@@ -156,6 +166,8 @@ check: build/tests/sar_control_tb $(LOGIC_PARAMETERS) netlists cosim logic_edges
 	timeout 900 python3 tests/logic_modes.py
 	timeout 1200 python3 tests/bench_cases.py --jobs 2
 	timeout 300 python3 tests/model_cases.py
+	@echo "the comparator alone through 50 decisions at tt, ss_cold and ff_hot, limited copy of PSP:"
+	@timeout 600 $(MAKE) --no-print-directory comparator_check
 
 # The routed netlist that the flow bench leaves in build/flow then takes the reset and pd on
 # a clock edge, in place of the whole-circuit case that the co-simulation loses.
@@ -168,37 +180,40 @@ test: netlists cosim layout check
 	echo "open items in signoff/pending:"; grep -v '^#' signoff/pending | sed '/^$$/d'; \
 	exit $${status:-0}
 
-# crossings of the supply, temperature and passive ranges, one nominal run each, never run by CI
+# crossings of the supply, temperature and passive ranges, one nominal run each, never run by CI.
+# The runs outside CI go seven side by side, one run folder and one ngspice thread each.
 CROSSINGS := ss_cold_high ff_hot_low ss_cold_bcs ff_hot_wcs
+ALL_CORNERS := tt ss_cold ff_hot $(CROSSINGS)
 CROSSING_BENCHES ?= offset buffer_loop bias_start wake convert model
-CROSSING_JOBS ?= 2
+RUN_JOBS ?= 7
 CROSSING_LOGS := $(foreach bench,$(CROSSING_BENCHES),$(CROSSINGS:%=build/crossings/$(bench)/%.log))
 
 crossings: netlists cosim layout
 	@rm -f $(CROSSING_LOGS)
-	@$(MAKE) --no-print-directory -j$(CROSSING_JOBS) $(CROSSING_LOGS)
+	@$(MAKE) --no-print-directory -j$(RUN_JOBS) $(CROSSING_LOGS)
 	python3 signoff/crossings/table.py build/crossings > build/crossings/results.md
 	@cat build/crossings/results.md
 
 # full-scale steps between conversions at every corner and crossing, for the datasheet's
 # start spacing, never run by CI
-SPACING_CORNERS := tt ss_cold ff_hot $(CROSSINGS)
-SPACING_LOGS := $(SPACING_CORNERS:%=build/crossings/spacing/%.log)
+SPACING_LOGS := $(ALL_CORNERS:%=build/crossings/spacing/%.log)
 
 spacing: netlists cosim layout
 	@rm -f $(SPACING_LOGS)
-	@$(MAKE) --no-print-directory -j$(CROSSING_JOBS) $(SPACING_LOGS)
-	python3 signoff/crossings/table.py build/crossings $(SPACING_CORNERS) > build/crossings/spacing.md
+	@$(MAKE) --no-print-directory -j$(RUN_JOBS) $(SPACING_LOGS)
+	python3 signoff/crossings/table.py build/crossings $(ALL_CORNERS) > build/crossings/spacing.md
 	@cat build/crossings/spacing.md
 
 # One bench at one corner, each run in its own out folder (build/GROUP/BENCH/CORNER), so parallel
 # runs share no build/signoff folder. Runs outside the sign-off take the limited copy of PSP; the
 # equality runs take the kit's build beside it. A failed run is kept in its log and does not stop
-# the others. A group named seed_N runs the comparator_steps deck of that seed.
+# the others. A group seed_N runs the comparator_steps deck of that seed, and a group setting_NAME
+# the convert deck with that setting changed.
 RUN_KIT = $(LIMITED_KIT)
 RUN_SAMPLES = --samples 0
 RUN_GROUP = $(firstword $(subst /, ,$*))
-RUN_VARS = $(if $(filter seed_%,$(RUN_GROUP)),-D steps_deck=$(RUN_GROUP))
+RUN_VARS = $(if $(filter seed_%,$(RUN_GROUP)),-D steps_deck=$(RUN_GROUP)) \
+  $(if $(filter setting_%,$(RUN_GROUP)),-D setting=$(RUN_GROUP:setting_%=%))
 build/equality/kit/%.log: RUN_KIT = $(PDK_ROOT)
 build/equality/%.log: RUN_SAMPLES =
 build/checks/%.log: RUN_VARS = -D steps_deck=check
@@ -230,29 +245,128 @@ build/checks/%.log: | build/kit_limited/$(VIEW_OSDI) build/comparator_steps/chec
 EQUALITY_RUNS := $(foreach bench,convert wake model,$(addprefix $(bench)/,tt ss_cold ff_hot)) \
   $(addsuffix /tt,sleep offset dac_dnl buffer_loop bias_start)
 EQUALITY_LOGS := $(foreach kit,kit limited,$(EQUALITY_RUNS:%=build/equality/$(kit)/%.log))
-EQUALITY_JOBS ?= 8
 
 equality: netlists cosim layout
 	@rm -f $(EQUALITY_LOGS)
-	@$(MAKE) --no-print-directory -j$(EQUALITY_JOBS) $(EQUALITY_LOGS)
+	@$(MAKE) --no-print-directory -j$(RUN_JOBS) $(EQUALITY_LOGS)
 	python3 signoff/crossings/compare.py build/equality/kit build/equality/limited > build/equality/results.md
 	@cat build/equality/results.md
 
-# sixteen codes drawn with a fixed seed, one run folder a corner, never run by CI.
-# A run that stops short or misses a code exits non-zero, and the target fails after all have run.
-CODES_CORNERS ?= tt ss_cold ff_hot $(CROSSINGS)
-CODES_JOBS ?= 2
-CODES_LOGS := $(CODES_CORNERS:%=build/crossings/codes/%.log)
+# convert with one setting changed to ngspice's own: the trapezoidal method, reltol 1e-3, and
+# the default maximum step, which is the print step of 10 ns, in place of 20 ns. Compared with
+# the limited copy's equality runs, never run by CI.
+SETTINGS := trap reltol step
+SETTING_CORNERS := tt ss_cold
+SETTING_trap := -e '1a .option method=trap'
+SETTING_reltol := -e '1a .option reltol=1e-3'
+SETTING_step := -e 's/^tran 10n 520u 0 20n$$/tran 10n 520u/'
+SETTING_LOGS := $(foreach setting,$(SETTINGS),$(SETTING_CORNERS:%=build/crossings/setting_$(setting)/convert_setting/%.log))
+
+build/settings/%.sp: benches/convert.sp
+	@mkdir -p $(@D)
+	sed -e 's|^\.include \(.*\)$$|.include $(CURDIR)/benches/\1|' $(SETTING_$*) $< > $@
+	@test $$(diff $< $@ | grep -c '^>') -eq 2 || { echo "$@ does not change exactly one setting"; rm -f $@; exit 1; }
+
+settings: netlists cosim layout $(SETTINGS:%=build/settings/%.sp)
+	@rm -f $(SETTING_LOGS)
+	@$(MAKE) --no-print-directory -j$(RUN_JOBS) $(SETTING_LOGS)
+	@for setting in $(SETTINGS); do for corner in $(SETTING_CORNERS); do \
+	  python3 signoff/crossings/compare.py build/equality/limited/convert/$$corner.log \
+	    build/crossings/setting_$$setting/convert_setting/$$corner.log; \
+	done; done > build/crossings/settings.md
+	@cat build/crossings/settings.md
+
+# Decks of many conversions at every corner and crossing, never run by CI: sixteen codes drawn
+# with a fixed seed, and the steps deck. A run that stops short or misses a code exits non-zero,
+# and the target fails after all have run.
+CODES_LOGS := $(ALL_CORNERS:%=build/crossings/codes/%.log)
+STEPS_LOGS := $(ALL_CORNERS:%=build/crossings/steps/%.log)
+CONVERSION_SUMMARY = for log in $(1); do \
+	  corner=$$(basename $$log .log); bench=$$(basename $$(dirname $$log)); \
+	  echo "$$bench $$corner: $$(grep -h '^crossing_' $$log | tr '\n' ' ')"; \
+	  grep -h '^code_[0-9]\|^error_\|^max_error_lsb\|^top_min_v\|^codes:\|^steps:\|Timestep too small' \
+	    build/crossings/$$bench/$$corner/spec/$$bench/$$corner/run.log 2>/dev/null | tr '\n' ' '; echo; \
+	  grep -q '^crossing_exit = 0$$' $$log || status=1; \
+	done
 
 codes: netlists cosim layout
 	@rm -f $(CODES_LOGS)
-	@$(MAKE) --no-print-directory -j$(CODES_JOBS) $(CODES_LOGS)
-	@for log in $(CODES_LOGS); do \
-	  corner=$$(basename $$log .log); \
-	  echo "$$corner: $$(grep -h '^crossing_' $$log | tr '\n' ' ')"; \
-	  grep -h '^code_[0-9]\|^error_\|^max_error_lsb\|^codes:\|Timestep too small' build/crossings/codes/$$corner/spec/codes/$$corner/run.log 2>/dev/null | tr '\n' ' '; echo; \
-	  grep -q '^crossing_exit = 0$$' $$log || status=1; \
-	done; exit $${status:-0}
+	@$(MAKE) --no-print-directory -j$(RUN_JOBS) $(CODES_LOGS)
+	@$(call CONVERSION_SUMMARY,$(CODES_LOGS)); exit $${status:-0}
+
+steps: netlists cosim layout
+	@rm -f $(STEPS_LOGS)
+	@$(MAKE) --no-print-directory -j$(RUN_JOBS) $(STEPS_LOGS)
+	@$(call CONVERSION_SUMMARY,$(STEPS_LOGS)); exit $${status:-0}
+
+# The comparator alone through 200 decisions of each of ten seeds at every corner and crossing,
+# never run by CI, and through 50 decisions of seed 1 at three corners side by side in make check.
+SEEDS := 1 2 3 4 5 6 7 8 9 10
+SEED_LOGS := $(foreach seed,$(SEEDS),$(ALL_CORNERS:%=build/crossings/seed_$(seed)/comparator_steps/%.log))
+CHECK_CORNERS := tt ss_cold ff_hot
+CHECK_LOGS := $(CHECK_CORNERS:%=build/checks/comparator_steps/%.log)
+
+build/comparator_steps/seed_%.sp: benches/comparator_steps.py
+	@mkdir -p $(@D)
+	python3 $< $* 200 > $@
+
+build/comparator_steps/check.sp: benches/comparator_steps.py
+	@mkdir -p $(@D)
+	python3 $< 1 50 > $@
+
+STOP_SUMMARY = for log in $(1); do \
+	  run=$$(dirname $$log)/$$(basename $$log .log); corner=$$(basename $$run); \
+	  stop=$$(grep -h '^stop_us = ' $$run/spec/comparator_steps/$$corner/run.log 2>/dev/null | tr -d ' '); \
+	  if grep -q '^crossing_exit = 0$$' $$log; then echo "comparator_steps $$run: $$stop"; \
+	  else echo "FAIL comparator_steps $$corner$(2): $${stop:-no stop_us}, exit $$(sed -n 's/^crossing_exit = //p' $$log)"; fi; \
+	done
+
+comparator_seeds: netlists $(SEEDS:%=build/comparator_steps/seed_%.sp)
+	@rm -f $(SEED_LOGS)
+	@$(MAKE) --no-print-directory -j$(RUN_JOBS) $(SEED_LOGS)
+	@$(call STOP_SUMMARY,$(SEED_LOGS)) | tee build/crossings/comparator_seeds.txt; ! grep -q '^FAIL' build/crossings/comparator_seeds.txt
+
+# the steps, codes and spacing decks and the comparator's seeds at every corner and crossing,
+# side by side, longest first
+robustness: netlists cosim layout $(SEEDS:%=build/comparator_steps/seed_%.sp)
+	@rm -f $(CODES_LOGS) $(STEPS_LOGS) $(SPACING_LOGS) $(SEED_LOGS)
+	@$(MAKE) --no-print-directory -k -j$(RUN_JOBS) $(CODES_LOGS) $(STEPS_LOGS) $(SPACING_LOGS) $(SEED_LOGS); \
+	python3 signoff/crossings/table.py build/crossings $(ALL_CORNERS) > build/crossings/spacing.md; \
+	cat build/crossings/spacing.md; \
+	$(call STOP_SUMMARY,$(SEED_LOGS)) > build/crossings/comparator_seeds.txt; cat build/crossings/comparator_seeds.txt; \
+	$(call CONVERSION_SUMMARY,$(CODES_LOGS) $(STEPS_LOGS)); \
+	[ $${status:-0} -eq 0 ] && ! grep -q '^FAIL' build/crossings/comparator_seeds.txt
+
+# a stop listed in tests/known_misses is printed and does not fail the check
+comparator_check: netlists
+	@rm -f $(CHECK_LOGS)
+	@$(MAKE) --no-print-directory -j3 $(CHECK_LOGS)
+	@$(call STOP_SUMMARY,$(CHECK_LOGS), in make check) > build/checks/comparator_steps.txt; \
+	grep -v '^FAIL' build/checks/comparator_steps.txt; \
+	grep '^FAIL' build/checks/comparator_steps.txt | grep -F -f tests/known_misses | sed 's/^/known miss: /'; \
+	! grep '^FAIL' build/checks/comparator_steps.txt | grep -v -F -f tests/known_misses
+
+# The diagnostic copy at one corner on the comparator alone, by hand: its stop, which must be
+# the kit build's, and its reports by instance; then the control copy with half the channel
+# current, whose stop must move. signoff's start-up file sits in its own folder, and ngspice
+# runs where there is no .spiceinit.
+DIAGNOSTIC_CORNER ?= ff_hot
+DIAGNOSTIC_SEED ?= 1
+diagnostic: netlists build/kit_diagnostic/$(VIEW_OSDI) build/kit_half_current/$(VIEW_OSDI) \
+    build/comparator_steps/seed_$(DIAGNOSTIC_SEED).sp
+	@mkdir -p build/diagnostic; for view in kit diagnostic half_current; do \
+	  kit=$(CURDIR)/build/kit_$$view; [ $$view = kit ] && kit=$(PDK_ROOT); \
+	  out=build/diagnostic/$$view; \
+	  PDK_ROOT=$$kit signoff sim -j 1 --samples 0 -D steps_deck=seed_$(DIAGNOSTIC_SEED) --out $$out \
+	    signoff/crossings/pavoc.toml comparator_steps --corner $(DIAGNOSTIC_CORNER) > $$out.log 2>&1; \
+	  log=$$out/spec/comparator_steps/$(DIAGNOSTIC_CORNER)/run.log; \
+	  echo "$$view: $$(grep -h '^stop_us = ' $$log | tr -d ' ') $$(grep -h -m 1 'Timestep too small' $$log)"; \
+	done
+	@log=build/diagnostic/diagnostic/spec/comparator_steps/$(DIAGNOSTIC_CORNER)/run.log; \
+	echo "evaluations beyond the rails, by instance:"; \
+	sed -n 's/^OSDI(debug) \([^:]*\): psp_beyond_rails.*/\1/p' $$log | sort | uniq -c | sort -rn | head -20; \
+	echo "evaluations with a result that is not finite: $$(grep -c psp_not_finite $$log)"; \
+	grep -m 5 psp_not_finite $$log || true
 
 clean:
 	rm -rf build

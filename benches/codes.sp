@@ -11,22 +11,22 @@ vddd vddd 0 pwl(0 0 1u {vdd})
 vref vref_src 0 {vref}
 rref vref_src vref_in 10k
 
-* each level is set while the conversion before it is cycling, so it has settled at its sample
+* each level is set while the conversion before it is cycling
 vin vin_src 0 pwl(0 {121.5*lsb} 64u {121.5*lsb} 65u {131.5*lsb}
-+ 102u {131.5*lsb} 103u {193.5*lsb} 140u {193.5*lsb} 141u {243.5*lsb}
-+ 178u {243.5*lsb} 179u {8.5*lsb} 216u {8.5*lsb} 217u {36.5*lsb}
-+ 254u {36.5*lsb} 255u {210.5*lsb} 292u {210.5*lsb} 293u {242.5*lsb}
-+ 330u {242.5*lsb} 331u {63.5*lsb} 368u {63.5*lsb} 369u {79.5*lsb}
-+ 406u {79.5*lsb} 407u {222.5*lsb} 444u {222.5*lsb} 445u {108.5*lsb}
-+ 482u {108.5*lsb} 483u {69.5*lsb} 520u {69.5*lsb} 521u {211.5*lsb}
-+ 558u {211.5*lsb} 559u {65.5*lsb} 596u {65.5*lsb} 597u {104.5*lsb})
++ 108u {131.5*lsb} 109u {193.5*lsb} 152u {193.5*lsb} 153u {243.5*lsb}
++ 196u {243.5*lsb} 197u {8.5*lsb} 240u {8.5*lsb} 241u {36.5*lsb}
++ 284u {36.5*lsb} 285u {210.5*lsb} 328u {210.5*lsb} 329u {242.5*lsb}
++ 372u {242.5*lsb} 373u {63.5*lsb} 416u {63.5*lsb} 417u {79.5*lsb}
++ 460u {79.5*lsb} 461u {222.5*lsb} 504u {222.5*lsb} 505u {108.5*lsb}
++ 548u {108.5*lsb} 549u {69.5*lsb} 592u {69.5*lsb} 593u {211.5*lsb}
++ 636u {211.5*lsb} 637u {65.5*lsb} 680u {65.5*lsb} 681u {104.5*lsb})
 rin vin_src vin 1k
 
-* clock 500 khz, reset released with pd low, a start every 38 us from 60 us
+* clock 500 khz, reset released with pd low, a start every 44 us from 60 us
 vclk clk_src 0 pulse(0 {vdd} 1u 5n 5n 995n 2u)
 rclk clk_src clk 100
-vstarts start_train 0 pulse(0 1 60u 5n 5n 1.99u 38u)
-vlast start_gate 0 pwl(0 1 632u 1 632.005u 0)
+vstarts start_train 0 pulse(0 1 60u 5n 5n 1.99u 44u)
+vlast start_gate 0 pwl(0 1 722u 1 722.005u 0)
 bstart start_src 0 v={vdd}*v(start_train)*v(start_gate)
 rstart start_src start 1k
 vrst rst_src 0 pwl(0 0 4u 0 4.005u {vdd})
@@ -38,42 +38,42 @@ xadc vin vref_in clk rst_n start pd data7 data6 data5 data4 data3 data2 data1 da
 + vdd 0 vddd 0 pavoc
 .include readout.spice
 
-.save v(vdd) v(code) v(valid)
+.save v(vdd) v(code) v(valid) v(xadc.xanalog.top)
 
 .control
 * convert's own step
-tran 10n 672u 0 20n
+tran 10n 762u 0 20n
 
 * a transient that stopped short fails the run
 let stop_time = time[length(time) - 1]
-if stop_time lt 671.99u
+if stop_time lt 761.99u
   echo "codes: the transient stopped at $&stop_time s"
   quit 1
 end
 
 let half = vecmax(v(vdd)) / 2
-let levels = vector(16)
-let levels[0] = 121
-let levels[1] = 131
-let levels[2] = 193
-let levels[3] = 243
-let levels[4] = 8
-let levels[5] = 36
-let levels[6] = 210
-let levels[7] = 242
-let levels[8] = 63
-let levels[9] = 79
-let levels[10] = 222
-let levels[11] = 108
-let levels[12] = 69
-let levels[13] = 211
-let levels[14] = 65
-let levels[15] = 104
+let expected = vector(16)
+let expected[0] = 121
+let expected[1] = 131
+let expected[2] = 193
+let expected[3] = 243
+let expected[4] = 8
+let expected[5] = 36
+let expected[6] = 210
+let expected[7] = 242
+let expected[8] = 63
+let expected[9] = 79
+let expected[10] = 222
+let expected[11] = 108
+let expected[12] = 69
+let expected[13] = 211
+let expected[14] = 65
+let expected[15] = 104
 let codes = vector(16) * 0
 let converted = vector(16) * 0
 
 * valid pulses, each one clock period long
-meas tran valid_area integ v(valid) from=0 to=672u
+meas tran valid_area integ v(valid) from=0 to=762u
 let conversions = floor(valid_area / (2 * half * 2u) + 0.5)
 
 * a valid goes to the level whose start came just before its sampling edge,
@@ -82,7 +82,7 @@ let k = 1
 while k le conversions
   meas tran valid_at when v(valid)=$&half rise=$&k
   let sample_at = floor((valid_at - 1u) / 2u) * 2u + 1u - 34u
-  let slot = floor((sample_at - 61u) / 38u + 0.5)
+  let slot = floor((sample_at - 61u) / 44u + 0.5)
   if (slot ge 0) and (slot lt 16)
     meas tran code_at find v(code) when v(valid)=$&half fall=$&k
     let codes[slot] = floor(code_at + 0.5)
@@ -91,12 +91,15 @@ while k le conversions
   let k = k + 1
 end
 
+* lowest top plate from the first sample on
+meas tran top_min_v min v(xadc.xanalog.top) from=60u to=762u
+
 echo "conversions = $&conversions"
 let failures = 0
 let max_error_lsb = 0
 let k = 0
 while k lt 16
-  let level = levels[k]
+  let level = expected[k]
   if converted[k] eq 1
     let code = codes[k]
     let error = code - level
@@ -109,14 +112,15 @@ while k lt 16
       let failures = failures + 1
     end
   else
-    echo "codes: level $&level gave no single valid"
+    echo "codes: conversion $&k of level $&level gave no single valid"
     let failures = failures + 1
   end
   let k = k + 1
 end
 echo "max_error_lsb = $&max_error_lsb"
+echo "top_min_v = $&top_min_v"
 if failures gt 0
-  echo "codes: $&failures of 16 levels did not convert exactly"
+  echo "codes: $&failures of 16 conversions did not give their code"
   quit 1
 end
 .endc

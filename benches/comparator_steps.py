@@ -2,9 +2,11 @@ import sys
 
 import numpy
 
-SEED = 1
-DECISIONS = 200
 PERIOD_US = 2.0
+
+if len(sys.argv) != 3 or not all(argument.isdigit() for argument in sys.argv[1:]):
+    sys.exit("usage: comparator_steps.py SEED DECISIONS")
+SEED, DECISIONS = map(int, sys.argv[1:])
 
 # overdrive log-uniform from 0.2 to 60 mV with a random sign, a new value each reset
 rng = numpy.random.default_rng(SEED)

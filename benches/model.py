@@ -23,7 +23,7 @@ RAMP_SAMPLES = 256 * 32
 LSB = 0.8 / 256
 LEVELS = [0, 36, 73, 109, 146, 182, 219, 255]
 
-# the convert deck takes 20 to 25 minutes a corner on one thread
+# the convert deck takes 18 to 19 minutes a corner on one thread
 CONVERT_SECONDS = 3600
 
 # the parameters that pavoc_model reads, in the order written
@@ -170,13 +170,15 @@ def code_difference(model_codes, transistor_figures):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("bench", choices=["sndr", "convert"])
+    parser.add_argument("deck", nargs="?", type=Path, default=ROOT / "benches" / "convert.sp",
+                        help="the transistor deck of convert, for a copy with one setting changed")
     arguments = parser.parse_args()
     folder = Path(os.environ["SIGNOFF_DIR"])
 
     # convert: the levels on the transistors first, so that their figures stand even where
     # the model's block runs fail, then the same levels on the model at the corner
     if arguments.bench == "convert":
-        transistors = run_deck(ROOT / "benches" / "convert.sp", folder / "transistors", timeout=CONVERT_SECONDS,
+        transistors = run_deck(arguments.deck.resolve(), folder / "transistors", timeout=CONVERT_SECONDS,
                                echoed=True)
         for name, value in transistors.items():
             print(f"{name} = {value:.6g}")
