@@ -252,29 +252,41 @@ equality: netlists cosim layout
 	python3 signoff/crossings/compare.py build/equality/kit build/equality/limited > build/equality/results.md
 	@cat build/equality/results.md
 
-# convert with one setting changed to ngspice's own: the trapezoidal method, reltol 1e-3, and
-# the default maximum step, which is the print step of 10 ns, in place of 20 ns. Compared with
-# the limited copy's equality runs, never run by CI.
-SETTINGS := trap reltol step
+# A bench with one simulator setting changed, never run by CI. convert takes ngspice's own
+# trapezoidal method, its reltol of 1e-3, and its default maximum step, which is the print step
+# (10 ns), in place of 20 ns; sleep the default step (10 ns) in place of 100 ns; offset, whose
+# tolerances are tighter than the header's, reltol 1e-6 and its default step (5 ns) in place of
+# 20 ns. Each is compared with the limited copy's run of the bench as it stands.
+SETTING_convert_trap := -e '1a .option method=trap'
+SETTING_convert_reltol := -e '1a .option reltol=1e-3'
+SETTING_convert_step := -e 's/^tran 10n 520u 0 20n$$/tran 10n 520u/'
+SETTING_sleep_step := -e 's/^\.tran 10n 100u 0 100n$$/.tran 10n 100u/'
+SETTING_offset_tight := -e 's/^\.option reltol=1e-5 trtol=1$$/.option reltol=1e-6 trtol=1/' \
+  -e 's/^tran 5n 23u 0 20n$$/tran 5n 23u/'
+SETTINGS := convert_trap convert_reltol convert_step sleep_step offset_tight
 SETTING_CORNERS := tt ss_cold
-SETTING_trap := -e '1a .option method=trap'
-SETTING_reltol := -e '1a .option reltol=1e-3'
-SETTING_step := -e 's/^tran 10n 520u 0 20n$$/tran 10n 520u/'
-SETTING_LOGS := $(foreach setting,$(SETTINGS),$(SETTING_CORNERS:%=build/crossings/setting_$(setting)/convert_setting/%.log))
+SETTING_BENCH = $(if $(filter convert_%,$(1)),convert_setting,deck_setting)
+SETTING_LOGS := $(foreach setting,$(SETTINGS),\
+  $(SETTING_CORNERS:%=build/crossings/setting_$(setting)/$(call SETTING_BENCH,$(setting))/%.log))
 
-build/settings/%.sp: benches/convert.sp
+.SECONDEXPANSION:
+$(SETTINGS:%=build/settings/%.sp): build/settings/%.sp: benches/$$(firstword $$(subst _, ,$$*)).sp
 	@mkdir -p $(@D)
 	sed -e 's|^\.include \(.*\)$$|.include $(CURDIR)/benches/\1|' $(SETTING_$*) $< > $@
-	@test $$(diff $< $@ | grep -c '^>') -eq 2 || { echo "$@ does not change exactly one setting"; rm -f $@; exit 1; }
+	@changed=$$(diff $< $@ | grep -c '^>'); includes=$$(grep -c '^\.include ' $<); \
+	[ $$changed -gt $$includes ] || { echo "$@ changes no setting"; rm -f $@; exit 1; }
+
+# convert's runs as it stands are those of make equality
+SETTING_BASELINES := $(foreach bench,sleep offset,$(SETTING_CORNERS:%=build/crossings/$(bench)/%.log))
+SETTING_BASELINE = $(if $(filter convert,$(1)),build/equality/limited,build/crossings)/$(1)/$(2).log
 
 settings: netlists cosim layout $(SETTINGS:%=build/settings/%.sp)
-	@rm -f $(SETTING_LOGS)
-	@$(MAKE) --no-print-directory -j$(RUN_JOBS) $(SETTING_LOGS)
-	@for setting in $(SETTINGS); do for corner in $(SETTING_CORNERS); do \
-	  python3 signoff/crossings/compare.py build/equality/limited/convert/$$corner.log \
-	    build/crossings/setting_$$setting/convert_setting/$$corner.log; \
-	done; done > build/crossings/settings.md
-	@cat build/crossings/settings.md
+	@rm -f $(SETTING_LOGS) $(SETTING_BASELINES)
+	@$(MAKE) --no-print-directory -j$(RUN_JOBS) $(SETTING_LOGS) $(SETTING_BASELINES)
+	@$(foreach setting,$(SETTINGS),$(foreach corner,$(SETTING_CORNERS),\
+	  python3 signoff/crossings/compare.py $(call SETTING_BASELINE,$(firstword $(subst _, ,$(setting))),$(corner)) \
+	    build/crossings/setting_$(setting)/$(call SETTING_BENCH,$(setting))/$(corner).log;)) \
+	true > build/crossings/settings.md; cat build/crossings/settings.md
 
 # Decks of many conversions at every corner and crossing, never run by CI: sixteen codes drawn
 # with a fixed seed, and the steps deck. A run that stops short or misses a code exits non-zero,
