@@ -221,12 +221,12 @@ build/checks/%.log: RUN_VARS = -D steps_deck=check
 define bench_run
 	@mkdir -p $(@D)
 	@echo "$(notdir $(*D)) at $(*F) with $(RUN_KIT)"
-	@start=$$(date +%s); \
+	@start=$$(date +%s); commit=$$(git describe --always --dirty); \
 	PDK_ROOT=$(RUN_KIT) signoff sim -j 1 $(RUN_SAMPLES) $(RUN_VARS) --out $(basename $@) signoff/crossings/pavoc.toml \
 	  $(notdir $(*D)) --corner $(*F) > $@.part 2>&1; \
 	echo "crossing_exit = $$?" >> $@.part; \
 	echo "crossing_seconds = $$(( $$(date +%s) - start ))" >> $@.part; \
-	echo "crossing_commit = $$(git describe --always --dirty)" >> $@.part; \
+	echo "crossing_commit = $$commit" >> $@.part; \
 	echo "crossing_kit = $(RUN_KIT)" >> $@.part; \
 	mv $@.part $@
 endef
