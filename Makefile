@@ -208,7 +208,7 @@ spacing: netlists cosim layout
 # runs share no build/signoff folder. Runs outside the sign-off take the limited copy of PSP; the
 # equality runs take the kit's build beside it. A failed run is kept in its log and does not stop
 # the others. A group seed_N runs the comparator_steps deck of that seed, and a group setting_NAME
-# the convert deck with that setting changed.
+# the copy of a bench's deck with that setting changed.
 RUN_KIT = $(LIMITED_KIT)
 RUN_SAMPLES = --samples 0
 RUN_GROUP = $(firstword $(subst /, ,$*))
@@ -330,7 +330,7 @@ STOP_SUMMARY = for log in $(1); do \
 	  run=$$(dirname $$log)/$$(basename $$log .log); corner=$$(basename $$run); \
 	  stop=$$(grep -h '^stop_us = ' $$run/spec/comparator_steps/$$corner/run.log 2>/dev/null | tr -d ' '); \
 	  if grep -q '^crossing_exit = 0$$' $$log; then echo "comparator_steps $$run: $$stop"; \
-	  else echo "FAIL comparator_steps $$corner$(2): $${stop:-no stop_us}, exit $$(sed -n 's/^crossing_exit = //p' $$log)"; fi; \
+	  else echo "FAIL comparator_steps $$run$(2): $${stop:-no stop_us}, exit $$(sed -n 's/^crossing_exit = //p' $$log)"; fi; \
 	done
 
 comparator_seeds: netlists $(SEEDS:%=build/comparator_steps/seed_%.sp)
@@ -343,8 +343,8 @@ comparator_seeds: netlists $(SEEDS:%=build/comparator_steps/seed_%.sp)
 robustness: netlists cosim layout $(SEEDS:%=build/comparator_steps/seed_%.sp)
 	@rm -f $(CODES_LOGS) $(STEPS_LOGS) $(SPACING_LOGS) $(SEED_LOGS)
 	@$(MAKE) --no-print-directory -k -j$(RUN_JOBS) $(CODES_LOGS) $(STEPS_LOGS) $(SPACING_LOGS) $(SEED_LOGS); \
-	python3 signoff/crossings/table.py build/crossings $(ALL_CORNERS) > build/crossings/spacing.md; \
-	cat build/crossings/spacing.md; \
+	python3 signoff/crossings/table.py build/crossings $(ALL_CORNERS) > build/crossings/robustness.md; \
+	cat build/crossings/robustness.md; \
 	$(call STOP_SUMMARY,$(SEED_LOGS)) > build/crossings/comparator_seeds.txt; cat build/crossings/comparator_seeds.txt; \
 	$(call CONVERSION_SUMMARY,$(CODES_LOGS) $(STEPS_LOGS)); \
 	[ $${status:-0} -eq 0 ] && ! grep -q '^FAIL' build/crossings/comparator_seeds.txt

@@ -138,7 +138,7 @@ Time step of the convert bench at ss_cold_bcs
    ninth level. The collapse moves with the step rather than going away, so
    convert keeps the 20 ns step with which the CI run of f851c0e passed every
    corner, and the crossing stays listed in signoff/pending. The cause is given
-   under NaN in the comparator's fast edges.
+   under Time step collapse in the comparator's fast edges.
 
 Hardened control logic
 ----------------------
@@ -295,7 +295,7 @@ Time step of the wake bench at ss_cold
    changed). The bench now takes 10 ns, for margin against the same collapse
    elsewhere; it runs beside convert in CI, which takes longer.
 
-NaN in the comparator's fast edges
+Time step collapse in the comparator's fast edges
    The stops of the whole-circuit benches are not a slow node starving the
    step. A copy of the convert deck at ss_cold_bcs that saved every
    comparator node stopped at 276.129 us as convert does, and a deck that
@@ -350,8 +350,10 @@ NaN in the comparator's fast edges
 
    The built-in MOS limits each iteration's voltage step, and the kit's PSP
    103.6 has no such limiting in its Verilog-A, so the likely mechanism is an
-   unlimited iteration through a fast regenerative edge that a PSP device
-   answers with NaN. The instance that returns it was not isolated. A copy of
+   unlimited iteration through a fast regenerative edge. The instance was not
+   isolated at first; the diagnostic copy of the next note found that PSP
+   returns finite values throughout, and that the iterates handed to it leave
+   the rails by up to 34 V. A copy of
    the kit's model files without induced gate noise (swign=0) stopped at the
    same instants.
 
@@ -401,16 +403,98 @@ NaN in the comparator's fast edges
         - every code exact
         - 1316 s
 
+Iterates beyond the rails in the kit's PSP
+   A diagnostic copy of the kit's PSP 103.6 source (kit/psp103_diagnostic.patch,
+   make diagnostic) prints every evaluation whose terminal lies below -0.5 V or
+   above 1.8 V, and every channel current, gate current, charge or derivative
+   that is not finite. The test is written !(abs(x) < 1e30), because OpenVAF
+   compiles x != x on reals to an ordered compare, which is false for NaN, and
+   the derivatives are taken before the test, since OpenVAF allows no analog
+   operator inside a condition. A copy is loaded through a view of the kit
+   under build/ whose psp103.osdi is that copy's build and whose other files
+   link to the kit. signoff writes the start-up file with the view's osdi
+   lines into its own folder, and ngspice runs where there is no .spiceinit.
+   A control copy with half the channel current ran the comparator_steps deck
+   of seed 1 at ff_hot through its 402 us, where the kit's build and the
+   diagnostic copy both stop at 2.0015 us, so the view's copy is the one
+   loaded.
+
+   At that stop the diagnostic printed 4175 evaluations beyond the rails:
+   1157 of Mlimit, 1027 of Mtail, 1016 of Mstop_x and 339 of Mstop_y, about
+   100 each of the output latch, the latch's drop device and the output
+   buffers, and a few each of the input pair, the cascodes, the clock
+   inverter and the kit clock buffer. The largest put 34.0 V across Mlimit,
+   its source at -31.9 V. No current, charge or derivative was non-finite.
+   The solver hands PSP Newton iterates far outside the rails in the fast edge
+   of the tail stack, PSP through OSDI limits none of them, and every shorter
+   retry is rejected in the same way until the step falls to 2.5e-20 s. The
+   ngspice log prints the NaN of the matrix that follows, which the earlier
+   note took for a NaN from the model.
+
+Limited copy of PSP
+   kit/psp103_limited.patch passes Vgs, Vds and Vsb of the kit's PSP 103.6
+   through ngspice's logarithmic limiting (limitlog) with a 2.0 V step, taken
+   ahead of the NMOS and PMOS branches. make limited builds it with openvaf-r
+   for a generic target, with the kit's own flags, into the view
+   build/kit_limited. A 0.5 V step, tried at review, moved the model's trial
+   block run, which starts from an operating point, by 1.0 mV in its first
+   microsecond; 2.0 V does not. The sign-off keeps the kit's build. The runs
+   outside CI and the comparator check of make check take the copy.
+
+Resolution of the model's block runs
+   On the equality runs the limited copy moved single 4 us averages of the
+   leakage block run by up to 41 pA (leak_top_a_0 at tt, -18.9 against
+   -59.5 pA) and the model's DNL and INL by about 0.03 LSB, while the
+   transistor figures of convert moved by under 0.001 LSB. The kit's own build
+   moved the same figures by as much when the supply was raised by 0.1 mV
+   (signoff sim of the model bench at tt and 1.2001 V on 3937afc with make
+   targets uncommitted): leak_top_a_0 went to -59.7 pA, DNL from 0.150 to
+   0.182 LSB and INL from 0.170 to 0.137 LSB, the limited copy's figures at
+   1.2 V. Each average spans 3.8 us and leans on the charge of the clock edges
+   cancelling, so 0.15 fC of integration error in one period reads as 40 pA.
+   The block runs resolve the leakage to about 40 pA a period and the model's
+   DNL and INL to about 0.03 LSB, and the SNDR moved by 0.007 dB. Every row
+   holds with margin, so the block run is unchanged.
+
+Commit of a run
+   The rule that runs one bench at one corner wrote the commit that the tree
+   had when the run ended, so runs that outlasted a commit were labelled with
+   a commit they did not run on. It now records the commit at the start.
+
 Codes one high after a full-scale step
    In the codes deck at ff_hot, ss_cold_bcs and ff_hot_low, code 8 read 9
    after code 243, and code 36 read 37 in the conversion after that. At
    ss_cold_bcs and ff_hot_low code 69 also read 70, two conversions after
-   code 222. A deck of the same
-   spacing that converted 243, 8 and 36 at ff_hot read 243, 9 and 37, while
-   8 and 36 from reset read exactly (signoff sim of probe decks). The error
-   therefore comes from the conversion of 243 two conversions earlier, as
-   with the full-scale steps between samples at 19 cycles in the design
-   review. It was not mended here.
+   code 222 (make codes on c6cff75, one start every 19 cycles). A deck of the
+   same spacing that converted 243, 8 and 36 at ff_hot read 243, 9 and 37,
+   while 8 and 36 from reset read exactly (signoff sim of probe decks).
+
+   The design review took these for the spacing's doing, since 19 cycles is
+   below the datasheet's 22. The codes deck now starts every 22 cycles, and
+   with the limited copy it ran through at every corner and crossing (make
+   codes on 4edbece). Codes 8 and 36 still read 9 and 37 at ff_hot,
+   ff_hot_low and ss_cold_bcs, and code 65 read 66 at ff_hot and code 69 read
+   70 at ff_hot_low, while every code was exact at tt, ss_cold, ss_cold_high
+   and ff_hot_wcs. So the spacing is not the cause. Every miss is one code
+   high, on a low code, within two conversions of a step down of more than
+   half the range, and only at the three corners whose passives are at bcs
+   (ff_hot, ff_hot_low and ss_cold_bcs), with slow and fast devices alike.
+   Not mended here.
+
+Steps between conversions at the shortest spacing
+   The steps deck converts fourteen inputs 22 cycles apart from reset: code
+   centres with full-scale steps both ways, mid-scale codes, and inputs 0.1 V
+   below and above the range, which must give 0 and 255. With the limited
+   copy it ran through at every corner and crossing (make steps on 4edbece,
+   1053 to 1139 s). Every conversion was exact at six of them. At ff_hot_wcs
+   code 255 read 254 twice, after the step up from code 0 and after the input
+   at -0.1 V, the 1 LSB that the spacing deck gives there at 22 cycles. The
+   top plate fell to between -0.299 and -0.339 V, lowest at ss_cold, either
+   when the input gates handed the plates from code 255 to -0.1 V (ss_cold,
+   ff_hot_low, ss_cold_bcs) or at the MSB trial of the input at 0.9 V (tt,
+   ff_hot, ss_cold_high, ff_hot_wcs). That is below what convert shows, whose
+   inputs stay in the range. Not mended here: the reference's second
+   design takes the step and the dip.
 
 Late decisions in the offset search
    A stand-in comparator that decided 600 ns after its clock edge, after the

@@ -335,12 +335,11 @@ design or the drawn comparator.
        deck with seven other codes near the top of the range stops at
        ss_cold at 188 us. A 10 ns step mends one case and breaks another.
      - high
-     - Not mended. One Newton iteration in a fast edge of the comparator
-       returns NaN from the kit's PSP devices, and every shorter retry
-       inherits it (design notes, NaN in the comparator's fast edges). No
-       change of the comparator's inner nodes, of the integration options or
-       of the clock removed it from the comparator alone, so the step
-       settings are unchanged and convert at ss_cold_bcs stays pending.
+     - Not mended in the kit's build. No change of the comparator's inner
+       nodes, of the integration options or of the clock removed it from the
+       comparator alone, so the step settings are unchanged and convert at
+       ss_cold_bcs stays pending. The cause and the stand-in are in J1 and J7
+       (design notes, Time step collapse in the comparator's fast edges).
      - comparator_steps at ss_cold_bcs and tt; codes at every corner and
        crossing (make codes); convert at ss_cold_bcs
    * - G4
@@ -483,3 +482,122 @@ comparator. No requirement was eased.
        run. The offset rows move into the comparator's own limits when it is
        drawn.
      - the README's bench table
+
+Review of the sign-off made true
+--------------------------------
+
+After the landing of 72b76e1, CI was repeated on a clean clone and was green
+with every row met. The reviewer then ran the whole circuit on stimuli of its
+own, and one reviewer read the plan of the next three issues against the kit,
+signoff, ngspice and OpenVAF (K1 to K5). J1 to J8, K1 and K4 bear on whether
+a simulation finishes, and were fixed as below. K2, K3 and K5 apply to the
+reference's second design and the drawn comparator. No requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 20
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+   * - J1
+     - A deck of thirteen conversions 22 cycles apart, with full-scale and
+       over-range steps, stopped with a time step too small at tt, ss_cold
+       and a slow, hot, low-supply crossing, each in the comparator's
+       regeneration, and the comparator alone stopped at every corner (at
+       ff_hot on its first clock edge).
+     - high
+     - The cause is J7. The sign-off keeps the kit's build, which runs every
+       bench of pavoc.toml at its corners. Every other run takes the
+       iterate-limited copy of PSP, with which the steps deck of fourteen
+       conversions, the codes and spacing decks and the comparator over ten
+       seeds ran through at every corner and crossing.
+     - make robustness (steps, codes, spacing and comparator_steps over ten
+       seeds); the comparator check of make check; psp_nan_step in
+       signoff/pending
+   * - J2
+     - rshunt of 1e12 droops the floating top plate through the inner nodes
+       of the 256 cap_cmim units and moved every residue error by about
+       -0.5 LSB; a charge tolerance of 1e-16 left stops and took 1.8 times as
+       long.
+     - high
+     - No option that loads every node is taken. Each setting a bench takes
+       (gear and reltol 1e-4 for every bench, convert's 20 ns step, sleep's
+       100 ns step, offset's reltol 1e-5 and 20 ns step) was run against
+       ngspice's own value, or a tighter one for offset, at tt and ss_cold.
+       wake's 10 ns step is ngspice's default for its 10 ns print step.
+     - make settings, with the comparison in the README
+   * - J3
+     - The tool row psp_nan_step named the kit's PSP devices as the cause
+       while the instance had not been isolated.
+     - medium
+     - The row names the mechanism that the diagnostic found (iterates beyond
+       the rails, no limiting through OSDI, no non-finite result) and the
+       limited copy's runs that stand in.
+     - signoff/pending; make diagnostic
+   * - J4
+     - The README's crossing figures of wake, convert and the model came from
+       62a5863, before the wake count of 8 and the longer nulling resistor.
+     - medium
+     - make crossings ran every bench of the crossing table again on the
+       design as it stands, with the limited copy, and the table names that
+       run.
+     - make crossings
+   * - J5
+     - make, as a new user runs it, printed signoff's shortened line of
+       convert and nothing during its 18 minutes.
+     - low
+     - make says what convert runs and about how long, and ends with a table
+       of input, code on the transistors, code on the model and ideal code,
+       and the rows. On a fresh clone with an empty HOME it took 15 min 55 s.
+     - make on a fresh clone
+   * - J6
+     - The thirteen-conversion deck took the top plate to -0.266 V, below what
+       the pending row top_plate_dip gave.
+     - low
+     - The row gives the lowest top plate of any deck, -0.339 V in the steps
+       deck at ss_cold. The reference's second design aims at -0.1 V.
+     - convert's top_min_v; the steps and codes decks' top_min_v
+   * - J7
+     - PSP's Newton iterates put up to 34 V across the comparator's tail
+       stack in a fast edge, and PSP through OSDI limits none of them.
+     - high
+     - kit/psp103_limited.patch takes Vgs, Vds and Vsb through ngspice's
+       logarithmic limiting with a 2.0 V step, built by make limited into a
+       view of the kit. It gives the kit build's figures on every bench at tt
+       and on convert, wake and the model bench at ss_cold and ff_hot, within
+       each bench's own numerical resolution. The README tells an integrator
+       how to load it.
+     - make equality, with the comparison in the README; make diagnostic
+   * - J8
+     - The codes deck started a conversion every 19 cycles, below the
+       datasheet's 22, and its one-high codes were taken for the spacing's
+       doing.
+     - medium
+     - The codes deck converts every 22 cycles. Codes 8 and 36 still read one
+       high at the three corners whose passives are at bcs, so the spacing
+       was not the cause, and codes_after_step stays with the new figures.
+     - make codes; codes_after_step in signoff/pending
+   * - K1
+     - A diagnostic build tested with x != x, loaded through a configuration,
+       or built for the host CPU, prints nothing while the run stops as
+       before.
+     - high
+     - The diagnostic tests !(abs(x) < 1e30) on currents, charges and their
+       derivatives, is built for a generic target, and is loaded through a
+       view of the kit in place of the kit's psp103.osdi. Its controls: the
+       kit build's stop at ff_hot (2.0015 us) is reproduced, a copy with half
+       the channel current moves it, and ngspice names each instance that
+       reports.
+     - make diagnostic
+   * - K4
+     - Nine comparator runs of 402 us in make check would take 12 to 14 CPU
+       minutes once they run through.
+     - medium
+     - make check runs 50 decisions of seed 1 at tt, ss_cold and ff_hot side
+       by side with the limited copy, and the sweeps outside CI run seven
+       side by side. The parts of K4 on the comparator's own configuration
+       wait for the drawn comparator.
+     - the comparator check of make check, with its time in the README

@@ -24,6 +24,8 @@ BENCHES = {
     "model": (["sndr_db", "dnl_max_lsb", "inl_max_lsb"], "model_sndr"),
     "spacing": (["shortest_spacing_cycles"] + [f"step_{way}_{cycles}" for cycles in (27, 24, 22, 20, 18)
                                                for way in ("up", "down")], None),
+    "steps": (["conversions", "max_error_lsb", "top_min_v"], None),
+    "codes": (["conversions", "max_error_lsb", "top_min_v"], None),
 }
 
 FIGURE = re.compile(r"^[A-Za-z_]\w*=\S+$")

@@ -81,12 +81,25 @@ The project needs these tools, all on the chip machine image:
 
 - `signoff`, the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in signoff/pending.
 - ngspice 45 with d_cosim and `vlnggen`, Verilator, Icarus Verilog, xschem, Magic, and the IHP SG13G2 kit (ihp-sg13g2 0.3.0) under `$PDK_ROOT`, whose standard-cell Verilog gives sar_control its clock gate.
+- openvaf-r, which builds the copies of the kit's PSP model (Simulations outside the sign-off).
 - OpenROAD with Yosys and OpenROAD-flow-scripts under `$FLOW_HOME`, for the control logic's flow.
 - Python 3 with numpy, for the model bench's spectrum and code density.
 
-`make` netlists the leaf cells from cells/, builds the Verilator library of sar_control, draws the DAC array (`make layout`, GDS in build/gds/) and converts the eight levels at the typical corner, printing the codes. `make flow` takes sar_control through the kit's stock OpenROAD flow in build/flow and prints its slack, violations, leakage and power. `make plots` draws the datasheet's pictures from a finished signoff run (`PLOT_RUN`, default build/signoff/pavoc) into doc/, installing matplotlib from the registry into build/plot_env; CI does not run it. `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges and writes build/crossings/results.md, `make spacing` runs the spacing deck at every corner and crossing and writes build/crossings/spacing.md, and `make codes` runs the sixteen-code deck at every corner and crossing in build/crossings/codes; CI runs none of them. `make test` is the test command: the project's own checks (`make check`: generated schematics against their generators, Verilator lint, the sar_control testbench in Icarus around the model, reset and pd on and between clock edges on the RTL and on pavoc_logic alone in ngspice, and the known-answer cases of the benches' and the model bench's measurements), then `signoff run` on each configuration in signoff/, then the reset and pd edge cases on the routed netlist that the flow bench leaves (`make logic_gates`), then the open items. `.ci/run` installs what CI needs and calls `make test`.
+`make` netlists the leaf cells from cells/, builds the Verilator library of sar_control, draws the DAC array (`make layout`, GDS in build/gds/), then converts the eight levels at the typical corner on the transistors and on the model. It says what convert runs and about how long (16 minutes on a fresh clone here), and ends with a table of each input, its code on the transistors and on the model, and the ideal code, followed by the rows that the run judged. `make flow` takes sar_control through the kit's stock OpenROAD flow in build/flow and prints its slack, violations, leakage and power. `make plots` draws the datasheet's pictures from a finished signoff run (`PLOT_RUN`, default build/signoff/pavoc) into doc/, installing matplotlib from the registry into build/plot_env; CI does not run it.
 
-One bench at one corner runs with `signoff sim signoff/pavoc.toml BENCH --corner tt`.
+`make test` is the test command: the project's own checks (`make check`: generated schematics and decks against their generators, Verilator lint, the sar_control testbench in Icarus around the model, reset and pd on and between clock edges on the RTL and on pavoc_logic alone in ngspice, the known-answer cases of the benches' and the model bench's measurements, and the comparator alone through 50 decisions at three corners with the limited copy of PSP), then `signoff run` on each configuration in signoff/, then the reset and pd edge cases on the routed netlist that the flow bench leaves (`make logic_gates`), then the open items. `.ci/run` installs what CI needs and calls `make test`.
+
+One bench at one corner runs with `signoff sim signoff/pavoc.toml BENCH --corner tt`. The targets below run benches outside CI, one bench at one corner in each run folder and one ngspice thread each, seven side by side (`RUN_JOBS`), with the limited copy of PSP unless said otherwise. Each run's log in build/ records its exit status, time, commit and kit.
+
+| target | runs | results |
+|---|---|---|
+| `make crossings` | offset, buffer_loop, bias_start, wake, convert and the model bench at the four crossings | build/crossings/results.md |
+| `make robustness` | the steps, codes and spacing decks at every corner and crossing, and the comparator alone over ten seeds, side by side | build/crossings/robustness.md, comparator_seeds.txt |
+| `make steps`, `make codes`, `make spacing`, `make comparator_seeds` | each of those alone | the same |
+| `make equality` | every bench of pavoc.toml at tt, and convert, wake and the model bench at ss_cold and ff_hot, with the kit's build and with the limited copy | build/equality/results.md |
+| `make settings` | convert, sleep and offset with one simulator setting changed, against the same benches as they stand | build/crossings/settings.md |
+| `make diagnostic` | the comparator alone at ff_hot with the kit's build, the diagnostic copy and the control copy of PSP | on the terminal |
+| `make limited` | builds the limited copy of PSP into build/kit_limited | |
 
 ## Verification
 
@@ -188,8 +201,9 @@ The codes deck (benches/codes.sp, `make codes`) converts codes 121 131 193 243 8
 | spice/ | the hand-written level above the leaves (pavoc.spice) and the estimated wire loads |
 | rtl/ | sar_control, the d_cosim wrapper, and the Verilator settings for the kit's cell models |
 | model/ | the real-number model of the analog part |
+| kit/ | patches of the kit's PSP 103.6 source: the iterate-limited copy, the diagnostic copy and its control |
 | flow/ | the OpenROAD flow script of sar_control, its constraints and reports |
-| benches/ | ngspice decks, one a bench, the model bench and its testbench, and the model's block runs in benches/blocks/ |
+| benches/ | ngspice decks, one a bench, the model bench and its testbench, the model's block runs in benches/blocks/, and the generators of the decks of many conversions and of the comparator's steps |
 | signoff/ | the configurations (pavoc.toml for the macro, dac_array.toml for the drawn array), the copied locked limits, the open items, and in signoff/crossings/ the configuration of the crossing corners with its table script |
 | tests/ | the sar_control testbench, planted faults (tests/faults/), test inputs (tests/cases/) and outside files (tests/fixtures/) |
 | doc/ | datasheet, design review, design notes, the plot script and its pictures |
