@@ -253,17 +253,19 @@ equality: netlists cosim layout
 	@cat build/equality/results.md
 
 # A bench with one simulator setting changed, never run by CI. convert takes ngspice's own
-# trapezoidal method, its reltol of 1e-3, and its default maximum step, which is the print step
-# (10 ns), in place of 20 ns; sleep the default step (10 ns) in place of 100 ns; offset, whose
-# tolerances are tighter than the header's, reltol 1e-6 and its default step (5 ns) in place of
-# 20 ns. Each is compared with the limited copy's run of the bench as it stands.
+# trapezoidal method, its reltol of 1e-3, a tighter reltol of 1e-5, and its default maximum
+# step, which is the print step (10 ns), in place of 20 ns; sleep the default step (10 ns) in
+# place of 100 ns; offset, whose tolerances are tighter than the header's, reltol 1e-6 and its
+# default step (5 ns) in place of 20 ns. Each is compared with the limited copy's run of the
+# bench as it stands.
 SETTING_convert_trap := -e '1a .option method=trap'
 SETTING_convert_reltol := -e '1a .option reltol=1e-3'
+SETTING_convert_tight := -e '1a .option reltol=1e-5'
 SETTING_convert_step := -e 's/^tran 10n 520u 0 20n$$/tran 10n 520u/'
 SETTING_sleep_step := -e 's/^\.tran 10n 100u 0 100n$$/.tran 10n 100u/'
 SETTING_offset_tight := -e 's/^\.option reltol=1e-5 trtol=1$$/.option reltol=1e-6 trtol=1/' \
   -e 's/^tran 5n 23u 0 20n$$/tran 5n 23u/'
-SETTINGS := convert_trap convert_reltol convert_step sleep_step offset_tight
+SETTINGS := convert_trap convert_reltol convert_tight convert_step sleep_step offset_tight
 SETTING_CORNERS := tt ss_cold
 SETTING_BENCH = $(if $(filter convert_%,$(1)),convert_setting,deck_setting)
 SETTING_LOGS := $(foreach setting,$(SETTINGS),\
