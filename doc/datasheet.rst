@@ -125,6 +125,21 @@ Ports
      - output
      - high once the wake time has elapsed
 
+Simulating the macro
+--------------------
+
+The macro is signed off with the kit's own build of PSP 103.6. Through OSDI
+that build takes its Newton iterates without limiting, so in a fast edge of
+the comparator a transient can stop with a time step too small, at an
+instant that moves with the stimulus. For simulations with other stimuli,
+use the copy of the kit's PSP with limited iterates that make limited builds
+into build/kit_limited. Set PDK_ROOT to that folder for the run, or load its
+libs.tech/ngspice/osdi/psp103.osdi in place of the kit's line in the start-up
+file, from a folder that has no other .spiceinit. Where both finish, it gives
+the kit build's figures (README, Simulations outside the sign-off). Keep
+reltol at 1e-4 or tighter, since ngspice's default of 1e-3 moved codes by up
+to 4 LSB, and a maximum step of 20 ns or less.
+
 Characteristics
 ---------------
 

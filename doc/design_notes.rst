@@ -456,6 +456,69 @@ Resolution of the model's block runs
    DNL and INL to about 0.03 LSB, and the SNDR moved by 0.007 dB. Every row
    holds with margin, so the block run is unchanged.
 
+Simulator settings of the benches
+   rshunt is never taken: it loads the 256 inner nodes of the cap_cmim units
+   at the floating top plate and moved every residue error by about
+   -0.5 LSB (design review, J2). Each setting that a bench does take was run
+   against ngspice's own value, or against a tighter one where the setting is
+   a tolerance, with the limited copy at tt and ss_cold (make settings on
+   4edbece, 8c0fe61 and 1f0221d), and compared with the same bench as it
+   stands on the limited copy. The bound is the same codes, residue errors
+   within 0.05 LSB, kicks within 0.1 mV and power within 1 %.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Setting
+        - Run against
+        - Result at tt and ss_cold
+      * - gear integration (every bench)
+        - trapezoidal
+        - codes equal, residue errors +0.026 and -0.044 LSB at most, kicks
+          within 0.005 mV, power within 0.004 %
+      * - reltol 1e-4 (every bench)
+        - 1e-3
+        - up to 4 codes off and residue errors off by 2 LSB, so the
+          tolerance is needed
+      * - reltol 1e-4 (every bench)
+        - 1e-5
+        - codes equal, residue errors within 0.003 LSB, kicks within
+          0.004 mV, power within 0.001 %, in twice the time
+      * - 20 ns maximum step (convert)
+        - the default, the 10 ns print step
+        - codes equal, kicks within 0.003 mV, power within 0.001 %, but
+          residue errors +0.058 LSB at tt and -0.033 LSB at ss_cold
+      * - 100 ns maximum step (sleep)
+        - the default, 10 ns
+        - sleep current within 0.013 %
+      * - reltol 1e-5, trtol 1 and a 20 ns step (offset)
+        - reltol 1e-6 and the default 5 ns step
+        - nominal offset within 1.3 uV against the search's 5 to 8 uV
+          resolution, decision time within 0.07 ns, kick residue within
+          2 uV
+      * - 10 ns maximum step (wake)
+        - none
+        - ngspice's default for a 10 ns print step, so no setting
+
+   The maximum step of convert moves its residue errors by just over the
+   bound at tt, though no code. It stays, because with the kit's build the
+   default step stopped convert with a time step too small at tt (138.09 us)
+   and ss_cold (44.12 us), while at ff_hot it ran through (signoff sim of the
+   same copy of the deck with the kit's build, on 1f0221d). The residue
+   errors of convert are therefore good to about 0.06 LSB, and the row is in
+   signoff/pending.
+
+Comparator over ten seeds
+   The comparator alone, on its input resistors and capacitors, went through
+   200 decisions at random overdrives for each of ten seeds at every corner
+   and crossing with the limited copy, 70 runs of 51 to 90 s, and every one
+   ran its 402 us through (make comparator_seeds on 1f0221d). With the kit's
+   build seed 1 stops at tt at 26.08 us and at ff_hot on its first clock
+   edge. make check runs a deck of 50 decisions drawn with seed 1 at tt,
+   ss_cold and ff_hot side by side with the limited copy, about 13 s each; the
+   same check with the kit's build stopped at ff_hot at 2.0015 us, so it
+   also shows that the copy is loaded.
+
 Commit of a run
    The rule that runs one bench at one corner wrote the commit that the tree
    had when the run ended, so runs that outlasted a commit were labelled with

@@ -513,7 +513,9 @@ reference's second design and the drawn comparator. No requirement was eased.
        bench of pavoc.toml at its corners. Every other run takes the
        iterate-limited copy of PSP, with which the steps deck of fourteen
        conversions, the codes and spacing decks and the comparator over ten
-       seeds ran through at every corner and crossing.
+       seeds ran through at every corner and crossing. Their codes that were
+       not exact, each within 1 LSB, are listed as codes_after_step and
+       step_up_ff_hot_wcs.
      - make robustness (steps, codes, spacing and comparator_steps over ten
        seeds); the comparator check of make check; psp_nan_step in
        signoff/pending
@@ -524,10 +526,14 @@ reference's second design and the drawn comparator. No requirement was eased.
        long.
      - high
      - No option that loads every node is taken. Each setting a bench takes
-       (gear and reltol 1e-4 for every bench, convert's 20 ns step, sleep's
-       100 ns step, offset's reltol 1e-5 and 20 ns step) was run against
-       ngspice's own value, or a tighter one for offset, at tt and ss_cold.
-       wake's 10 ns step is ngspice's default for its 10 ns print step.
+       was run at tt and ss_cold against ngspice's own value, or a tighter
+       one for a tolerance. Gear integration, reltol 1e-4 (against 1e-5),
+       sleep's 100 ns step and offset's tolerances stay within the bound.
+       convert's 20 ns step moves its residue errors by 0.058 LSB at tt, no
+       code, and stays because the kit's build stops convert at tt and
+       ss_cold with the default step; it is listed as convert_max_step.
+       reltol 1e-3 put codes up to 4 off. wake's 10 ns step is ngspice's
+       default for its 10 ns print step.
      - make settings, with the comparison in the README
    * - J3
      - The tool row psp_nan_step named the kit's PSP devices as the cause

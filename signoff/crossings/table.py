@@ -62,7 +62,8 @@ def read_run(log, bench, crossing):
     # a deck's log, or a command bench's
     folder = log.parent / crossing / "spec" / bench / crossing
     deck_log = folder / "run.log" if (folder / "run.log").exists() else folder / "command.log"
-    if run["figures"] and deck_log.exists():
+    # a deck that quits on a miss prints its figures first, so they are read whatever the exit
+    if deck_log.exists():
         for deck_line in deck_log.read_text(errors="replace").splitlines():
             echoed = ECHO.match(deck_line.strip())
             if echoed:
@@ -82,6 +83,8 @@ def cell(run, figure, row):
     value = run["figures"].get(figure)
     if value is None or value == "none":
         value = "missing"
+    elif run["exit"]:
+        value = f"{value} (exit {run['exit']})"
     if row:
         status = run["rows"].get(row, ("not judged", ""))[0]
         return f"{value} ({status})"

@@ -151,46 +151,98 @@ sar_control's comparator clock comes from the kit's clock gate sg13g2_lgcp_1 on 
 
 flow/ takes sar_control through the kit's stock OpenROAD flow (flow/run.sh, with flow/config.mk and flow/constraint.sdc) at 500 kHz, with CORNERS = slow fast, the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty and a 5 % derate. sg13g2_lgcp_1 is taken out of the platform's dont_use list. flow/report.tcl reads the routed design again with both corners and prints worst_slack_ns (setup and hold), violations (routing DRC, antenna, and max slew, capacitance and fanout at both corners) and the cell count and area. flow/power.tcl prints leakage_nw and logic_power_uw at the typical Liberty, the latter an estimate from set activities.
 
+### Simulations outside the sign-off
+
+Through OSDI the kit's PSP 103.6 takes its Newton iterates without limiting. In a fast edge of the comparator an iterate can put tens of volts across a device of its tail stack, every shorter retry is rejected, and a transient stops with a time step too small at an instant that moves with the stimulus. The sign-off keeps the kit's build, and its benches run through at every corner. For every other simulation, `make limited` builds a copy of the kit's PSP source (kit/psp103_limited.patch) whose Vgs, Vds and Vsb pass through ngspice's logarithmic limiting with a 2.0 V step, with openvaf-r for a generic target as the kit's own build is, into build/kit_limited. That folder is a view of the kit: its psp103.osdi is the copy's build, and every other file links to the kit under `$PDK_ROOT`.
+
+To simulate the macro with it, set `PDK_ROOT` to the view for the run (`PDK_ROOT=$PWD/build/kit_limited signoff sim ...`, as the make targets below do), or put the view's psp103.osdi in place of the kit's line in your start-up file (`osdi <pavoc>/build/kit_limited/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi`). ngspice binds the model type psp103va to the first library that defines it, so the kit's line must go, not be followed by the copy's. ngspice reads a .spiceinit in the folder it runs in before SPICE_USERINIT_DIR, so run from a folder that has none, or whose .spiceinit is that file.
+
+`make diagnostic` builds two more copies into views of their own, runs the comparator_steps deck of seed 1 at ff_hot with each and with the kit's build, and prints each stop. kit/psp103_diagnostic.patch prints every evaluation with a terminal beyond -0.5 V or 1.8 V and every current, charge or derivative that is not finite, and kit/psp103_half_current.patch halves the channel current, so its stop must move, which shows that the view's copy is the one loaded.
+
+The limited copy was run beside the kit's build on every bench of pavoc.toml at tt, and on convert, wake and the model bench at ss_cold and ff_hot (`make equality`, started on 7733738; the later commits up to 4edbece, which some runs started on, changed only make targets, documents, the decks outside pavoc.toml, and the model bench's arguments, whose default is convert's deck). Where both finish, the figures are those of the kit's build within each bench's own numerical resolution. Times are one ngspice thread, eight runs side by side.
+
+| bench | corner | figures | equal to every printed digit | largest differences | seconds, kit's build / limited copy |
+|---|---|---|---|---|---|
+| convert | tt | 94 | 56 | every code, the power, code_diff_lsb and the lowest top plate equal; residue errors 0.0005 LSB, kick_255_mv 0.0002 mV | 910 / 936 |
+| convert | ss_cold | 94 | 56 | codes and power equal; residue errors 0.0006 LSB, kicks 0.0005 mV; the block runs' nominal offset 3.1 against -1.7 uV, inside the offset search's 5 to 8 uV resolution | 862 / 902 |
+| convert | ff_hot | 94 | 57 | codes and power equal; residue errors 0.0008 LSB, kicks 0.0002 mV | 915 / 918 |
+| wake | tt, ss_cold, ff_hot | 6 each | all | none | 328 to 346 / 331 to 367 |
+| model | tt, ss_cold, ff_hot | 177 each | 83 to 99 | sndr_db 0.021 dB, block parameters within their resolution: single 4 us leakage averages up to 41 pA, DNL and INL 0.03 LSB, which the kit's build moves as much with the supply 0.1 mV higher (design notes, Resolution of the model's block runs) | 200 to 216 / 210 to 230 |
+| sleep | tt | 3 | all | none | 82 / 79 |
+| offset, 40 samples | tt | 840 | 305 | sigma 1.333858 against 1.333555 mV; each sample's offset within the search's resolution | 525 / 568 |
+| dac_dnl | tt | 120 | all | none | 10 / 8 |
+| buffer_loop | tt | 69 | 66 | the crossover frequency in its seventh digit | 9 / 8 |
+| bias_start | tt | 18 | 14 | settle_us equal; the residual error at the end, 1e-7 of the current | 14 / 13 |
+
+convert at ff_hot exits 1 with either build because `signoff sim --corner` judges active_power, a row of tt alone, at ff_hot (9.45 uW). logic and flow run no transistor model.
+
+### Simulator settings
+
+No option that loads every node is taken. Each setting that a bench takes was run against ngspice's own value, or a tighter one for a tolerance, at tt and ss_cold with the limited copy (`make settings`, on 4edbece with uncommitted make targets and documents, 8c0fe61 and 1f0221d), and compared with the same bench as it stands on the limited copy. The bound is: the same codes, residue errors within 0.05 LSB, kicks within 0.1 mV and power within 1 %.
+
+| setting | bench | run against | result | seconds, tt and ss_cold (as it stands: 936 and 902 for convert) |
+|---|---|---|---|---|
+| gear integration | every bench | trapezoidal | within the bound: residue errors +0.026 and -0.044 LSB at most, kicks 0.005 mV, power 0.004 % | 726, 716 |
+| reltol 1e-4 | every bench | ngspice's 1e-3 | codes up to 4 off, so the tolerance is needed | 575, 565 |
+| reltol 1e-4 | every bench | 1e-5 | within the bound: residue errors 0.003 LSB, kicks 0.004 mV, power 0.001 % | 1907, 1862 |
+| 20 ns maximum step | convert | ngspice's default, the 10 ns print step | codes, kicks (0.003 mV) and power equal, residue errors +0.058 LSB at tt and -0.033 at ss_cold: over the bound at tt, listed as convert_max_step | 1060, 1018 |
+| 100 ns maximum step | sleep | the default, 10 ns | sleep current within 0.013 % | 118, 109 (74, 65 as it stands) |
+| reltol 1e-5, trtol 1, 20 ns step | offset | reltol 1e-6 and the default 5 ns step | nominal offset within 1.3 uV (resolution 5 to 8 uV), decision time within 0.07 ns | 23, 23 (14, 14 as it stands) |
+| 10 ns maximum step | wake | | ngspice's default for its 10 ns print step, so no setting | |
+
+convert keeps its 20 ns step because with the kit's build the default step stopped it with a time step too small at tt (138.09 us) and ss_cold (44.12 us), while ff_hot ran through (signoff sim on 1f0221d).
+
 ### Crossings
 
-`make crossings` ran the shortest bench of each block once, with no mismatch, at the crossings that the specification's ranges allow, with the DAC array extracted. offset and bias_start ran on commit ecbd0dd, before the bits took two cycles, which does not touch those blocks. buffer_loop ran on ed8daac with the loop measured by double injection and the longer nulling resistor (signoff sim at each crossing, both supply ends). wake, convert and model ran on 62a5863, before the wake count of 8 cycles and the new nulling resistor, and were not run again at the crossings; convert at ss_cold_bcs stopped again on 2954da2. Three of those convert runs are marked 62a5863-dirty, because edits of the model bench and of the documents were uncommitted while they ran. Two runs failed there and were mended: the model bench's block runs at ss_cold_high refused ngspice's transient operating point, and were run again on 2a366fa once they accepted it (design notes, Block runs at the crossing ss_cold_high), and convert at ss_cold_bcs stopped with a time step too small in a latch's regeneration. With a 10 ns maximum step it ran on 2a366fa and is the run shown, but that step stopped convert at ss_cold in CI, so convert keeps its 20 ns step and the crossing is listed in signoff/pending. Every other run worked, and every row it prints was met.
+`make crossings` ran each bench of the table once, with no mismatch and the DAC array extracted, at the crossings that the specification's ranges allow, with the limited copy of PSP, on 1f0221d (convert on 4edbece, with uncommitted make targets and documents). A figure marked exit 1 comes from a run whose signoff sim exited 1: at ff_hot_wcs convert's levels_typical, a row of tt alone, was judged there and missed by the one code below.
 
 | bench | figure | ss_cold_high (ss, 1.32 V, 0 C, wcs) | ff_hot_low (ff, 1.08 V, 70 C, bcs) | ss_cold_bcs (ss, 1.08 V, 0 C, bcs) | ff_hot_wcs (ff, 1.32 V, 70 C, wcs) |
 |---|---|---|---|---|---|
-| offset | nominal offset | -0.003 mV | 0.009 mV | 0.009 mV | -0.005 mV |
+| offset | nominal offset | -0.004 mV | 0.009 mV | 0.010 mV | -0.005 mV |
 | offset | decision time at 1.56 mV | 71.3 ns | 82.5 ns | 113.8 ns | 63.4 ns |
 | buffer_loop | phase margin, worst load state, loaded on both sides | 77.8 deg | 67.8 deg | 71.0 deg | 76.9 deg |
 | buffer_loop | loop gain | 66.6 dB | 62.2 dB | 64.1 dB | 65.0 dB |
-| bias_start | start-up to within 5 % | 3.94 us | 2.52 us | 3.16 us | 3.28 us |
-| wake | pd release to the first valid code | 87.0 us | 87.0 us | 87.0 us | 87.0 us |
-| convert | largest code error of eight levels | 0 LSB | 0 LSB | 0 LSB (10 ns step) | 0 LSB |
-| convert | max_residue_error_lsb | 0.061 | 0.152 | 0.068 | 0.208 |
-| convert | kick_128_mv, kick_255_mv | 0.36, 1.20 | 0.15, 0.48 | 0.15, 0.41 | 0.30, 1.08 |
-| convert | vrefp_excursion_mv | 296 | 233 | 235 | 304 |
-| convert | top_min_v | -0.240 V | -0.210 V | -0.223 V | -0.227 V |
+| bias_start | start-up to within 5 % | 3.95 us | 2.52 us | 3.17 us | 3.29 us |
+| wake | pd release to the first valid code | 55.0 us | 55.0 us | 55.0 us | 55.0 us |
+| convert | largest code error of eight levels | 0 LSB | 0 LSB | 0 LSB | 1 LSB (code 255 read 254) |
+| convert | step_error_lsb, full-scale step up at 22 cycles | 0 | 0 | 0 | 1 |
+| convert | max_residue_error_lsb | 0.053 | 0.164 | 0.120 | 0.226 |
+| convert | kick_128_mv, kick_255_mv | 0.38, 1.40 | 0.15, 0.53 | 0.14, -0.48 | 0.33, 1.22 |
+| convert | vrefp_excursion_mv | 498 | 384 | 150 | 540 |
+| convert | top_min_v | -0.240 V | -0.212 V | -0.224 V | -0.228 V |
 | convert | analog power at 10 kS/s | 3.55 uW | 7.28 uW | 4.46 uW | 5.85 uW |
-| model | sndr_db (model) | 49.64 dB | 49.60 dB | 49.69 dB | 49.62 dB |
-| model | dnl_max_lsb, inl_max_lsb (model) | 0.18, 0.21 | 0.24, 0.14 | 0.24, 0.22 | 0.18, 0.12 |
+| convert | code_diff_lsb, model against transistors | 0 | 0 | 0 | 1 |
+| model | sndr_db (model) | 49.65 dB | 49.64 dB | 49.68 dB | 49.63 dB |
+| model | dnl_max_lsb, inl_max_lsb (model) | 0.18, 0.19 | 0.24, 0.14 | 0.24, 0.22 | 0.21, 0.15 |
 
-Run times of one ngspice thread, eight runs side by side: offset 17 to 20 s, buffer_loop 6 to 10 s, bias_start 15 to 18 s, wake 477 to 505 s, convert 1175 to 1212 s (1557 s with the 10 ns step), model 91 to 93 s (409 s for ss_cold_high, which also ran both supply ends of that crossing). make writes the same table, with the exit status and commit of each run, to build/crossings/results.md.
+Run times of one ngspice thread, seven runs side by side: offset 17 to 26 s, buffer_loop 10 s, bias_start 14 to 15 s, wake 406 to 427 s, convert 842 to 901 s, model 272 to 310 s (each with both supply ends of its corner). Every row that the runs judged was met, but for levels_typical at ff_hot_wcs, which holds at tt alone. convert at ss_cold_bcs, which stops with the kit's build (convert_step_ss_cold_bcs), ran through. make writes the same table, with each run's exit status, time and commit, to build/crossings/results.md.
 
-### Start spacing
+### Steps, codes and spacing
 
-The spacing deck (benches/spacing.sp, `make spacing`) converts the centres of codes 0 and 255 in turn from 60 us after reset, with a full-scale step up and a step down at each of 27, 24, 22, 20 and 18 cycles between starts, and prints each code's error and the shortest spacing from which every longer one converts both steps within 1 LSB. It ran once at every corner and crossing, with no mismatch and the array extracted: at ss_cold and ss_cold_bcs on 3fe327c, at ss_cold_high and ff_hot_wcs on 1ff4a66, at ff_hot_low on 3fe327c, and at tt and ff_hot on 7dc8562 with a design note uncommitted, each in 910 to 1114 s. Every step down converted exactly.
+`make robustness` ran three decks of many conversions at every corner and crossing with the limited copy, no mismatch and the array extracted, seven side by side, and every run went to its end. Each deck converts from reset with convert's 20 ns step, and every input is set while the conversion before it cycles, so that a step reaches the plates when the conversion ends.
 
-| step up, error in LSB | tt | ss_cold | ff_hot | ss_cold_high | ff_hot_low | ss_cold_bcs | ff_hot_wcs |
+- The steps deck (benches/steps.sp, written by benches/codes.py) converts fourteen inputs 22 cycles apart: code centres with full-scale steps both ways (0, 255, 0), inputs 0.1 V beyond both ends of the range (0.9 V and -0.1 V, which must give 255 and 0) between full-scale codes, the mid-scale codes, and 8, 243, 36 and 219.
+- The codes deck (benches/codes.sp) converts sixteen codes drawn with numpy.random.default_rng(1), 121 131 193 243 8 36 210 242 63 79 222 108 69 211 65 104, now 22 cycles apart, the datasheet's spacing.
+- The spacing deck (benches/spacing.sp) converts the centres of codes 0 and 255 in turn, with a full-scale step up and a step down at each of 27, 24, 22, 20 and 18 cycles between starts, and prints each code's error and the shortest spacing from which every longer one converts both steps within 1 LSB.
+
+| deck, figure | tt | ss_cold | ff_hot | ss_cold_high | ff_hot_low | ss_cold_bcs | ff_hot_wcs |
 |---|---|---|---|---|---|---|---|
-| 27 and 24 cycles | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| 22 cycles | 0 | 0 | 0 | 0 | 0 | 0 | 1 |
-| 20 cycles | 0 | 26 | 0 | 0 | 0 | 0 | 0 |
-| 18 cycles | 19 | 187 | 1 | 18 | 7 | 166 | 1 |
-| shortest spacing | 20 | 22 | 18 | 20 | 20 | 20 | 18 |
+| steps, codes not exact of 14 | 0 | 0 | 0 | 0 | 0 | 0 | 2 (255 read 254 twice) |
+| steps, lowest top plate | -0.310 V | -0.339 V | -0.299 V | -0.323 V | -0.299 V | -0.316 V | -0.310 V |
+| codes, codes not exact of 16 | 0 | 0 | 3 (8, 36, 65 one high) | 0 | 3 (8, 36, 69 one high) | 2 (8, 36 one high) | 0 |
+| codes, lowest top plate | -0.198 V | -0.205 V | -0.188 V | -0.210 V | -0.182 V | -0.195 V | -0.197 V |
+| spacing, step up error at 27 and 24 cycles | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 1, 0 |
+| spacing, step up error at 22 cycles | 0 | 0 | 0 | 0 | 0 | 0 | 1 |
+| spacing, step up error at 20 cycles | 0 | 26 | 0 | 0 | 0 | 0 | 0 |
+| spacing, step up error at 18 cycles | 19 | 187 | 1 | 18 | 7 | 166 | 1 |
+| spacing, shortest spacing in cycles | 20 | 22 | 18 | 20 | 20 | 20 | 18 |
+| run times: steps, codes, spacing | 1134, 1295, 889 s | 1086, 1248, 866 s | 1137, 1281, 902 s | 1110, 1296, 933 s | 1071, 1206, 896 s | 1053, 1233, 1089 s | 1139, 1265, 1141 s |
 
-The datasheet therefore gives 22 cycles, and convert keeps one step up at that spacing at every corner (step_error_lsb).
+Every step down converted exactly. The steps deck ran on 4edbece with uncommitted make targets and documents, the codes deck on 4edbece, and the spacing deck on 8c0fe61 (1f0221d at ss_cold_bcs and ff_hot_wcs). The datasheet gives 22 cycles between starts for a full-scale step within 1 LSB. The codes not exact are listed in signoff/pending (codes_after_step, step_up_ff_hot_wcs), and the lowest top plate (top_plate_dip). make writes the table to build/crossings/robustness.md.
 
-### Sixteen codes
+### The comparator alone
 
-The codes deck (benches/codes.sp, `make codes`) converts codes 121 131 193 243 8 36 210 242 63 79 222 108 69 211 65 104, drawn by benches/codes.py with numpy.random.default_rng(1), one conversion every 38 us from reset with convert's step setting. It ran once at every corner and crossing on c6cff75, before the wake count and the nulling resistor changed. At tt and ff_hot_wcs every code was exact. At ff_hot, ss_cold_bcs and ff_hot_low it ran through, and codes 8 and 36 (and 69 at the two crossings) read one high after a near full-scale step down; that is listed in signoff/pending as codes_after_step. At ss_cold it stopped with a time step too small at 310.152 us and at ss_cold_high at 584.085 us, which is listed as psp_nan_step: one Newton iteration in a fast edge of the comparator returns NaN from the kit's PSP devices (design notes, NaN in the comparator's fast edges). The comparator_steps deck reproduces it in seconds on the comparator alone.
+`make comparator_seeds` drives the comparator alone, with its inputs through 2 kOhm onto 3 pF and its clock through a kit buffer as in the macro, through 200 decisions at overdrives drawn from 0.2 to 60 mV, log-uniform with a random sign, by benches/comparator_steps.py for each of the seeds 1 to 10. With the limited copy all 70 runs, ten seeds at seven corners and crossings, ran their 402 us through, in 51 to 90 s each and 82 CPU minutes in all (on 1f0221d). With the kit's build seed 1 stops at tt at 26.08 us and at ff_hot on its first clock edge (2.0015 us). make check runs a deck of 50 decisions drawn with seed 1 at tt, ss_cold and ff_hot side by side with the limited copy; with the kit's build the same check stops at ff_hot.
 
 ## Tree
 
