@@ -419,7 +419,8 @@ Iterates beyond the rails in the kit's PSP
    diagnostic copy both stop at 2.0015 us, so the view's copy is the one
    loaded.
 
-   At that stop the diagnostic printed 4175 evaluations beyond the rails:
+   At that stop the diagnostic printed 4175 evaluations beyond the rails
+   (make diagnostic on 700f61a):
    1157 of Mlimit, 1027 of Mtail, 1016 of Mstop_x and 339 of Mstop_y, about
    100 each of the output latch, the latch's drop device and the output
    buffers, and a few each of the input pair, the cascodes, the clock
