@@ -144,14 +144,15 @@ Characteristics
 ---------------
 
 The figures come from the signoff run that .ci/run made on a clean clone of
-commit be7dfc9 (2026-12-25), at the corners tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C,
+commit e1b791c (2026-12-25), at the corners tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C,
 passives wcs) and ff_hot (1.32 V, 70 C, passives bcs). Extracted means a
 whole-circuit run with the DAC array extracted from its drawn layout
 (capacitance only) and every other cell from its schematic with estimated
 wire loads. Schematic means a run of the block alone. Model means the
 real-number model with its parameters from that run's block runs at the same
 corner. The comparator's noise in the model is an estimate from .noise, since
-ngspice has no periodic noise analysis.
+ngspice has no periodic noise analysis. The pictures were drawn from the CI
+run of be7dfc9, whose figures are the same, since no cell has changed since.
 
 .. list-table::
    :header-rows: 1

@@ -19,7 +19,7 @@ The input is sampled on the bottom plates of a binary-weighted DAC of 256 cap_cm
 
 ## Results
 
-Every figure below comes from `signoff run` on signoff/pavoc.toml and signoff/dac_array.toml as `.ci/run` ran them on a clean clone of commit be7dfc9 on 2026-12-25, with an empty HOME and shared/ beside the clone. The run took 1613 s on 8 cores and ended with SIGNOFF PASS for both configurations. The DAC array in that run is extracted from its drawn layout (Magic, capacitance only); every other cell is simulated from its schematic with estimated wire loads. Figures marked model come from the real-number model with its parameters from that run's block runs at the same corner.
+Every figure below comes from `signoff run` on signoff/pavoc.toml and signoff/dac_array.toml as `.ci/run` ran them on a clean clone of commit e1b791c on 2026-12-25, with an empty HOME and shared/ beside the clone. The run took 1381 s on 8 cores and ended with SIGNOFF PASS for both configurations. Every figure equals that of the CI run of be7dfc9, since no cell has changed since. The DAC array in that run is extracted from its drawn layout (Magic, capacitance only); every other cell is simulated from its schematic with estimated wire loads. Figures marked model come from the real-number model with its parameters from that run's block runs at the same corner.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
@@ -55,7 +55,7 @@ Every figure below comes from `signoff run` on signoff/pavoc.toml and signoff/da
 | logic_leakage, typical Liberty | reported | 38.9 nW | | | reported |
 | DAC array: DRC errors, LVS, area | 0, match | 0, match, 6543 um2 | | | met |
 
-The power at ss_cold and ff_hot is printed by the same bench; the row holds at tt only. The codes of the eight levels (0, 36, 73, 109, 146, 182, 219, 255), of 127 and 128 and of the full-scale step came out exactly at every corner, on the transistors, and the eight levels also on the model. The routed control logic has 196 cells on 3186 um2 and draws an estimated 1.35 uW at 10 kS/s (flow bench, set activities), so the macro takes about 6.0 uW at tt. The four planted faults were caught: startup_open (bias_startup gave no value at ss_cold), groups_swapped (model_sndr fell to 16.6 dB), ready_one_cycle_late (18 failed checks in the logic bench) and, in dac_array.toml, unit_on_wrong_bus (LVS). The open items, each with its reason, are in signoff/pending, which `make test` prints. The shortest start spacing for a full-scale step and the codes of the sixteen-code deck come from runs outside CI (Start spacing, Sixteen codes).
+The power at ss_cold and ff_hot is printed by the same bench; the row holds at tt only. The codes of the eight levels (0, 36, 73, 109, 146, 182, 219, 255), of 127 and 128 and of the full-scale step came out exactly at every corner, on the transistors, and the eight levels also on the model. The routed control logic has 196 cells on 3186 um2 and draws an estimated 1.35 uW at 10 kS/s (flow bench, set activities), so the macro takes about 6.0 uW at tt. The four planted faults were caught: startup_open (bias_startup gave no value at ss_cold), groups_swapped (model_sndr fell to 16.6 dB), ready_one_cycle_late (18 failed checks in the logic bench) and, in dac_array.toml, unit_on_wrong_bus (LVS). The open items, each with its reason, are in signoff/pending, which `make test` prints. The shortest start spacing for a full-scale step, the steps and codes decks, the crossings and the comparator over ten seeds come from runs outside CI with the limited copy of PSP (Simulations outside the sign-off, Crossings, Steps, codes and spacing, The comparator alone).
 
 ## Ports
 
@@ -105,26 +105,26 @@ One bench at one corner runs with `signoff sim signoff/pavoc.toml BENCH --corner
 
 The benches are plain ngspice decks in benches/. Each drives vin through 1 kOhm, the clock and control inputs with 5 ns edges through a source resistance, and vref_in from the corner's vref through 10 kOhm, and ramps the supplies from 0 V so that the circuit powers up with rst_n low. Run times are wall-clock seconds of one ngspice thread in the CI run above.
 
-The CPU minutes are the sums of the wall-clock times of the runs in the CI run above, each of one ngspice or Icarus thread (the flow's on 2 cores), read from their run folders. The sign-off runs took about 110 CPU minutes in all, and the whole `.ci/run`, with the build and `make check`, 114 CPU minutes (user and system time of /usr/bin/time), so a machine of 2 cores needs about an hour.
+The CPU minutes are the sums of the wall-clock times of the runs in the CI run above, each of one ngspice or Icarus thread (the flow's on 2 cores), read from their run folders. The sign-off runs took about 93 CPU minutes in all, and the whole `.ci/run`, with the build and `make check`, 96 CPU minutes of user and system time (/usr/bin/time), so a machine of 2 cores needs about 50 minutes. In `make check` the comparator alone through 50 decisions took 13 to 14 s at each of tt, ss_cold and ff_hot, side by side with the limited copy.
 
 | bench | what it runs | runs | time a run | CPU minutes |
 |---|---|---|---|---|
-| convert | whole ADC with sar_control through d_cosim: reset, wake, code 0, a full-scale step to code 255 22 cycles later, then every 38 us the levels downwards from 255 with 128 and 127 among them, the last (code 36) alone in a 100 us frame at 10 kS/s for the power (520 us); then its own block runs and the eight levels on the model | 3 corners | 1049 to 1124 s | 54.5 |
-| wake | whole ADC: sleep with the clock stopped, then pd release with start held, at the centre of code 255 | 3 corners | 424 to 454 s | 21.9 |
-| offset | comparator on the real DAC and hold loads, successive-approximation search in one transient, with kickback and decision time | 40 samples | 14 to 23 s | 10.6 |
-| model | block runs at the corner, then the model on the sine and the ramp in Icarus | 3 corners and both supply ends of ss_cold and ff_hot | 74 to 91 s | 9.4 |
-| sleep | whole ADC in power-down, supply current averaged over 40 us of a transient | 3 corners | 97 to 112 s | 5.2 |
-| flow | sar_control through the stock OpenROAD flow on 2 cores, then its timing, checks and power | 1 | 73 s | 2.4 |
-| bias_start | bias_ref from pd release against a copy held on by nodeset | 3 corners and both supply ends | 4 to 6 s | 0.6 |
-| buffer_loop | loop gain of buffer, divider and load in four states, by double injection at the amplifier's input | 3 corners and both supply ends | 2 to 3 s | 0.3 |
+| convert | whole ADC with sar_control through d_cosim: reset, wake, code 0, a full-scale step to code 255 22 cycles later, then every 38 us the levels downwards from 255 with 128 and 127 among them, the last (code 36) alone in a 100 us frame at 10 kS/s for the power (520 us); then its own block runs and the eight levels on the model | 3 corners | 888 to 931 s | 45.4 |
+| wake | whole ADC: sleep with the clock stopped, then pd release with start held, at the centre of code 255 | 3 corners | 340 to 351 s | 17.3 |
+| offset | comparator on the real DAC and hold loads, successive-approximation search in one transient, with kickback and decision time | 40 samples | 12 to 14 s | 8.6 |
+| model | block runs at the corner, then the model on the sine and the ramp in Icarus | 3 corners and both supply ends of ss_cold and ff_hot | 66 to 81 s | 8.4 |
+| faults | the rows of the three planted faults at every corner | 3 | 140 s in all | 6.2 |
+| sleep | whole ADC in power-down, supply current averaged over 40 us of a transient | 3 corners | 72 to 84 s | 3.9 |
+| flow | sar_control through the stock OpenROAD flow on 2 cores, then its timing, checks and power | 1 | 68 s | 2.3 |
+| bias_start | bias_ref from pd release against a copy held on by nodeset | 3 corners and both supply ends | 4 to 5 s | 0.5 |
+| buffer_loop | loop gain of buffer, divider and load in four states, by double injection at the amplifier's input | 3 corners and both supply ends | 2 to 4 s | 0.3 |
 | dac_dnl | dac_array alone, group capacitances by AC current, DNL at the major carries | 30 samples | under 1 s | 0.1 |
 | logic | sar_control testbench in Icarus around the model (256 checks) | 1 | under 1 s | 0 |
-| faults | the rows of the three planted faults at every corner | 3 | 145 s in all | about 4 |
 | dac_array.toml | DRC, LVS, extraction and dac_major_carry of the drawn array, with its fault | 1 | 14 s in all | 0.3 |
 
-The benches' own measurements (the offset search and its decision time, the DNL arithmetic, the code read-out that convert and wake share, the wake bench's first valid code, convert's residue errors, kicks, step error, vrefp excursion and lowest top plate, and buffer_loop's margin by double injection) are checked by `tests/bench_cases.py` against the cases in tests/cases/. Each case runs its bench at the typical corner with stand-ins for the comparator, the DAC array or the whole macro, and names the figures the bench must print, or must leave out for a broken input. A case that fails and is listed in tests/known_misses is printed without failing the check. buffer_loop's cases run a linear stand-in, a two-pole amplifier driving a divider whose tap drives an 8 nF input, whose margin of 45.28 deg follows from its three poles; the bench reads 45.27 deg, and the former break at the amplifier's input, kept as a deck of its own in tests/cases, reads 69.94 deg, the margin without the input's pole.
+The benches' own measurements (the offset search and its decision time, the DNL arithmetic, the code read-out that convert and wake share, the wake bench's first valid code, convert's residue errors, kicks, step error, vrefp excursion and lowest top plate, the steps deck's read-out of fourteen conversions and its lowest top plate, and buffer_loop's margin by double injection) are checked by `tests/bench_cases.py` against the cases in tests/cases/. Each case runs its bench at the typical corner with stand-ins for the comparator, the DAC array or the whole macro, and names the figures the bench must print, or must leave out for a broken input. A case that fails and is listed in tests/known_misses is printed without failing the check. The steps deck's cases run a stand-in macro whose fourteen codes are given: all right, the input below the range read as 1, the step up and the step down read in swapped order, the first conversion without a valid, and dips of the top plate in both orders with a deeper one before the first sample, which the deck leaves out. The codes deck, written by the same generator with its read-out, has no cases of its own. buffer_loop's cases run a linear stand-in, a two-pole amplifier driving a divider whose tap drives an 8 nF input, whose margin of 45.28 deg follows from its three poles; the bench reads 45.27 deg, and the former break at the amplifier's input, kept as a deck of its own in tests/cases, reads 69.94 deg, the margin without the input's pole.
 
-The convert bench takes about 18 minutes a corner against the plan's 6-minute budget, since every transistor of the nine dac_switch cells and the kit buffers is simulated with PSP models. The faults check reruns the row of each planted fault at every corner and took 145 s: tests/faults/startup_open.patch disconnects the start-up device of bias_ref and fails bias_startup, tests/faults/groups_swapped.patch draws the array with the b6 and b5 groups exchanged and fails model_sndr, and tests/faults/ready_one_cycle_late.patch raises the wake count by one cycle and fails logic_bench. signoff/dac_array.toml checks the drawn array in the same CI run: the kit's KLayout DRC deck (0 errors, 6 s), LVS against the schematic with its ring of dummies (match), Magic's capacitance extraction, and dac_major_carry over 30 samples on the extracted array (worst 0.149 LSB). Its planted fault tests/faults/unit_on_wrong_bus.patch joins one unit of the drawn array to the wrong group's bus, and LVS catches it.
+The convert bench takes about 15 minutes a corner against the plan's 6-minute budget, since every transistor of the nine dac_switch cells and the kit buffers is simulated with PSP models. The faults check reruns the row of each planted fault at every corner and took 140 s: tests/faults/startup_open.patch disconnects the start-up device of bias_ref and fails bias_startup, tests/faults/groups_swapped.patch draws the array with the b6 and b5 groups exchanged and fails model_sndr, and tests/faults/ready_one_cycle_late.patch raises the wake count by one cycle and fails logic_bench. signoff/dac_array.toml checks the drawn array in the same CI run: the kit's KLayout DRC deck (0 errors, 6 s), LVS against the schematic with its ring of dummies (match), Magic's capacitance extraction, and dac_major_carry over 30 samples on the extracted array (worst 0.149 LSB). Its planted fault tests/faults/unit_on_wrong_bus.patch joins one unit of the drawn array to the wrong group's bus, and LVS catches it.
 
 Noise is simulated nowhere in a transient: the comparator's noise in the model is an estimate from .noise. Every cell but the DAC array is simulated from its schematic with estimated wire loads; the array is extracted from its drawn layout.
 
