@@ -414,6 +414,10 @@ Iterates beyond the rails in the kit's PSP
    under build/ whose psp103.osdi is that copy's build and whose other files
    link to the kit. signoff writes the start-up file with the view's osdi
    lines into its own folder, and ngspice runs where there is no .spiceinit.
+   A first build printed %m in each report, which OpenVAF fills with the
+   module's name (PSP103VA) for every device; ngspice's OSDI debug prefix
+   names the instance, so the reports leave %m out and are counted by that
+   prefix.
    A control copy with half the channel current ran the comparator_steps deck
    of seed 1 at ff_hot through its 402 us, where the kit's build and the
    diagnostic copy both stop at 2.0015 us, so the view's copy is the one
