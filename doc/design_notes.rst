@@ -506,12 +506,27 @@ Simulator settings of the benches
         - ngspice's default for a 10 ns print step, so no setting
 
    The maximum step of convert moves its residue errors by just over the
-   bound at tt, though no code. It stays, because with the kit's build the
-   default step stopped convert with a time step too small at tt (138.09 us)
-   and ss_cold (44.12 us), while at ff_hot it ran through (signoff sim of the
-   same copy of the deck with the kit's build, on 1f0221d). The residue
-   errors of convert are therefore good to about 0.06 LSB, and the row is in
-   signoff/pending.
+   bound at tt, though no code. Three attempts followed, each signoff sim of
+   a copy of the deck with another step.
+
+   1. The default step on the kit's build stopped convert with a time step
+      too small at tt (138.09 us) and ss_cold (44.12 us), and ran through at
+      ff_hot (on 1f0221d).
+   2. A 15 ns step on the kit's build ran through at tt, ss_cold and ff_hot,
+      with every code, kick and power as at 20 ns. Its residue errors lie
+      within 0.033 LSB of the default step's and within 0.044 LSB of 20 ns's
+      (on 6a99064; the limited copy gives the same within 0.0002 LSB at tt).
+   3. A 5 ns step on the limited copy at tt gave a largest residue error of
+      0.023 LSB, against 0.047 at 20 ns, 0.073 at 15 ns and 0.105 at 10 ns
+      (on 6a99064). 20 ns is within 0.032 LSB of 5 ns at every level, while
+      the default is 0.08 LSB away.
+
+   The residue errors thus scatter by up to 0.08 LSB with the step, with no
+   trend from 20 to 5 ns, and are good to about 0.04 LSB at any of them; the
+   20 ns step stays inside the bound against the finest step, and only the
+   default, which is no better a reference, puts it over. No code, kick or
+   power moved at any step. convert keeps 20 ns, the step of the CI run, and
+   the row stays in signoff/pending with these figures.
 
 Comparator over ten seeds
    The comparator alone, on its input resistors and capacitors, went through

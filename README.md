@@ -169,7 +169,7 @@ The limited copy was run beside the kit's build on every bench of pavoc.toml at 
 | wake | tt, ss_cold, ff_hot | 6 each | all | none | 328 to 346 / 331 to 367 |
 | model | tt, ss_cold, ff_hot | 177 each | 83 to 99 | sndr_db 0.021 dB, block parameters within their resolution: single 4 us leakage averages up to 41 pA, DNL and INL 0.03 LSB, which the kit's build moves as much with the supply 0.1 mV higher (design notes, Resolution of the model's block runs) | 200 to 216 / 210 to 230 |
 | sleep | tt | 3 | all | none | 82 / 79 |
-| offset, 40 samples | tt | 840 | 305 | sigma 1.333858 against 1.333555 mV; each sample's offset within the search's resolution | 525 / 568 |
+| offset, 40 samples | tt | 840 | 305 | sigma 1.333858 against 1.333555 mV; each sample's offset within 6.4 uV, under its search's resolution of 7.8 uV | 525 / 568 |
 | dac_dnl | tt | 120 | all | none | 10 / 8 |
 | buffer_loop | tt | 69 | 66 | the crossover frequency in its seventh digit | 9 / 8 |
 | bias_start | tt | 18 | 14 | settle_us equal; the residual error at the end, 1e-7 of the current | 14 / 13 |
@@ -190,7 +190,7 @@ No option that loads every node is taken. Each setting that a bench takes was ru
 | reltol 1e-5, trtol 1, 20 ns step | offset | reltol 1e-6 and the default 5 ns step | nominal offset within 1.3 uV (resolution 5 to 8 uV), decision time within 0.07 ns | 23, 23 (14, 14 as it stands) |
 | 10 ns maximum step | wake | | ngspice's default for its 10 ns print step, so no setting | |
 
-convert keeps its 20 ns step because with the kit's build the default step stopped it with a time step too small at tt (138.09 us) and ss_cold (44.12 us), while ff_hot ran through (signoff sim on 1f0221d).
+convert keeps its 20 ns step because with the kit's build the default step stopped it with a time step too small at tt (138.09 us) and ss_cold (44.12 us), while ff_hot ran through (signoff sim on 1f0221d). Two more steps were tried at tt (signoff sim on 6a99064): the largest residue error was 0.047 LSB at 20 ns, 0.073 at 15 ns, 0.105 at the default 10 ns and 0.023 at 5 ns, so it scatters by up to 0.08 LSB with the step, with no trend. Against the 5 ns run the 20 ns step moves no residue error by more than 0.032 LSB. A 15 ns step also ran through with the kit's build at tt, ss_cold and ff_hot, with the codes, kicks and power of 20 ns.
 
 ### Crossings
 
