@@ -519,9 +519,9 @@ Simulator settings of the benches
    3. A 5 ns step on the limited copy at tt gave a largest residue error of
       0.023 LSB, against 0.047 at 20 ns, 0.073 at 15 ns and 0.105 at 10 ns
       (on 6a99064). 20 ns is within 0.032 LSB of 5 ns at every level, while
-      the default is 0.08 LSB away.
+      the default is 0.09 LSB away.
 
-   The residue errors thus scatter by up to 0.08 LSB with the step, with no
+   The residue errors thus scatter by up to 0.09 LSB with the step, with no
    trend from 20 to 5 ns, and are good to about 0.04 LSB at any of them; the
    20 ns step stays inside the bound against the finest step, and only the
    default, which is no better a reference, puts it over. No code, kick or

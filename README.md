@@ -190,7 +190,7 @@ No option that loads every node is taken. Each setting that a bench takes was ru
 | reltol 1e-5, trtol 1, 20 ns step | offset | reltol 1e-6 and the default 5 ns step | nominal offset within 1.3 uV (resolution 5 to 8 uV), decision time within 0.07 ns | 23, 23 (14, 14 as it stands) |
 | 10 ns maximum step | wake | | ngspice's default for its 10 ns print step, so no setting | |
 
-convert keeps its 20 ns step because with the kit's build the default step stopped it with a time step too small at tt (138.09 us) and ss_cold (44.12 us), while ff_hot ran through (signoff sim on 1f0221d). Two more steps were tried at tt (signoff sim on 6a99064): the largest residue error was 0.047 LSB at 20 ns, 0.073 at 15 ns, 0.105 at the default 10 ns and 0.023 at 5 ns, so it scatters by up to 0.08 LSB with the step, with no trend. Against the 5 ns run the 20 ns step moves no residue error by more than 0.032 LSB. A 15 ns step also ran through with the kit's build at tt, ss_cold and ff_hot, with the codes, kicks and power of 20 ns.
+convert keeps its 20 ns step because with the kit's build the default step stopped it with a time step too small at tt (138.09 us) and ss_cold (44.12 us), while ff_hot ran through (signoff sim on 1f0221d). Two more steps were tried at tt (signoff sim on 6a99064): the largest residue error was 0.047 LSB at 20 ns, 0.073 at 15 ns, 0.105 at the default 10 ns and 0.023 at 5 ns, so it scatters by up to 0.09 LSB with the step, with no trend. Against the 5 ns run the 20 ns step moves no residue error by more than 0.032 LSB. A 15 ns step also ran through with the kit's build at tt, ss_cold and ff_hot, with the codes, kicks and power of 20 ns.
 
 ### Crossings
 
