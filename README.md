@@ -159,7 +159,7 @@ To simulate the macro with it, set `PDK_ROOT` to the view for the run (`PDK_ROOT
 
 `make diagnostic` builds two more copies into views of their own, runs the comparator_steps deck of seed 1 at ff_hot with each and with the kit's build, and prints each stop. kit/psp103_diagnostic.patch prints every evaluation with a terminal beyond -0.5 V or 1.8 V and every current, charge or derivative that is not finite, and kit/psp103_half_current.patch halves the channel current, so its stop must move, which shows that the view's copy is the one loaded.
 
-The limited copy was run beside the kit's build on every bench of pavoc.toml at tt, and on convert, wake and the model bench at ss_cold and ff_hot (`make equality`, started on 7733738; the later commits up to 4edbece, which some runs started on, changed only make targets, documents, the decks outside pavoc.toml, and the model bench's arguments, whose default is convert's deck). Where both finish, the figures are those of the kit's build within each bench's own numerical resolution. Times are one ngspice thread, eight runs side by side.
+The limited copy was run beside the kit's build on every bench of pavoc.toml at tt, and on convert, wake and the model bench at ss_cold and ff_hot (`make equality`, started on 7733738; the later commits up to 4edbece, which some runs started on, changed only make targets, documents, the decks outside pavoc.toml, and the model bench's arguments, whose default is convert's deck). Where both finish, the figures are those of the kit's build within each bench's own numerical resolution. As in the sign-off, the DAC array is extracted from its layout and every other cell is simulated from its schematic, and the model bench's figures are the model's. Times are one ngspice thread, eight runs side by side.
 
 | bench | corner | figures | equal to every printed digit | largest differences | seconds, kit's build / limited copy |
 |---|---|---|---|---|---|
@@ -178,7 +178,7 @@ convert at ff_hot exits 1 with either build because `signoff sim --corner` judge
 
 ### Simulator settings
 
-No option that loads every node is taken. Each setting that a bench takes was run against ngspice's own value, or a tighter one for a tolerance, at tt and ss_cold with the limited copy (`make settings`, on 4edbece with uncommitted make targets and documents, 8c0fe61 and 1f0221d), and compared with the same bench as it stands on the limited copy. The bound is: the same codes, residue errors within 0.05 LSB, kicks within 0.1 mV and power within 1 %.
+No option that loads every node is taken. Each setting that a bench takes was run against ngspice's own value, or a tighter one for a tolerance, at tt and ss_cold with the limited copy (`make settings`, on 4edbece with uncommitted make targets and documents, 8c0fe61 and 1f0221d), and compared with the same bench as it stands on the limited copy, with the array extracted and the other cells from their schematics. The bound is: the same codes, residue errors within 0.05 LSB, kicks within 0.1 mV and power within 1 %.
 
 | setting | bench | run against | result | seconds, tt and ss_cold (as it stands: 936 and 902 for convert) |
 |---|---|---|---|---|
@@ -242,7 +242,7 @@ Every step down converted exactly. The steps deck ran on 4edbece with uncommitte
 
 ### The comparator alone
 
-`make comparator_seeds` drives the comparator alone, with its inputs through 2 kOhm onto 3 pF and its clock through a kit buffer as in the macro, through 200 decisions at overdrives drawn from 0.2 to 60 mV, log-uniform with a random sign, by benches/comparator_steps.py for each of the seeds 1 to 10. With the limited copy all 70 runs, ten seeds at seven corners and crossings, ran their 402 us through, in 51 to 90 s each and 82 CPU minutes in all (on 1f0221d). With the kit's build seed 1 stops at tt at 26.08 us and at ff_hot on its first clock edge (2.0015 us). make check runs a deck of 50 decisions drawn with seed 1 at tt, ss_cold and ff_hot side by side with the limited copy; with the kit's build the same check stops at ff_hot.
+`make comparator_seeds` drives the comparator alone, from its schematic, with its inputs through 2 kOhm onto 3 pF and its clock through a kit buffer as in the macro, through 200 decisions at overdrives drawn from 0.2 to 60 mV, log-uniform with a random sign, by benches/comparator_steps.py for each of the seeds 1 to 10. With the limited copy all 70 runs, ten seeds at seven corners and crossings, ran their 402 us through, in 51 to 90 s each and 82 CPU minutes in all (on 1f0221d). With the kit's build seed 1 stops at tt at 26.08 us and at ff_hot on its first clock edge (2.0015 us). make check runs a deck of 50 decisions drawn with seed 1 at tt, ss_cold and ff_hot side by side with the limited copy; with the kit's build the same check stops at ff_hot.
 
 ## Tree
 
