@@ -29,7 +29,13 @@ def read(log):
                 if match:
                     key = f"{folder.name}/{'par:' if name == 'model.par' else ''}{match.group(1).lower()}"
                     run["figures"][key] = float(match.group(2))
-    run["error"] = None if run["exit"] == "0" else f"exit {run['exit']}" if run["exit"] else "unfinished"
+    # a run whose signoff exit was not 0 only because a row missed still has its figures
+    if run["exit"] is None:
+        run["error"] = "unfinished"
+    elif run["exit"] != "0" and not run["figures"]:
+        run["error"] = f"exit {run['exit']} with no figure"
+    else:
+        run["error"] = None
     return run
 
 
@@ -73,7 +79,7 @@ def main():
     failed = False
     for one, other in pairs:
         failed |= compare(read(one), read(other))
-    # a run that did not finish is reported above and fails the comparison
+    # a run that did not finish, or printed no figure, is reported above and fails the comparison
     sys.exit(1 if failed else 0)
 
 
