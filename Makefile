@@ -217,6 +217,10 @@ RUN_VARS = $(if $(filter seed_%,$(RUN_GROUP)),-D steps_deck=$(RUN_GROUP)) \
 build/equality/kit/%.log: RUN_KIT = $(PDK_ROOT)
 build/equality/%.log: RUN_SAMPLES =
 build/checks/%.log: RUN_VARS = -D steps_deck=check
+DIAGNOSTIC_CORNER ?= ff_hot
+DIAGNOSTIC_SEED ?= 1
+build/diagnostic/%.log: RUN_KIT = $(if $(filter kit,$(RUN_GROUP)),$(PDK_ROOT),$(CURDIR)/build/kit_$(RUN_GROUP))
+build/diagnostic/%.log: RUN_VARS = -D steps_deck=seed_$(DIAGNOSTIC_SEED)
 
 define bench_run
 	@mkdir -p $(@D)
@@ -238,6 +242,10 @@ build/equality/%.log: | build/kit_limited/$(VIEW_OSDI)
 	$(bench_run)
 
 build/checks/%.log: | build/kit_limited/$(VIEW_OSDI) build/comparator_steps/check.sp
+	$(bench_run)
+
+build/diagnostic/%.log: | build/kit_diagnostic/$(VIEW_OSDI) build/kit_half_current/$(VIEW_OSDI) \
+    build/comparator_steps/seed_$(DIAGNOSTIC_SEED).sp
 	$(bench_run)
 
 # every bench of pavoc.toml at tt, and the whole-circuit benches at the other two corners, once
@@ -362,21 +370,19 @@ comparator_check: netlists
 
 # The diagnostic copy at one corner on the comparator alone, by hand: its stop, which must be
 # the kit build's, and its reports by instance; then the control copy with half the channel
-# current, whose stop must move. signoff's start-up file sits in its own folder, and ngspice
-# runs where there is no .spiceinit.
-DIAGNOSTIC_CORNER ?= ff_hot
-DIAGNOSTIC_SEED ?= 1
-diagnostic: netlists build/kit_diagnostic/$(VIEW_OSDI) build/kit_half_current/$(VIEW_OSDI) \
-    build/comparator_steps/seed_$(DIAGNOSTIC_SEED).sp
-	@mkdir -p build/diagnostic; for view in kit diagnostic half_current; do \
-	  kit=$(CURDIR)/build/kit_$$view; [ $$view = kit ] && kit=$(PDK_ROOT); \
-	  out=build/diagnostic/$$view; \
-	  PDK_ROOT=$$kit signoff sim -j 1 --samples 0 -D steps_deck=seed_$(DIAGNOSTIC_SEED) --out $$out \
-	    signoff/crossings/pavoc.toml comparator_steps --corner $(DIAGNOSTIC_CORNER) > $$out.log 2>&1; \
-	  log=$$out/spec/comparator_steps/$(DIAGNOSTIC_CORNER)/run.log; \
+# current, whose stop must move. The three run side by side. signoff's start-up file sits in
+# its own folder, and ngspice runs where there is no .spiceinit.
+DIAGNOSTIC_VIEWS := kit diagnostic half_current
+DIAGNOSTIC_LOGS := $(DIAGNOSTIC_VIEWS:%=build/diagnostic/%/comparator_steps/$(DIAGNOSTIC_CORNER).log)
+
+diagnostic: netlists
+	@rm -f $(DIAGNOSTIC_LOGS)
+	@$(MAKE) --no-print-directory -j3 $(DIAGNOSTIC_LOGS)
+	@for view in $(DIAGNOSTIC_VIEWS); do \
+	  log=build/diagnostic/$$view/comparator_steps/$(DIAGNOSTIC_CORNER)/spec/comparator_steps/$(DIAGNOSTIC_CORNER)/run.log; \
 	  echo "$$view: $$(grep -h '^stop_us = ' $$log | tr -d ' ') $$(grep -h -m 1 'Timestep too small' $$log)"; \
 	done
-	@log=build/diagnostic/diagnostic/spec/comparator_steps/$(DIAGNOSTIC_CORNER)/run.log; \
+	@log=build/diagnostic/diagnostic/comparator_steps/$(DIAGNOSTIC_CORNER)/spec/comparator_steps/$(DIAGNOSTIC_CORNER)/run.log; \
 	echo "evaluations beyond the rails, by instance:"; \
 	sed -n 's/^OSDI(debug) \([^:]*\): psp_beyond_rails.*/\1/p' $$log | sort | uniq -c | sort -rn | head -20; \
 	echo "evaluations with a result that is not finite: $$(grep -c psp_not_finite $$log)"; \
