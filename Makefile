@@ -92,11 +92,9 @@ plots: build/gds/dac_array.gds build/plot_env/bin/python
 	$(PYTHON_EXE) layout/plot_array.py $< doc/dac_array.png
 	build/plot_env/bin/python doc/plots.py $(PLOT_RUN) "$(PLOT_NAME)"
 
-# the regular and the scripted schematics, and the decks of many conversions, are committed
-# beside their generators
+# the DAC array's schematic and the decks of many conversions are committed beside their generators
 schematics:
 	python3 cells/dac_array.py > cells/dac_array.sch
-	python3 cells/ref_cells.py cells
 	python3 benches/codes.py codes > benches/codes.sp
 	python3 benches/codes.py steps > benches/steps.sp
 
@@ -149,10 +147,21 @@ logic_gates: build/tests/gates_routed_tb
 check: build/tests/sar_control_tb $(LOGIC_PARAMETERS) netlists cosim logic_edges
 	@mkdir -p build/schematics
 	python3 cells/dac_array.py > build/schematics/dac_array.sch
-	python3 cells/ref_cells.py build/schematics
-	@for sheet in dac_array bias_ref ref_buffer ref_divider; do \
-	  cmp -s build/schematics/$$sheet.sch cells/$$sheet.sch || { echo "cells/$$sheet.sch differs from its generator"; exit 1; }; \
-	done
+	@cmp -s build/schematics/dac_array.sch cells/dac_array.sch || { echo "cells/dac_array.sch differs from its generator"; exit 1; }
+	@for cell in bias_ref ref_buffer ref_divider; do \
+	  netlist=build/cells/$$cell.spice; list=tests/cases/$$cell.devices; \
+	  [ -s $$netlist ] || { echo "$$cell: no netlist $$netlist"; status=1; continue; }; \
+	  [ -s $$list ] || { echo "$$cell: no device list $$list"; status=1; continue; }; \
+	  awk '/^[^*.]/ { line = $$1; for (i = 2; i <= NF && $$i !~ /=/; i++) line = line " " $$i; \
+	    for (; i <= NF; i++) if ($$i ~ /^[wl]=/) line = line " " $$i; print line }' $$netlist | \
+	  awk -v cell=$$cell 'NR == FNR && NF == 0 { next } \
+	    NR == FNR { $$1 = $$1; if ($$1 in want) { print cell ": device " $$1 " listed twice"; bad = 1 } want[$$1] = $$0; next } \
+	    $$1 in have { print cell ": device " $$1 " twice in the netlist"; bad = 1 } { have[$$1] = $$0 } \
+	    END { for (name in want) if (!(name in have)) { print cell ": device " name " missing from the netlist"; bad = 1 } \
+	      else if (want[name] != have[name]) { print cell ": device " name " is " have[name] ", listed as " want[name]; bad = 1 } \
+	    for (name in have) if (!(name in want)) { print cell ": device " name " in the netlist is not listed"; bad = 1 } \
+	    exit bad }' $$list - || status=1; \
+	done; exit $${status:-0}
 	@for deck in codes steps; do \
 	  python3 benches/codes.py $$deck | cmp -s - benches/$$deck.sp || { echo "benches/$$deck.sp differs from its generator"; exit 1; }; \
 	done

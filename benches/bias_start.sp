@@ -10,7 +10,7 @@ rref vref vref_in 10k
 * released copy, its own supply to read the reference alone
 vbias vddb 0 {vdd}
 xbias ibias pd vddb 0 bias_ref
-xbuffer vref_in fb vrefp ibias pd vdd 0 ref_buffer
+xbuffer vref_in fb vrefp ibias pd vdd vdd 0 ref_buffer
 xdivider vrefp fb vcm 0 ref_divider
 xwires 0 0 vrefp vcm 0 0 0 0 0 0 0 0 0 0 0 wire_loads
 
@@ -18,7 +18,7 @@ xwires 0 0 vrefp vcm 0 0 0 0 0 0 0 0 0 0 0 wire_loads
 vbiason vddon 0 {vdd}
 rpdon 0 pdon 1k
 xbiason ibiason pdon vddon 0 bias_ref
-xbufferon vref_in fbon vrefpon ibiason pdon vdd 0 ref_buffer
+xbufferon vref_in fbon vrefpon ibiason pdon vdd vdd 0 ref_buffer
 xdivideron vrefpon fbon vcmon 0 ref_divider
 xwireson 0 0 vrefpon vcmon 0 0 0 0 0 0 0 0 0 0 0 wire_loads
 .nodeset v(xbiason.vn)=0.2 v(ibiason)={vdd-0.45}

@@ -1,16 +1,22 @@
 reference buffer loop gain with divider and dac load, both sides of the break loaded
 .include ../spice/wire_loads.spice
 
-.param wvrefp=1u wvcm=1u
+.param wvrefp=1u wvcm=1u cmon=1
 
 vdd vdd 0 {vdd}
 vpd pd 0 0
 vref vref 0 {vref}
 rref vref vref_in 10k
 
-xbias ibias pd vdd 0 bias_ref
-xbuffer vref_in fbx vrefp ibias pd vdd 0 ref_buffer
-xdivider vrefp fb vcm 0 ref_divider
+* the bias and the divider's foot on supplies of their own, for the current split
+vddbias vddbias 0 {vdd}
+vdivider divider_foot 0 0
+xbias ibias pd vddbias 0 bias_ref
+* cm is high while tracking and low during a conversion, when the output stage's
+* pmos gate is held on its coupling capacitor
+vcmctl cm 0 {cmon*vdd}
+xbuffer vref_in fbx vrefp ibias pd cm vdd 0 ref_buffer
+xdivider vrefp fb vcm divider_foot ref_divider
 xwires 0 0 vrefp vcm 0 0 0 0 0 0 0 0 0 0 0 wire_loads
 
 * dac seen from vrefp and vcm; 1 um squares stand in for no load
@@ -29,6 +35,8 @@ save v(fb) v(fbx) v(vrefp) i(vinject)
 * series values: full 0.29 pF, code 128 0.56 pF; tracking puts top plate and hold (4.6 pF) on vcm
 set dacw = ( 1u 1u 13.7u 19.1u )
 set topw = ( 55u 1u 1u 1u )
+set cmstate = ( 1 0 0 0 )
+set split = 1
 set worst = 1000
 set lowgain = 1000
 set complete = 1
@@ -38,8 +46,19 @@ foreach name tracking empty full code128
   alterparam wvcm = $topw[1]
   shift dacw
   shift topw
+  alterparam cmon = $cmstate[1]
+  shift cmstate
   reset
   op
+  if $split = 1
+    set split = 0
+    let bias_ua = -i(vddbias)*1e6
+    let divider_ua = i(vdivider)*1e6
+    let buffer_ua = -i(vdd)*1e6 - divider_ua
+    echo "bias_ua = $&bias_ua"
+    echo "buffer_ua = $&buffer_ua"
+    echo "divider_ua = $&divider_ua"
+  end
 
   * voltage injection
   alter vinject acmag = 1

@@ -1,4 +1,4 @@
-pavoc spacing: full-scale steps between conversions at start spacings from 27 down to 18 cycles
+pavoc spacing: full-scale steps between conversions at start spacings from 34 down to 18 cycles
 .include ../spice/pavoc.spice
 .param lsb=3.125m
 .param low={0.5*lsb} high={255.5*lsb}
@@ -10,21 +10,32 @@ vref vref_src 0 {vref}
 rref vref_src vref_in 10k
 
 * Conversions alternate between the centres of codes 0 and 255. The first (low) starts at
-* 60 us, and each spacing of 27, 24, 22, 20 and 18 cycles then takes a step up and a step
+* 60 us, and each spacing of 34, 30, 27, 24, 22, 20 and 18 cycles then takes a step up and a step
 * down. Starts fall between clock edges and are sampled 1 us later. The input moves 4 us
 * after each start, while that conversion cycles, so the step reaches the plates when the
 * conversion ends and cm closes.
 .param t1=60u
-.param t2={t1+54u} t3={t2+54u}
-.param t4={t3+48u} t5={t4+48u}
-.param t6={t5+44u} t7={t6+44u}
-.param t8={t7+40u} t9={t8+40u}
-.param t10={t9+36u} t11={t10+36u}
+.param t2={t1+68u}
+.param t3={t2+68u}
+.param t4={t3+60u}
+.param t5={t4+60u}
+.param t6={t5+54u}
+.param t7={t6+54u}
+.param t8={t7+48u}
+.param t9={t8+48u}
+.param t10={t9+44u}
+.param t11={t10+44u}
+.param t12={t11+40u}
+.param t13={t12+40u}
+.param t14={t13+36u}
+.param t15={t14+36u}
 vin vin_src 0 pwl(0 {low} {t1+4u} {low} {t1+5u} {high} {t2+4u} {high} {t2+5u} {low}
 + {t3+4u} {low} {t3+5u} {high} {t4+4u} {high} {t4+5u} {low}
 + {t5+4u} {low} {t5+5u} {high} {t6+4u} {high} {t6+5u} {low}
 + {t7+4u} {low} {t7+5u} {high} {t8+4u} {high} {t8+5u} {low}
-+ {t9+4u} {low} {t9+5u} {high} {t10+4u} {high} {t10+5u} {low})
++ {t9+4u} {low} {t9+5u} {high} {t10+4u} {high} {t10+5u} {low}
++ {t11+4u} {low} {t11+5u} {high} {t12+4u} {high} {t12+5u} {low}
++ {t13+4u} {low} {t13+5u} {high} {t14+4u} {high} {t14+5u} {low})
 rin vin_src vin 1k
 
 vclk clk_src 0 pulse(0 {vdd} 1u 5n 5n 995n 2u)
@@ -34,7 +45,9 @@ vstart start_src 0 pwl(0 0 {t1} 0 {t1+5n} {vdd} {t1+1.99u} {vdd} {t1+1.995u} 0
 + {t4} 0 {t4+5n} {vdd} {t4+1.99u} {vdd} {t4+1.995u} 0 {t5} 0 {t5+5n} {vdd} {t5+1.99u} {vdd} {t5+1.995u} 0
 + {t6} 0 {t6+5n} {vdd} {t6+1.99u} {vdd} {t6+1.995u} 0 {t7} 0 {t7+5n} {vdd} {t7+1.99u} {vdd} {t7+1.995u} 0
 + {t8} 0 {t8+5n} {vdd} {t8+1.99u} {vdd} {t8+1.995u} 0 {t9} 0 {t9+5n} {vdd} {t9+1.99u} {vdd} {t9+1.995u} 0
-+ {t10} 0 {t10+5n} {vdd} {t10+1.99u} {vdd} {t10+1.995u} 0 {t11} 0 {t11+5n} {vdd} {t11+1.99u} {vdd} {t11+1.995u} 0)
++ {t10} 0 {t10+5n} {vdd} {t10+1.99u} {vdd} {t10+1.995u} 0 {t11} 0 {t11+5n} {vdd} {t11+1.99u} {vdd} {t11+1.995u} 0
++ {t12} 0 {t12+5n} {vdd} {t12+1.99u} {vdd} {t12+1.995u} 0 {t13} 0 {t13+5n} {vdd} {t13+1.99u} {vdd} {t13+1.995u} 0
++ {t14} 0 {t14+5n} {vdd} {t14+1.99u} {vdd} {t14+1.995u} 0 {t15} 0 {t15+5n} {vdd} {t15+1.99u} {vdd} {t15+1.995u} 0)
 rstart start_src start 1k
 vrst rst_src 0 pwl(0 0 4u 0 4.005u {vdd})
 rrst rst_src rst_n 1k
@@ -49,18 +62,18 @@ xadc vin vref_in clk rst_n start pd data7 data6 data5 data4 data3 data2 data1 da
 + v(xadc.xanalog.top) v(xadc.xanalog.hold)
 
 .control
-tran 10n 545u 0 20n
+tran 10n 805u 0 20n
 
 let supply = v(vdd)
 let half = vecmax(supply) / 2
-compose starts values 60u 114u 168u 216u 264u 308u 352u 392u 432u 468u 504u
-compose spacing values 0 27 27 24 24 22 22 20 20 18 18
-compose ideal values 0 255 0 255 0 255 0 255 0 255 0
-let errors = vector(11) * 0 - 1
-let converted = vector(11) * 0
+compose starts values 60u 128u 196u 256u 316u 370u 424u 472u 520u 564u 608u 648u 688u 724u 760u
+compose spacing values 0 34 34 30 30 27 27 24 24 22 22 20 20 18 18
+compose ideal values 0 255 0 255 0 255 0 255 0 255 0 255 0 255 0
+let errors = vector(15) * 0 - 1
+let converted = vector(15) * 0
 
 * each valid goes to the start that was sampled at its sampling edge, 34 us before valid
-meas tran valid_area integ v(valid) from=0 to=545u
+meas tran valid_area integ v(valid) from=0 to=805u
 let conversions = floor(valid_area / (2 * half * 2u) + 0.5)
 let k = 1
 while k le conversions
@@ -68,7 +81,7 @@ while k le conversions
   let e0 = floor((valid_at - 1u) / 2u) * 2u + 1u - 34u
   meas tran code_at find v(code) when v(valid)=$&half fall=$&k
   let j = 0
-  while j lt 11
+  while j lt 15
     if abs(e0 - starts[j] - 1u) lt 0.5u
       let converted[j] = 1
       let converted_code = floor(code_at + 0.5)
@@ -85,7 +98,7 @@ end
 let shortest = 0
 let holding = 1
 let j = 1
-while j lt 11
+while j lt 15
   let cycles = spacing[j]
   if converted[j] eq 0
     echo "spacing: no valid for the conversion at $&cycles cycles"

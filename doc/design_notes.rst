@@ -833,6 +833,73 @@ vrefp after the trial that follows a rejected MSB
    both. A conversion takes 17 cycles, and the first valid code after pd
    release comes about 16 us later.
 
+Class-AB output stage, attempts
+   The output stage is still the class-A one. Three forms of a class-AB stage
+   were tried on candidate netlists of the buffer, none of which is committed,
+   each with a first stage of two tail units (0.2 uA) and the kit's build of
+   PSP. The figures come from copies of buffer_loop (loaded loop) and of the
+   model bench's trial and wake block runs (schematic cells, extracted array)
+   at the three corners and four crossings, run by hand outside the sign-off.
+
+   A floating translinear control (a Monticelli-type NMOS and PMOS pair
+   between the two output gates, their gates on two diode stacks of 50 nA,
+   fed by a half unit into the PMOS gate node, with a replica of the pair in
+   the first stage's diode branch so that both branches carry the same
+   current) met the small-signal rows. With a mirror of 6 um channels and a
+   sink of seven 1u/8u units it gave 65.2 to 70.9 deg, 66.3 to 71.2 dB of
+   loop gain, a systematic offset of -0.51 to +0.32 mV at vrefp, a sink
+   standing current of 0.24 uA at ss_cold and a reference current of 1.56 uA
+   at tt. The trial block run then read vrefp 5.8 mV low at tt and 24 mV low
+   at ss_cold 3 us after the trial that follows a rejected MSB. The first
+   stage drives only the NMOS gate, so the PMOS gate follows through the
+   floating pair with no more current than its 50 nA. In one variant both
+   output devices stayed near 1.7 uA after the trial, a state that holds
+   vrefp's net current while vrefp sits 15 mV low, and the main loop walked
+   it back over several microseconds. Split Miller capacitors, a capacitor
+   between the output gates, a full unit into the PMOS gate node and smaller
+   output devices left 2.5 to 23 mV at ss_cold.
+
+   An AC-coupled PMOS gate (about 0.6 pF from the NMOS gate, and a 0.3u/100u
+   PMOS with its gate on vss as the bias element to the bias gate) settled
+   the same trial to 0.07 mV at tt, ss_cold and ff_hot with thirteen PMOS
+   units. The PMOS current is then the bias mirror's, so the loop gain, which
+   the divider's load sets, was 50.5 to 57 dB with the 0.5 uA divider. After
+   pd the coupling capacitor starts near the supply, and in a variant at
+   ss_cold vrefp had not woken 37 us after pd_a fell, because the element's
+   resistance there is far higher than at tt.
+
+   In the third form a switch shorts the bias element while cm is high (in
+   power-down, through the wake count and in every tracking phase), so the
+   capacitor is set again each frame and the buffer takes cm as an input.
+   With nine PMOS units, the divider at 0.25 uA with a 0.48 pF feed-forward
+   capacitor across its upper three units, 16 um channels in the first
+   stage's mirror and the 0.3u/100u element beside the switch, it gave
+   70.2 deg or more in every load state at every corner and crossing, 61.9
+   to 65.4 dB of loop gain (61.9 dB at ff_hot_low), at most 0.14 mV of
+   systematic offset, and a reference current of 1.31 uA at tt (about
+   1.6 uW of analog power by estimate) and 2.41 uA at ff_hot. The trial
+   errors were at most 0.27 mV except at ff_hot (0.54 mV) and ff_hot_wcs
+   (0.91 mV), against the 0.31 mV of 0.1 LSB. With the
+   switch alone the trials settled to 0.42 mV or better, but the loaded loop
+   bench's conversion states, where the switch is open, found no operating
+   point at the hot corners, since leakage alone then holds the PMOS gate. A
+   0.3u/300u element with ten units left 2.7 mV at ff_hot_wcs, where vrefp
+   stepped 3.7 mV up as cm opened and stayed there.
+
+   The wake block run of the third form took 10.5 to 29.8 us, 29.8 us at
+   ss_cold, against 10.0 us with the class-A stage. While cm holds the PMOS
+   gate, vrefp slews up with the PMOS's 0.58 uA, overshoots to 1.04 V while
+   vcm's 4.6 pF charges, and the excess on vcm returns through the divider,
+   multiplied by three at vrefp. With the 0.5 uA divider it still took
+   27.8 us, and its tracking state fell to 59.9 deg and 55.5 dB. A wake count
+   set from 29.8 us would raise the wake to about 85 us.
+
+   Still open: a PMOS gate that is driven during the wake count as well (a
+   signal for the wake count from sar_control, or a bias element that sets
+   the capacitor within a few microseconds of pd's release), the step that
+   appears at the hot corners as cm opens, and the last 0.1 dB of loop gain
+   at ff_hot_low.
+
 Comparator
 ----------
 

@@ -1,7 +1,7 @@
 module sar_control #(
-    // vrefp settles within 0.1 lsb 10.0 us after pd_a falls at ss_cold, the slowest corner
-    // or crossing. Half again is 15.0 us, so 8 cycles of 2 us.
-    parameter int WAKE_CYCLES = 8
+    // vrefp settles within 0.1 lsb 29.7 us after pd_a falls at ss_cold, the slowest corner
+    // or crossing. Half again is 44.5 us, so 23 cycles of 2 us.
+    parameter int WAKE_CYCLES = 23
 ) (
     input  logic       clk,
     input  logic       rst_n,

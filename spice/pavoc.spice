@@ -7,7 +7,7 @@
 xbias ibias pd_a vdd vss bias_ref
 xfilter vref_in vref_f vss rhigh w=0.5e-6 l=36.8e-6 b=0 m=1
 xfilter_cap vref_f vss cap_cmim w=25e-6 l=25e-6 m=1
-xbuffer vref_f fb vrefp ibias pd_a vdd vss ref_buffer
+xbuffer vref_f fb vrefp ibias pd_a cm vdd vss ref_buffer
 xdivider vrefp fb vcm vss ref_divider
 
 * capacitor dac, one switch a bottom plate

@@ -28,12 +28,12 @@ xanalog vin vref_in smp cm comp_clk pd_a d7 d6 d5 d4 d3 d2 d1 d0 comp vdd 0 pavo
 
 .control
 save v(vdd) v(vref_source) v(pd_a) v(xanalog.vrefp) v(xanalog.vcm)
-tran 200n 40u
+tran 200n 60u
 
 * settled values over the last 5 us, and their drift from the 5 us before
-meas tran vrefp_end avg v(xanalog.vrefp) from=35u to=40u
-meas tran vrefp_before avg v(xanalog.vrefp) from=30u to=35u
-meas tran vcm_end avg v(xanalog.vcm) from=35u to=40u
+meas tran vrefp_end avg v(xanalog.vrefp) from=55u to=60u
+meas tran vrefp_before avg v(xanalog.vrefp) from=50u to=55u
+meas tran vcm_end avg v(xanalog.vcm) from=55u to=60u
 let supply = v(vdd)
 let half = supply[length(supply) - 1] / 2
 let reference = v(vref_source)
@@ -44,7 +44,7 @@ let drift = abs(vrefp_end - vrefp_before)
 meas tran release when v(pd_a)=$&half fall=1 td=2u
 let error = abs(v(xanalog.vrefp) - vrefp_end)
 meas tran entered when error=$&band fall=last
-meas tran late_error max error from=30u to=40u
+meas tran late_error max error from=50u to=60u
 let t_ready_us = (entered - release) * 1e6
 
 echo "vrefp_drift_v = $&drift"

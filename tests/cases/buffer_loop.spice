@@ -5,7 +5,7 @@ rtop ibias vn 1k
 rbottom vn vss 1k
 .ends bias_ref
 
-.subckt ref_buffer vref_in fb vrefp ibias pd vdd vss
+.subckt ref_buffer vref_in fb vrefp ibias pd cm vdd vss
 cin fb vss {loop_cin}
 g1 vss n1 vref_in fb {loop_gm1}
 r1 n1 vss {loop_r1}

@@ -9,7 +9,7 @@ vref vref 0 {vref}
 rref vref vref_in 10k
 
 xbias ibias pd vdd 0 bias_ref
-xbuffer vref_in fbx vrefp ibias pd vdd 0 ref_buffer
+xbuffer vref_in fbx vrefp ibias pd vdd vdd 0 ref_buffer
 xdivider vrefp fb vcm 0 ref_divider
 xwires 0 0 vrefp vcm 0 0 0 0 0 0 0 0 0 0 0 wire_loads
 
