@@ -833,72 +833,114 @@ vrefp after the trial that follows a rejected MSB
    both. A conversion takes 17 cycles, and the first valid code after pd
    release comes about 16 us later.
 
-Class-AB output stage, attempts
-   The output stage is still the class-A one. Three forms of a class-AB stage
-   were tried on candidate netlists of the buffer, none of which is committed,
-   each with a first stage of two tail units (0.2 uA) and the kit's build of
-   PSP. The figures come from copies of buffer_loop (loaded loop) and of the
-   model bench's trial and wake block runs (schematic cells, extracted array)
-   at the three corners and four crossings, run by hand outside the sign-off.
+Class-AB output stage
+   The class-A stage's fixed 3.3 uA pull-up could not source a trial's charge
+   and was most of the analog power. The output stage is now class AB: the
+   NMOS sink's gate (gn) is the first stage's output as before, and the PMOS
+   source's gate (gp) follows gn through a 0.6 pF capacitor (CAC), so a trial
+   that pulls vrefp down turns the sink off and the source on together. While
+   cm is high (power-down, the wake count and every tracking phase) a small
+   switch ties gp to the bias gate vb, so CAC is set again before each
+   conversion and gp starts every conversion at the mirror's bias. A
+   0.3u/100u PMOS beside the switch gives the held gate a DC path for the
+   operating point. The nine source units carry 0.9 uA at tt, of which the
+   divider takes 0.25 uA, and the sink keeps 0.39 uA at ss_cold, where a unit
+   gives 64 nA. The divider runs at 0.25 uA with units of 123 um and a
+   0.45 pF capacitor across its upper three units, which cancels the pole of
+   the tap's 750 kOhm with the input pair's gate. The first stage runs at
+   0.2 uA with a Miller capacitor of 0.6 pF, which puts the loop's crossover
+   at 0.31 to 0.69 MHz, and its mirror has 18 um channels for the loop gain.
+   The sink's four 1u/8u units carry the density of the mirror at the sink's
+   standing current, so the systematic offset stays within 0.3 mV at vrefp
+   (operating points at the corners and crossings, run by hand).
 
-   A floating translinear control (a Monticelli-type NMOS and PMOS pair
-   between the two output gates, their gates on two diode stacks of 50 nA,
-   fed by a half unit into the PMOS gate node, with a replica of the pair in
-   the first stage's diode branch so that both branches carry the same
-   current) met the small-signal rows. With a mirror of 6 um channels and a
-   sink of seven 1u/8u units it gave 65.2 to 70.9 deg, 66.3 to 71.2 dB of
-   loop gain, a systematic offset of -0.51 to +0.32 mV at vrefp, a sink
-   standing current of 0.24 uA at ss_cold and a reference current of 1.56 uA
-   at tt. The trial block run then read vrefp 5.8 mV low at tt and 24 mV low
-   at ss_cold 3 us after the trial that follows a rejected MSB. The first
-   stage drives only the NMOS gate, so the PMOS gate follows through the
-   floating pair with no more current than its 50 nA. In one variant both
-   output devices stayed near 1.7 uA after the trial, a state that holds
-   vrefp's net current while vrefp sits 15 mV low, and the main loop walked
-   it back over several microseconds. Split Miller capacitors, a capacitor
-   between the output gates, a full unit into the PMOS gate node and smaller
-   output devices left 2.5 to 23 mV at ss_cold.
+   On the loaded loop bench (signoff sim of buffer_loop and bias_start on
+   dd80770, schematic) the smallest phase margin is 69.2 deg at ff_hot and
+   68.8 deg at ff_hot at 1.08 V, every state at every corner above 68 deg,
+   and the smallest loop gain 62.4 dB at ff_hot at 1.08 V. The reference takes
+   0.20 uA of bias, 0.85 uA in the buffer and 0.25 uA in the divider at tt.
+   convert on the same commit gave 1.60 uW of analog power at tt and 3.36 uW
+   at ff_hot, against 4.69 and 9.45 uW before.
 
-   An AC-coupled PMOS gate (about 0.6 pF from the NMOS gate, and a 0.3u/100u
-   PMOS with its gate on vss as the bias element to the bias gate) settled
-   the same trial to 0.07 mV at tt, ss_cold and ff_hot with thirteen PMOS
-   units. The PMOS current is then the bias mirror's, so the loop gain, which
-   the divider's load sets, was 50.5 to 57 dB with the 0.5 uA divider. After
-   pd the coupling capacitor starts near the supply, and in a variant at
-   ss_cold vrefp had not woken 37 us after pd_a fell, because the element's
-   resistance there is far higher than at tt.
+   The bias start-up at ss_cold rose from 4.1 us to 17.6 us, against the
+   20 us row, because while pd is high and through the wake count CAC hangs
+   on vb and the beta multiplier's 65 nA branches must charge it. With CAC at
+   14 um square it was 5.9 us, with the trial errors within 0.1 mV of the
+   20 um ones at tt, ss_cold and ff_hot and 1.0 mV at ff_hot_wcs, by hand on
+   the candidate netlist; that size was not taken further, and CAC stays at
+   20 um.
 
-   In the third form a switch shorts the bias element while cm is high (in
-   power-down, through the wake count and in every tracking phase), so the
-   capacitor is set again each frame and the buffer takes cm as an input.
-   With nine PMOS units, the divider at 0.25 uA with a 0.48 pF feed-forward
-   capacitor across its upper three units, 16 um channels in the first
-   stage's mirror and the 0.3u/100u element beside the switch, it gave
-   70.2 deg or more in every load state at every corner and crossing, 61.9
-   to 65.4 dB of loop gain (61.9 dB at ff_hot_low), at most 0.14 mV of
-   systematic offset, and a reference current of 1.31 uA at tt (about
-   1.6 uW of analog power by estimate) and 2.41 uA at ff_hot. The trial
-   errors were at most 0.27 mV except at ff_hot (0.54 mV) and ff_hot_wcs
-   (0.91 mV), against the 0.31 mV of 0.1 LSB. With the
-   switch alone the trials settled to 0.42 mV or better, but the loaded loop
-   bench's conversion states, where the switch is open, found no operating
-   point at the hot corners, since leakage alone then holds the PMOS gate. A
-   0.3u/300u element with ten units left 2.7 mV at ff_hot_wcs, where vrefp
-   stepped 3.7 mV up as cm opened and stayed there.
+   Attempts that did not hold, on candidate netlists that are not committed,
+   each with the kit's build of PSP, from copies of buffer_loop and of the
+   model bench's trial and wake block runs at the three corners and four
+   crossings, run by hand outside the sign-off:
 
-   The wake block run of the third form took 10.5 to 29.8 us, 29.8 us at
-   ss_cold, against 10.0 us with the class-A stage. While cm holds the PMOS
-   gate, vrefp slews up with the PMOS's 0.58 uA, overshoots to 1.04 V while
-   vcm's 4.6 pF charges, and the excess on vcm returns through the divider,
-   multiplied by three at vrefp. With the 0.5 uA divider it still took
-   27.8 us, and its tracking state fell to 59.9 deg and 55.5 dB. A wake count
-   set from 29.8 us would raise the wake to about 85 us.
+   - A floating translinear control (a Monticelli-type NMOS and PMOS pair
+     between the two output gates, their gates on two diode stacks of 50 nA,
+     fed by a half unit into the PMOS gate node, with a replica of the pair in
+     the first stage's diode branch so that both branches carry the same
+     current) met the small-signal rows: 65.2 to 70.9 deg, 66.3 to 71.2 dB,
+     -0.51 to +0.32 mV of systematic offset, 0.24 uA of sink current at
+     ss_cold and 1.56 uA of reference current at tt. The trial block run read
+     vrefp 5.8 mV low at tt and 24 mV low at ss_cold 3 us after the trial that
+     follows a rejected MSB. The first stage drives only the NMOS gate, so
+     the PMOS gate follows through the floating pair with no more than its
+     50 nA, and after a trial both output devices stayed near 1.7 uA, a state
+     that holds vrefp's net current while vrefp sits 15 mV low. Split Miller
+     capacitors, a capacitor between the output gates, a full unit into the
+     PMOS gate node and smaller output devices left 2.5 to 23 mV at ss_cold.
+   - The AC-coupled gate with the 0.3u/100u element alone and no switch
+     settled the trial to 0.07 mV at tt, ss_cold and ff_hot with thirteen
+     units, but after pd the capacitor starts near the supply, and at ss_cold
+     vrefp had not woken 37 us after pd_a fell, since the element's
+     resistance is far higher there than at tt (the plan review's H2).
+   - The switch driven by the macro's ready instead of cm, so that tracking
+     is class AB too, settled every trial to 0.3 mV at the hot corners. But
+     0.1 to 0.2 nA then flows through the element at the operating point,
+     so gp is held only against that leak for as long as the macro stays
+     awake, and at ss_cold at 1.32 V the operating point put gp 130 mV
+     below vb with gn at 0.46 V, both output devices far above their
+     quiescent current. Refreshing gp each frame bounds that drift to a
+     conversion.
+   - The 0.5 uA divider, nine or ten units and the same first stage gave
+     55.0 to 57.8 dB of loop gain and 59.9 deg in the tracking state.
 
-   Still open: a PMOS gate that is driven during the wake count as well (a
-   signal for the wake count from sar_control, or a bias element that sets
-   the capacitor within a few microseconds of pd's release), the step that
-   appears at the hot corners as cm opens, and the last 0.1 dB of loop gain
-   at ff_hot_low.
+   Still missed: at ff_hot and ff_hot_wcs the trial block run reads vrefp
+   0.54 and 0.93 mV above its tracking value at the decision instant, against
+   the 0.31 mV of 0.1 LSB. The gp node drifts through the conversion with the
+   source units' gate leakage and the element's pull, and both are largest
+   there. With the switch alone and no element it read 0.42 mV at
+   ff_hot_wcs, but the loop bench's conversion states then found no
+   operating point at the hot corners. A 0.3u/300u element left 2.7 mV, and
+   the element's gate on vref_in instead of vss 0.94 mV, with no operating
+   point at the cold corners.
+
+Wake time of the class-AB reference
+   The model bench's wake block run puts vrefp within 0.1 LSB 10.5 to
+   29.7 us after pd_a falls (29.7 us at ss_cold and at ss_cold at 1.32 V),
+   against 4.1 to 10.0 us with the class-A stage. While cm holds gp, vrefp
+   rises at the slew rate of the first stage into the Miller capacitor
+   (0.13 uA into 0.6 pF at ss_cold), overshoots by 0.1 to 0.2 V while vcm's
+   4.6 pF charges through the divider, and recovers as the first stage walks
+   gn back. WAKE_CYCLES is therefore 23 (46 us, the slowest time and half
+   again), and the first valid code comes 85.0 us after pd falls, against
+   55.0 us before and the 100 us row. The block run now lasts 60 us, since
+   40 us left vrefp still settling at ss_cold, and convert's first start
+   moved from 34 us to 58 us so that it comes after ready. Attempts on the
+   wake, with the same tools as above: a refresh that ends 2, 4 or 8 us after
+   pd_a's release, so that the stage is class AB for the rest of the wake,
+   left 27 to 32 us at ss_cold, since the first stage's slew rate limits the
+   rise either way; the 0.5 uA divider left 27.8 us; two or four more tail
+   units while cm is high left 27.6 to 28.3 us and raised the trial errors
+   to 0.7 to 3.2 mV. The 70 us aim is missed.
+
+Operating point of the trial block run
+   At ss_cold and 1.32 V the trial block run's operating point converged,
+   for some orders of the same netlist, with fb 5 mV above vref_in and vrefp
+   14 mV high, a point that the transient left within 2 us, so the run read
+   -3.9 mV against +0.25 mV with another order. The run now tracks for 6 us
+   before the MSB trial and takes its drift over the last microsecond of
+   tracking.
 
 Comparator
 ----------

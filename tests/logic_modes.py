@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import math
 import os
 import re
 import subprocess
@@ -101,7 +102,8 @@ class Schedule:
         else:
             ready = (first_edge + 2 * (WAKE_EDGES - 1),)
         self.rise(f"{name}_ready", "ready", assert_at + 0.5, ready)
-        end = base + 40
+        # a few microseconds past ready, on an even microsecond like base
+        end = base + 2 * math.ceil((15 + 2 * WAKE_EDGES + 5) / 2)
         self.highest(f"{name}_valid_abandoned", "valid", assert_at - 0.5, end - 0.2, 0)
         self.code(f"{name}_data_after_wake", "data", end - 0.2, 0 if by_reset else held)
         return end
@@ -116,7 +118,8 @@ def build():
     schedule.step(schedule.rst_n, release, VDD)
     schedule.rise("reset_ready", "ready", 0.5, (release + 0.7 + 2 * (WAKE_EDGES - 1),))
 
-    base = 22.0
+    # the first start comes after ready, on an even microsecond
+    base = 2.0 * math.ceil((release + 0.7 + 2 * (WAKE_EDGES - 1)) / 2)
     base = schedule.conversion("first", base)
     cases = [
         ("pd_rising", False, "rising", "rising"),
