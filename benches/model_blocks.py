@@ -45,7 +45,7 @@ RANGES = {
     **{name: (-1e-7, 1e-7) for name in LEAKAGE},
     "vrefp_v": (0.7, 0.9),
     "vcm_v": (0.35, 0.45),
-    "t_ready_us": (0.1, 25),
+    "t_ready_us": (0.1, 55),
     "vrefp_error_128_v": (-0.3, 0.3),
     "vrefp_error_64_v": (-0.3, 0.3),
     "vin_128_v": (0, 0.01),

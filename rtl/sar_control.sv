@@ -1,7 +1,7 @@
 module sar_control #(
-    // vrefp settles within 0.1 lsb 29.7 us after pd_a falls at ss_cold, the slowest corner
-    // or crossing. Half again is 44.5 us, so 23 cycles of 2 us.
-    parameter int WAKE_CYCLES = 23
+    // vrefp settles within 0.1 lsb 34.0 us after pd_a falls at ss_cold, the slowest corner
+    // or crossing. Half again is 51.0 us, so 26 cycles of 2 us.
+    parameter int WAKE_CYCLES = 26
 ) (
     input  logic       clk,
     input  logic       rst_n,

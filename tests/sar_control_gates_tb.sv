@@ -4,7 +4,7 @@ module sar_control_gates_tb;
 
   localparam real HALF = 1000.0;
   localparam int SYNC_CYCLES = 2;
-  localparam int WAKE_CYCLES = 23;
+  localparam int WAKE_CYCLES = 26;
   localparam int CONVERSION_CYCLES = 17;
 
   logic       clk = 1'b0;

@@ -5,7 +5,7 @@ module sar_control_tb;
   localparam real PERIOD = 2000.0;
   localparam real LSB = 0.8 / 256.0;
   localparam int SYNC_CYCLES = 2;
-  localparam int WAKE_CYCLES = 23;
+  localparam int WAKE_CYCLES = 26;
 
   logic       clk = 1'b0;
   logic       clk_run = 1'b1;
