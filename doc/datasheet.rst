@@ -28,7 +28,10 @@ edge loads the MSB trial.
 
 The full scale is the output of the reference buffer (vrefp), 1.6 times
 vref_in, and the common mode is half of it. A conversion draws its charge from
-vrefp, up to about 0.5 pC for the trial that follows a rejected MSB.
+vrefp, up to about 0.5 pC for the trial that follows a rejected MSB. The
+buffer's output stage is class AB during a conversion: its source and its
+sink are driven together, so a trial's charge turns the source on and the
+sink off. Between conversions its source runs at the fixed bias.
 
 Timing
 ------
@@ -53,7 +56,7 @@ Timing
    * - next sampling edge for a full-scale step within 1 LSB
      - e0 + 22 cycles
    * - ready after pd falls or rst_n rises
-     - 10 cycles (2 to synchronise, 8 to wake)
+     - 25 cycles (2 to synchronise, 23 to wake)
 
 A start sampled during a conversion is ignored, so starts must be at least 18
 cycles apart. A step of the input between two samples pushes its charge
@@ -75,10 +78,10 @@ valid. Its trial code stays on the bottom plates, which follow vrefp down to
 vss as the buffer turns off, until the first clock edge in power-down clears
 it. A reset acts in the same way. data[7:0]
 keeps the last code. After pd falls, or after rst_n rises with pd low, the
-logic waits 2 clock cycles to synchronise the release and 8 more for the
-bias, the buffer and the common mode to settle, then raises ready. The 8
+logic waits 2 clock cycles to synchronise the release and 23 more for the
+bias, the buffer and the common mode to settle, then raises ready. The 23
 cycles hold the slowest analog wake time over the corners and crossings
-(10.0 us, pd release to vrefp within 0.1 LSB) and half of it again. A start
+(29.7 us, pd release to vrefp within 0.1 LSB) and half of it again. A start
 that arrives earlier is held and taken once ready rises. The first conversion
 after wake is valid. The clock may be stopped while pd is high.
 

@@ -916,23 +916,26 @@ Class-AB output stage
    point at the cold corners.
 
 Wake time of the class-AB reference
-   The model bench's wake block run puts vrefp within 0.1 LSB 10.5 to
-   29.7 us after pd_a falls (29.7 us at ss_cold and at ss_cold at 1.32 V),
-   against 4.1 to 10.0 us with the class-A stage. While cm holds gp, vrefp
-   rises at the slew rate of the first stage into the Miller capacitor
-   (0.13 uA into 0.6 pF at ss_cold), overshoots by 0.1 to 0.2 V while vcm's
-   4.6 pF charges through the divider, and recovers as the first stage walks
-   gn back. WAKE_CYCLES is therefore 23 (46 us, the slowest time and half
-   again), and the first valid code comes 85.0 us after pd falls, against
-   55.0 us before and the 100 us row. The block run now lasts 60 us, since
-   40 us left vrefp still settling at ss_cold, and convert's first start
-   moved from 34 us to 58 us so that it comes after ready. Attempts on the
-   wake, with the same tools as above: a refresh that ends 2, 4 or 8 us after
-   pd_a's release, so that the stage is class AB for the rest of the wake,
-   left 27 to 32 us at ss_cold, since the first stage's slew rate limits the
-   rise either way; the 0.5 uA divider left 27.8 us; two or four more tail
-   units while cm is high left 27.6 to 28.3 us and raised the trial errors
-   to 0.7 to 3.2 mV. The 70 us aim is missed.
+   The model bench's wake block run puts vrefp within 0.1 LSB 10.5 to 34.0 us
+   after pd_a falls, 34.0 us at ss_cold (signoff sim of the model bench on
+   dd80770), against 4.1 to 10.0 us with the class-A stage. While cm holds
+   gp, vrefp rises at the slew rate of the first stage into the Miller
+   capacitor (0.13 uA into 0.6 pF at ss_cold), overshoots by 0.1 to 0.2 V
+   while vcm's 4.6 pF charges through the divider, and recovers as the first
+   stage walks gn back. The block run lasted 40 us, which left vrefp still
+   settling at ss_cold and read 29.7 us there; it now lasts 60 us. WAKE_CYCLES
+   is 26 (52 us, the slowest time and half again), so the first valid code
+   comes about 91 us after pd falls, against 55.0 us before and the 100 us
+   row, and convert's first start moved from 34 us to 62 us so that it comes
+   after ready. Attempts on the wake, with the same tools as above, read on
+   the 40 us block run: a refresh that ends 2, 4 or 8 us after pd_a's
+   release, so that the stage is class AB for the rest of the wake, left 27
+   to 32 us at ss_cold; the 0.5 uA divider left 27.8 us; two or four more
+   tail units while cm is high left 27.6 to 28.3 us and raised the trial
+   errors to 0.7 to 3.2 mV; source resistors of 40 and 66 um of rhigh in
+   the input pair with twice its tail current left 29.0 to 35.7 us and cost
+   3 to 7 dB of loop gain and up to 2.9 mV of systematic offset. The 70 us
+   aim is missed.
 
 Operating point of the trial block run
    At ss_cold and 1.32 V the trial block run's operating point converged,

@@ -311,19 +311,25 @@ design or the drawn comparator.
        to -0.23 V, the kick through vrefp was 0.80 mV at trial 255, and the
        output stage's 3.3 uA was most of the 4.69 uW.
      - medium
-     - Open. The reference's second design (a class-AB output) takes it up,
-       and the first design keeps two cycles a bit.
-     - convert (power_uw, kicks, top_min_v, residue errors); the model
-       bench's trial block run; pending kickback_with_vrefp and top_plate_dip
+     - The output stage is class AB: the PMOS gate follows the NMOS gate
+       through a 0.6 pF capacitor during a conversion and is set again from
+       the bias while cm is high. The analog power fell to 1.60 uW at tt, and
+       the trial after a rejected MSB settles to 0.1 LSB at every corner and
+       crossing but ff_hot and ff_hot_wcs (0.54 and 0.93 mV). The kick
+       through vrefp and the top plate's dip did not improve (design notes,
+       Class-AB output stage). Bits keep two cycles.
+     - convert (power_uw, kicks, top_min_v, residue errors) at every corner
+       and crossing; the model bench's trial block run; pending
+       reference_settling, kickback_with_vrefp and top_plate_dip
    * - G2
      - WAKE_CYCLES was 24 (48 us) while the analog part is ready 4.1 to
        10.0 us after pd_a falls, so the first valid code came 87 us after the
        release of pd against the 100 us row. The margin was spent by the
        logic, not by the circuit.
      - medium
-     - WAKE_CYCLES is 8. The slowest wake time over the corners and crossings
-       is 10.0 us (ss_cold, and ss_cold_high at 1.08 V), and half again is
-       15.0 us, so 8 cycles of 2 us.
+     - WAKE_CYCLES follows the slowest wake time over the corners and
+       crossings and half of it again: 8 with the class-A reference (10.0 us),
+       26 with the class-AB one (34.0 us at ss_cold, so 52 us).
      - the model bench's wake block run at every corner and crossing
        (t_ready_us); the logic testbench's count of 10 edges from release to
        ready; wake at every corner (first_valid_us 55.0 us in the CI run
@@ -366,8 +372,11 @@ design or the drawn comparator.
        bias_ref and ref_buffer are typed out by a script though they are not
        regular.
      - medium
-     - Open. The reference cells become wired schematics with the
-       reference's second design, the other leaves with the drawn comparator.
+     - bias_ref, ref_buffer and ref_divider are wired schematics drawn in
+       their topology, with repeated units as vector instances, and their
+       script is gone. make check compares each netlist with a device list of
+       names, nets, models, widths and lengths. The other leaves follow with
+       the drawn comparator.
      - make's netlisting; the check of each netlist against its schematic
    * - G7
      - The control logic draws an estimated 1.35 to 1.40 uW, about a quarter
@@ -380,7 +389,8 @@ design or the drawn comparator.
      - Analog power is 9.45 uW at ff_hot and 7.28 uW at the crossing
        ff_hot_low. The row holds at tt only.
      - low
-     - Open, for the reference's second design.
+     - With the class-AB output the analog power is at most 3.36 uW at every
+       corner and crossing (ff_hot).
      - convert's power_uw at every corner; make crossings
    * - G9
      - Two conversions 19 cycles apart (the datasheet allowed 18) with a
@@ -456,16 +466,21 @@ comparator. No requirement was eased.
        only through its high-value bias element, so nothing sources vrefp for
        160 us or more after pd falls.
      - medium
-     - For the second design: the bias element is shorted while pd is high
-       and through the wake count, or the translinear form is used.
-     - wake at every corner; the model bench's wake block run
+     - The bias element is a switch that ties the PMOS gate to the bias
+       while cm is high, which covers power-down, the wake count and every
+       tracking phase. A bias element alone did not wake at ss_cold within
+       37 us, and the translinear form did not settle a trial (design notes,
+       Class-AB output stage).
+     - wake at every corner and crossing; the model bench's wake block run
    * - H3
      - In the AC-coupled form the loop controls only the NMOS, and a 0.6 uA
        stage that includes the 0.5 uA divider leaves the sink 6 nA at ss_cold.
      - medium
-     - For the second design: the quiescent current is the sink's standing
-       current with the divider excluded, at least 0.2 uA at ss_cold.
-     - buffer_loop's loop gain at every corner and crossing
+     - Nine source units of the bias mirror against a 0.25 uA divider leave
+       the sink 0.39 uA at ss_cold and 0.64 uA at ss_cold_bcs, with the
+       divider excluded, and the loop gain is at least 62.4 dB.
+     - buffer_loop's loop gain and its current split at every corner and
+       crossing
    * - H4
      - A longer input pair raises the kick: at 15.2 um2 a device, 4u/3.8u
        kicks 1.90 mV at tt against 0.93 mV for 4u/2u.

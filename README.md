@@ -2,7 +2,7 @@
 
 pavoc is an 8-bit successive-approximation ADC macro for IHP SG13G2. It converts 0 to 0.8 V at 10 kS/s from a 1.2 V supply (1.08 to 1.32 V, 0 to 70 C) in under 8 uW, and sleeps between bursts. It serves the biopotential channel of a wearable or implantable monitor.
 
-The input is sampled on the bottom plates of a binary-weighted DAC of 256 cap_cmim units while the top plate is held at the 0.4 V common mode. A PMOS-input double-tail dynamic latched comparator compares the top plate, once per bit, with a copy of the common mode that a second switch samples onto a matched capacitor at the same instant. Both comparator inputs are then equal floating nodes, so kickback, switch injection and gate leakage act on them alike. A two-stage Miller buffer lifts the chip's 0.5 V reference to the 0.8 V full scale through an rhigh divider whose 0.4 V tap is the common mode, and a beta-multiplier current reference biases it. One SystemVerilog module, sar_control, runs the conversion and the power-down and wake sequence.
+The input is sampled on the bottom plates of a binary-weighted DAC of 256 cap_cmim units while the top plate is held at the 0.4 V common mode. A PMOS-input double-tail dynamic latched comparator compares the top plate, once per bit, with a copy of the common mode that a second switch samples onto a matched capacitor at the same instant. Both comparator inputs are then equal floating nodes, so kickback, switch injection and gate leakage act on them alike. A two-stage Miller buffer with a class-AB output lifts the chip's 0.5 V reference to the 0.8 V full scale through an rhigh divider whose 0.4 V tap is the common mode, and a beta-multiplier current reference biases it. The output's PMOS gate follows the NMOS gate through a capacitor during a conversion, so a trial's charge turns the source on and the sink off together, and the capacitor is set again from the bias while cm is high. One SystemVerilog module, sar_control, runs the conversion and the power-down and wake sequence.
 
 ```
  vin ──1k── dac_switch x9 ── dac_array (256 units) ── top ───────────► comparator inp
@@ -73,7 +73,7 @@ The power at ss_cold and ff_hot is printed by the same bench; the row holds at t
 | valid | output | high for one cycle when data is new |
 | ready | output | high once the wake time has elapsed |
 
-A conversion takes 17 clock cycles. The rising edge that takes start opens the common-mode switches (the sampling instant) and sets the MSB trial, which the input gates release half a cycle later. Each bit takes two cycles: the trial is set on a rising edge and the comparator evaluates in the low half of the next cycle, so vrefp has 3 us to recover from each trial (4 us from the MSB). The edge that ends a conversion closes the common-mode switches while the bottom plates still hold the final code, and the input gates take them back to vin half a cycle later. A start that arrives during a conversion is ignored, so starts must be at least 18 cycles apart, and at least 22 cycles apart for a full-scale step between two samples to convert within 1 LSB. The code is cleared only by the first clock edge in power-down and replaced by the MSB trial at the next sampling edge. After pd falls, or rst_n rises with pd low, ready rises after 2 synchroniser cycles and 8 wake cycles (20 us), which hold the slowest analog wake time over the corners and crossings (10.0 us) and half of it again. A start that arrives earlier waits for ready. pd raised during a conversion abandons it, and no valid follows. pd or rst_n closes the common-mode switches at once but leaves the code on the bottom plates until a clock edge, so the plates follow vrefp down with the buffer.
+A conversion takes 17 clock cycles. The rising edge that takes start opens the common-mode switches (the sampling instant) and sets the MSB trial, which the input gates release half a cycle later. Each bit takes two cycles: the trial is set on a rising edge and the comparator evaluates in the low half of the next cycle, so vrefp has 3 us to recover from each trial (4 us from the MSB). The edge that ends a conversion closes the common-mode switches while the bottom plates still hold the final code, and the input gates take them back to vin half a cycle later. A start that arrives during a conversion is ignored, so starts must be at least 18 cycles apart, and at least 22 cycles apart for a full-scale step between two samples to convert within 1 LSB. The code is cleared only by the first clock edge in power-down and replaced by the MSB trial at the next sampling edge. After pd falls, or rst_n rises with pd low, ready rises after 2 synchroniser cycles and 23 wake cycles (50 us), which hold the slowest analog wake time over the corners and crossings (29.7 us) and half of it again. A start that arrives earlier waits for ready. pd raised during a conversion abandons it, and no valid follows. pd or rst_n closes the common-mode switches at once but leaves the code on the bottom plates until a clock edge, so the plates follow vrefp down with the buffer.
 
 ## Building and testing
 
@@ -87,7 +87,7 @@ The project needs these tools, all on the chip machine image:
 
 `make` netlists the leaf cells from cells/, builds the Verilator library of sar_control, draws the DAC array (`make layout`, GDS in build/gds/), then converts the eight levels at the typical corner on the transistors and on the model. It says what convert runs and about how long (16 minutes on a fresh clone here), and ends with a table of each input, its code on the transistors and on the model, and the ideal code, followed by the rows that the run judged. `make flow` takes sar_control through the kit's stock OpenROAD flow in build/flow and prints its slack, violations, leakage and power. `make plots` draws the datasheet's pictures from a finished signoff run (`PLOT_RUN`, default build/signoff/pavoc) into doc/, installing matplotlib from the registry into build/plot_env; CI does not run it.
 
-`make test` is the test command: the project's own checks (`make check`: generated schematics and decks against their generators, Verilator lint, the sar_control testbench in Icarus around the model, reset and pd on and between clock edges on the RTL and on pavoc_logic alone in ngspice, the known-answer cases of the benches' and the model bench's measurements, and the comparator alone through 50 decisions at three corners with the limited copy of PSP), then `signoff run` on each configuration in signoff/, then the reset and pd edge cases on the routed netlist that the flow bench leaves (`make logic_gates`), then the open items. `.ci/run` installs what CI needs and calls `make test`.
+`make test` is the test command: the project's own checks (`make check`: the DAC array's schematic and the decks against their generators, the netlists of bias_ref, ref_buffer and ref_divider against the device lists in tests/cases/, Verilator lint, the sar_control testbench in Icarus around the model, reset and pd on and between clock edges on the RTL and on pavoc_logic alone in ngspice, the known-answer cases of the benches' and the model bench's measurements, and the comparator alone through 50 decisions at three corners with the limited copy of PSP), then `signoff run` on each configuration in signoff/, then the reset and pd edge cases on the routed netlist that the flow bench leaves (`make logic_gates`), then the open items. `.ci/run` installs what CI needs and calls `make test`.
 
 One bench at one corner runs with `signoff sim signoff/pavoc.toml BENCH --corner tt`. The targets below run benches outside CI, one bench at one corner in each run folder and one ngspice thread each, seven side by side (`RUN_JOBS`), with the limited copy of PSP unless said otherwise. Each run's log in build/ records its exit status, time, commit and kit.
 
@@ -147,7 +147,7 @@ It then clocks sar_control at 1.99972 us, so that a 50-cycle frame gives 10,001.
 
 ### Control logic
 
-sar_control's comparator clock comes from the kit's clock gate sg13g2_lgcp_1 on the inverted clock with eval as its gate, which Icarus and Verilator simulate from the kit's Verilog. The logic testbench (tests/sar_control_tb.sv, run by `make logic`) drives sar_control around the model at the nominal parameters of tests/cases/model_nominal.par, which are the plan's design values typed in by hand (7.6 fF units, a 150 fF top-plate parasitic, vrefp 0.8 V, no leakage), not block runs. It checks the codes of twelve levels, eight decisions a conversion at their instants, valid, ready exactly 10 edges after each release, pd_a during a conversion, a start during wake, pd and reset in a conversion, asserted and released on a rising edge, on a falling edge and between edges, sleep with the clock stopped, and unknown outputs from reset on. tests/logic_modes.py runs the same mode changes on pavoc_logic alone in ngspice, with its kit buffers and d_cosim, and tests/sar_control_gates_tb.sv changes rst_n or pd in one assignment with the rising clock on the RTL (`make logic_edges`) and on the routed netlist (`make logic_gates`). In the whole-circuit co-simulation a reset that falls in one analog step with a rising clock edge is lost, because d_cosim drops the outputs of the first of two input changes replayed in one step; the case tests/cases/reset_on_edge shows it as a listed miss, and signoff/pending holds it as a tool item.
+sar_control's comparator clock comes from the kit's clock gate sg13g2_lgcp_1 on the inverted clock with eval as its gate, which Icarus and Verilator simulate from the kit's Verilog. The logic testbench (tests/sar_control_tb.sv, run by `make logic`) drives sar_control around the model at the nominal parameters of tests/cases/model_nominal.par, which are the plan's design values typed in by hand (7.6 fF units, a 150 fF top-plate parasitic, vrefp 0.8 V, no leakage), not block runs. It checks the codes of twelve levels, eight decisions a conversion at their instants, valid, ready exactly 25 edges after each release, pd_a during a conversion, a start during wake, pd and reset in a conversion, asserted and released on a rising edge, on a falling edge and between edges, sleep with the clock stopped, and unknown outputs from reset on. tests/logic_modes.py runs the same mode changes on pavoc_logic alone in ngspice, with its kit buffers and d_cosim, and tests/sar_control_gates_tb.sv changes rst_n or pd in one assignment with the rising clock on the RTL (`make logic_edges`) and on the routed netlist (`make logic_gates`). In the whole-circuit co-simulation a reset that falls in one analog step with a rising clock edge is lost, because d_cosim drops the outputs of the first of two input changes replayed in one step; the case tests/cases/reset_on_edge shows it as a listed miss, and signoff/pending holds it as a tool item.
 
 flow/ takes sar_control through the kit's stock OpenROAD flow (flow/run.sh, with flow/config.mk and flow/constraint.sdc) at 500 kHz, with CORNERS = slow fast, the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty and a 5 % derate. sg13g2_lgcp_1 is taken out of the platform's dont_use list. flow/report.tcl reads the routed design again with both corners and prints worst_slack_ns (setup and hold), violations (routing DRC, antenna, and max slew, capacitance and fanout at both corners) and the cell count and area. flow/power.tcl prints leakage_nw and logic_power_uw at the typical Liberty, the latter an estimate from set activities.
 
@@ -248,7 +248,7 @@ Every step down converted exactly. The steps deck ran on 4edbece with uncommitte
 
 | folder | contents |
 |---|---|
-| cells/ | leaf cells as xschem schematics, with the generators of the DAC array and of the reference cells |
+| cells/ | leaf cells as xschem schematics, with the generator of the DAC array |
 | layout/ | the Magic Tcl script of the DAC array and the script that draws its picture |
 | spice/ | the hand-written level above the leaves (pavoc.spice) and the estimated wire loads |
 | rtl/ | sar_control, the d_cosim wrapper, and the Verilator settings for the kit's cell models |
