@@ -6,9 +6,9 @@ pavoc convert: eight dc levels at code centres, the two mid-scale codes and a fu
 
 .control
 * A 50 ns step let the time step collapse on vref_in at tt once the array was extracted.
-* The run ends 100 us after the last start, which levels.spice places at 448 us.
-tran 10n 548u 0 20n
-let run_end = 548u
+* The run ends 100 us after the last start, which levels.spice places at 452 us.
+tran 10n 552u 0 20n
+let run_end = 552u
 
 let supply = v(vdd)
 let half = vecmax(supply) / 2

@@ -13,7 +13,7 @@ rref vref_src vref_in 10k
 * levels downwards from code 255, with the mid-scale codes 128 and 127 among them. The last
 * start (code 36) opens one 100 us frame of the 10 ks/s rate, which holds that conversion
 * alone. Each start falls between clock edges and is sampled 1 us later.
-.param first_start=62u step_cycles=22
+.param first_start=62u step_cycles=24
 .param step_start={first_start + 2u*step_cycles} train_start={step_start + 38u}
 .param last_start={train_start + 8*38u}
 
