@@ -54,17 +54,18 @@ Timing
    * - earliest next sampling edge
      - e0 + 18 cycles
    * - next sampling edge for a full-scale step within 1 LSB
-     - e0 + 22 cycles
+     - e0 + 24 cycles
    * - ready after pd falls or rst_n rises
      - 25 cycles (2 to synchronise, 23 to wake)
 
 A start sampled during a conversion is ignored, so starts must be at least 18
 cycles apart. A step of the input between two samples pushes its charge
 through the common-mode switches into the common mode, which the reference
-then restores, so the starts must be at least 22 cycles apart for a
-full-scale step to convert within 1 LSB at every corner. At 18 cycles a
-full-scale step up converted as much as 187 codes low at the slow, cold
-corner. Steps down converted exactly at every spacing from 18 cycles. At
+then restores, so the starts must be at least 24 cycles apart for a
+full-scale step to convert within 1 LSB at every corner. At 22 cycles a
+full-scale step up converted 12 codes low at the slow, cold corner, and at
+18 cycles as much as 187 codes low. Steps down converted exactly at every
+spacing from 18 cycles. At
 500 kHz one start every 50 cycles gives 10 kS/s. A start taken before ready
 is held until ready rises.
 

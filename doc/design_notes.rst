@@ -684,6 +684,16 @@ Full-scale steps between conversions
    the reference's second design. convert keeps one step up at 22 cycles at
    every corner (step_error_lsb).
 
+   The class-AB reference made it longer, not shorter. While cm is high its
+   PMOS gate is held at the bias, so the step arrives at a class-A source of
+   0.9 uA where it found 3.3 uA before, which is the likely cause; no run
+   isolated it. The spacing
+   deck, now with steps at 34 and 30 cycles as well, gives 24 cycles at
+   ss_cold (12 codes low at 22), 22 at ss_cold_bcs and 20 or less elsewhere
+   (make robustness's runs on 7bddc1d, limited copy). The datasheet gives
+   24 cycles and convert steps up at 24; the steps and codes decks still run
+   at 22 (signoff/pending, steps_below_spacing).
+
 Phase margin with the amplifier input loaded
    buffer_loop broke the loop at the amplifier's input with an inductor and a
    large capacitor, so the divider's fb tap drove nothing, and the pole of its

@@ -402,9 +402,10 @@ design or the drawn comparator.
        20 and 18 cycles at every corner and crossing. Steps down converted
        exactly everywhere. A step up converted within 1 LSB from 22 cycles
        on, and at 20 cycles code 255's centre read 229 at ss_cold. The
-       datasheet gives 22 cycles, and convert keeps one step up at that
-       spacing at every corner. A faster path for the step's charge is left
-       to the reference's second design.
+       datasheet gave 22 cycles. With the class-AB reference the deck, now
+       from 34 cycles down, gives 24 cycles at ss_cold, so the datasheet
+       gives 24 and convert steps up at 24 at every corner. The 18-cycle aim
+       is missed (signoff/pending, steps_below_spacing).
      - make spacing (all corners and crossings); convert's step_error_lsb at
        every corner
    * - G10
@@ -613,6 +614,18 @@ reference's second design and the drawn comparator. No requirement was eased.
        the channel current moves it, and ngspice names each instance that
        reports.
      - make diagnostic
+   * - K2
+     - The reference's second design and the drawn comparator change vrefp's
+       response and the comparator's fast edges, and nothing would show that
+       a user's stimulus still runs after them.
+     - high
+     - After the class-AB reference, make crossings and make robustness's
+       runs were made on it at every corner and crossing with the limited
+       copy: offset, buffer_loop, bias_start, wake, convert and the model
+       bench at the four crossings, the steps, codes and spacing decks, and
+       the comparator alone over ten seeds. Every run went to its end. The
+       drawn comparator repeats them.
+     - the README's Crossings and Steps, codes and spacing sections
    * - K4
      - Nine comparator runs of 402 us in make check would take 12 to 14 CPU
        minutes once they run through.

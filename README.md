@@ -73,7 +73,7 @@ The power at ss_cold and ff_hot is printed by the same bench; the row holds at t
 | valid | output | high for one cycle when data is new |
 | ready | output | high once the wake time has elapsed |
 
-A conversion takes 17 clock cycles. The rising edge that takes start opens the common-mode switches (the sampling instant) and sets the MSB trial, which the input gates release half a cycle later. Each bit takes two cycles: the trial is set on a rising edge and the comparator evaluates in the low half of the next cycle, so vrefp has 3 us to recover from each trial (4 us from the MSB). The edge that ends a conversion closes the common-mode switches while the bottom plates still hold the final code, and the input gates take them back to vin half a cycle later. A start that arrives during a conversion is ignored, so starts must be at least 18 cycles apart, and at least 22 cycles apart for a full-scale step between two samples to convert within 1 LSB. The code is cleared only by the first clock edge in power-down and replaced by the MSB trial at the next sampling edge. After pd falls, or rst_n rises with pd low, ready rises after 2 synchroniser cycles and 23 wake cycles (50 us), which hold the slowest analog wake time over the corners and crossings (29.7 us) and half of it again. A start that arrives earlier waits for ready. pd raised during a conversion abandons it, and no valid follows. pd or rst_n closes the common-mode switches at once but leaves the code on the bottom plates until a clock edge, so the plates follow vrefp down with the buffer.
+A conversion takes 17 clock cycles. The rising edge that takes start opens the common-mode switches (the sampling instant) and sets the MSB trial, which the input gates release half a cycle later. Each bit takes two cycles: the trial is set on a rising edge and the comparator evaluates in the low half of the next cycle, so vrefp has 3 us to recover from each trial (4 us from the MSB). The edge that ends a conversion closes the common-mode switches while the bottom plates still hold the final code, and the input gates take them back to vin half a cycle later. A start that arrives during a conversion is ignored, so starts must be at least 18 cycles apart, and at least 24 cycles apart for a full-scale step between two samples to convert within 1 LSB. The code is cleared only by the first clock edge in power-down and replaced by the MSB trial at the next sampling edge. After pd falls, or rst_n rises with pd low, ready rises after 2 synchroniser cycles and 23 wake cycles (50 us), which hold the slowest analog wake time over the corners and crossings (29.7 us) and half of it again. A start that arrives earlier waits for ready. pd raised during a conversion abandons it, and no valid follows. pd or rst_n closes the common-mode switches at once but leaves the code on the bottom plates until a clock edge, so the plates follow vrefp down with the buffer.
 
 ## Building and testing
 
@@ -159,7 +159,7 @@ To simulate the macro with it, set `PDK_ROOT` to the view for the run (`PDK_ROOT
 
 `make diagnostic` builds two more copies into views of their own, runs the comparator_steps deck of seed 1 at ff_hot with each and with the kit's build, and prints each stop. kit/psp103_diagnostic.patch prints every evaluation with a terminal beyond -0.5 V or 1.8 V and every current, charge or derivative that is not finite, and kit/psp103_half_current.patch halves the channel current, so its stop must move, which shows that the view's copy is the one loaded.
 
-The limited copy was run beside the kit's build on every bench of pavoc.toml at tt, and on convert, wake and the model bench at ss_cold and ff_hot (`make equality`, started on 7733738; the later commits up to 4edbece, which some runs started on, changed only make targets, documents, the decks outside pavoc.toml, and the model bench's arguments, whose default is convert's deck). Where both finish, the figures are those of the kit's build within each bench's own numerical resolution. As in the sign-off, the DAC array is extracted from its layout and every other cell is simulated from its schematic, and the model bench's figures are the model's. Times are one ngspice thread, eight runs side by side.
+The limited copy was run beside the kit's build on every bench of pavoc.toml at tt, and on convert, wake and the model bench at ss_cold and ff_hot (`make equality`, started on 7733738; the later commits up to 4edbece, which some runs started on, changed only make targets, documents, the decks outside pavoc.toml, and the model bench's arguments, whose default is convert's deck). Where both finish, the figures are those of the kit's build within each bench's own numerical resolution. These runs were made on the class-A reference and were not repeated on the class-AB one. As in the sign-off, the DAC array is extracted from its layout and every other cell is simulated from its schematic, and the model bench's figures are the model's. Times are one ngspice thread, eight runs side by side.
 
 | bench | corner | figures | equal to every printed digit | largest differences | seconds, kit's build / limited copy |
 |---|---|---|---|---|---|
@@ -178,7 +178,7 @@ convert at ff_hot exits 1 with either build because `signoff sim --corner` judge
 
 ### Simulator settings
 
-No option that loads every node is taken. Each setting that a bench takes was run against ngspice's own value, or a tighter one for a tolerance, at tt and ss_cold with the limited copy (`make settings`, on 4edbece with uncommitted make targets and documents, 8c0fe61 and 1f0221d), and compared with the same bench as it stands on the limited copy, with the array extracted and the other cells from their schematics. The bound is: the same codes, residue errors within 0.05 LSB, kicks within 0.1 mV and power within 1 %.
+No option that loads every node is taken. Each setting that a bench takes was run against ngspice's own value, or a tighter one for a tolerance, at tt and ss_cold with the limited copy (`make settings`, on 4edbece with uncommitted make targets and documents, 8c0fe61 and 1f0221d), and compared with the same bench as it stands on the limited copy, with the array extracted and the other cells from their schematics. The bound is: the same codes, residue errors within 0.05 LSB, kicks within 0.1 mV and power within 1 %. These runs, too, were made on the class-A reference and not repeated on the class-AB one.
 
 | setting | bench | run against | result | seconds, tt and ss_cold (as it stands: 936 and 902 for convert) |
 |---|---|---|---|---|
@@ -194,55 +194,57 @@ convert keeps its 20 ns step because with the kit's build the default step stopp
 
 ### Crossings
 
-`make crossings` ran each bench of the table once, with no mismatch and the DAC array extracted, at the crossings that the specification's ranges allow, with the limited copy of PSP, on 1f0221d (convert on 4edbece, with uncommitted make targets and documents). A figure marked exit 1 comes from a run whose signoff sim exited 1: at ff_hot_wcs convert's levels_typical, a row of tt alone, was judged there and missed by the one code below.
+`make crossings` ran each bench of the table once, with no mismatch and the DAC array extracted, at the crossings that the specification's ranges allow, with the limited copy of PSP: offset, buffer_loop and bias_start on dd80770, and wake, convert and the model bench on ed64d08 with uncommitted documents (the later commits change documents only). A figure marked exit 1 comes from a run whose signoff sim exited 1: at ff_hot_wcs convert's levels_typical, a row of tt alone, was judged there and missed by the one code below.
 
 | bench | figure | ss_cold_high (ss, 1.32 V, 0 C, wcs) | ff_hot_low (ff, 1.08 V, 70 C, bcs) | ss_cold_bcs (ss, 1.08 V, 0 C, bcs) | ff_hot_wcs (ff, 1.32 V, 70 C, wcs) |
 |---|---|---|---|---|---|
 | offset | nominal offset | -0.004 mV | 0.009 mV | 0.010 mV | -0.005 mV |
 | offset | decision time at 1.56 mV | 71.3 ns | 82.5 ns | 113.8 ns | 63.4 ns |
-| buffer_loop | phase margin, worst load state, loaded on both sides | 77.8 deg | 67.8 deg | 71.0 deg | 76.9 deg |
-| buffer_loop | loop gain | 66.6 dB | 62.2 dB | 64.1 dB | 65.0 dB |
-| bias_start | start-up to within 5 % | 3.95 us | 2.52 us | 3.17 us | 3.29 us |
-| wake | pd release to the first valid code | 55.0 us | 55.0 us | 55.0 us | 55.0 us |
+| buffer_loop | phase margin, worst load state, loaded on both sides | 81.7 deg | 68.8 deg | 71.6 deg | 80.1 deg |
+| buffer_loop | loop gain | 65.9 dB | 62.4 dB | 63.9 dB | 64.7 dB |
+| bias_start | start-up to within 5 % | 13.26 us | 4.92 us | 9.85 us | 5.56 us |
+| wake | pd release to the first valid code | 91.0 us | 91.0 us | 91.0 us | 91.0 us (code 255 read 254) |
 | convert | largest code error of eight levels | 0 LSB | 0 LSB | 0 LSB | 1 LSB (code 255 read 254) |
 | convert | step_error_lsb, full-scale step up at 22 cycles | 0 | 0 | 0 | 1 |
-| convert | max_residue_error_lsb | 0.053 | 0.164 | 0.120 | 0.226 |
-| convert | kick_128_mv, kick_255_mv | 0.38, 1.40 | 0.15, 0.53 | 0.14, -0.48 | 0.33, 1.22 |
-| convert | vrefp_excursion_mv | 498 | 384 | 150 | 540 |
-| convert | top_min_v | -0.240 V | -0.212 V | -0.224 V | -0.228 V |
-| convert | analog power at 10 kS/s | 3.55 uW | 7.28 uW | 4.46 uW | 5.85 uW |
+| convert | max_residue_error_lsb | 0.075 | 0.125 | 0.120 | 0.281 |
+| convert | kick_128_mv, kick_255_mv | 0.44, 1.72 | 0.25, 0.93 | 0.25, 0.87 | 0.38, 1.47 |
+| convert | vrefp_excursion_mv | 401 | 399 | 193 | 447 |
+| convert | top_min_v | -0.247 V | -0.207 V | -0.225 V | -0.229 V |
+| convert | analog power at 10 kS/s | 1.21 uW | 2.53 uW | 1.51 uW | 2.15 uW |
 | convert | code_diff_lsb, model against transistors | 0 | 0 | 0 | 1 |
-| model | sndr_db (model) | 49.65 dB | 49.64 dB | 49.68 dB | 49.63 dB |
-| model | dnl_max_lsb, inl_max_lsb (model) | 0.18, 0.19 | 0.24, 0.14 | 0.24, 0.22 | 0.21, 0.15 |
+| model | sndr_db (model) | 49.58 dB | 49.53 dB | 49.64 dB | 49.58 dB |
+| model | dnl_max_lsb, inl_max_lsb (model) | 0.24, 0.23 | 0.17, 0.17 | 0.28, 0.23 | 0.18, 0.17 |
+| model's block runs | analog wake time, pd_a release to vrefp within 0.1 LSB | 29.6 us | 12.0 us | 16.9 us | 17.3 us |
+| model's block runs | vrefp error at the MSB's and the next trial's decision | 0.27, 0.21 mV | 0.20, 0.21 mV | 0.02, 0.00 mV | 0.93, 0.54 mV |
 
-Run times of one ngspice thread, seven runs side by side: offset 17 to 26 s, buffer_loop 10 s, bias_start 14 to 15 s, wake 406 to 427 s, convert 842 to 901 s, model 272 to 310 s (each with both supply ends of its corner). Every row that the runs judged was met, but for levels_typical at ff_hot_wcs, which holds at tt alone. convert at ss_cold_bcs, which stops with the kit's build (convert_step_ss_cold_bcs), ran through. make writes the same table, with each run's exit status, time and commit, to build/crossings/results.md.
+Run times of one ngspice thread, eight runs side by side: offset 14 to 15 s, buffer_loop 6 to 7 s, bias_start 9 to 10 s, wake 290 to 308 s, convert 904 to 952 s, model 230 to 248 s (each with both supply ends of its corner). Every row that the runs judged was met, but for levels_typical at ff_hot_wcs, which holds at tt alone. convert at ss_cold_bcs, which stops with the kit's build (convert_step_ss_cold_bcs), ran through. make writes the same table, with each run's exit status, time and commit, to build/crossings/results.md.
 
 ### Steps, codes and spacing
 
-`make robustness` ran three decks of many conversions at every corner and crossing with the limited copy, no mismatch and the array extracted, seven side by side, and every run went to its end. Each deck converts from reset with convert's 20 ns step, and every input is set while the conversion before it cycles, so that a step reaches the plates when the conversion ends.
+`make robustness`'s runs (the steps, codes and spacing decks at every corner and crossing, and the comparator alone over ten seeds) ran with the limited copy, no mismatch and the array extracted, eight side by side, and every run went to its end. Each deck converts from reset with convert's 20 ns step, and every input is set while the conversion before it cycles, so that a step reaches the plates when the conversion ends.
 
 - The steps deck (benches/steps.sp, written by benches/codes.py) converts fourteen inputs 22 cycles apart: code centres with full-scale steps both ways (0, 255, 0), inputs 0.1 V beyond both ends of the range (0.9 V and -0.1 V, which must give 255 and 0) between full-scale codes, the mid-scale codes, and 8, 243, 36 and 219.
-- The codes deck (benches/codes.sp) converts sixteen codes drawn with numpy.random.default_rng(1), 121 131 193 243 8 36 210 242 63 79 222 108 69 211 65 104, now 22 cycles apart, the datasheet's spacing.
-- The spacing deck (benches/spacing.sp) converts the centres of codes 0 and 255 in turn, with a full-scale step up and a step down at each of 27, 24, 22, 20 and 18 cycles between starts, and prints each code's error and the shortest spacing from which every longer one converts both steps within 1 LSB.
+- The codes deck (benches/codes.sp) converts sixteen codes drawn with numpy.random.default_rng(1), 121 131 193 243 8 36 210 242 63 79 222 108 69 211 65 104, 22 cycles apart.
+- The spacing deck (benches/spacing.sp) converts the centres of codes 0 and 255 in turn, with a full-scale step up and a step down at each of 34, 30, 27, 24, 22, 20 and 18 cycles between starts, and prints each code's error and the shortest spacing from which every longer one converts both steps within 1 LSB.
 
 | deck, figure | tt | ss_cold | ff_hot | ss_cold_high | ff_hot_low | ss_cold_bcs | ff_hot_wcs |
 |---|---|---|---|---|---|---|---|
-| steps, codes not exact of 14 | 0 | 0 | 0 | 0 | 0 | 0 | 2 (255 read 254 twice) |
-| steps, lowest top plate | -0.310 V | -0.339 V | -0.299 V | -0.323 V | -0.299 V | -0.316 V | -0.310 V |
-| codes, codes not exact of 16 | 0 | 0 | 3 (8, 36, 65 one high) | 0 | 3 (8, 36, 69 one high) | 2 (8, 36 one high) | 0 |
-| codes, lowest top plate | -0.198 V | -0.205 V | -0.188 V | -0.210 V | -0.182 V | -0.195 V | -0.197 V |
-| spacing, step up error at 27 and 24 cycles | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 1, 0 |
-| spacing, step up error at 22 cycles | 0 | 0 | 0 | 0 | 0 | 0 | 1 |
-| spacing, step up error at 20 cycles | 0 | 26 | 0 | 0 | 0 | 0 | 0 |
-| spacing, step up error at 18 cycles | 19 | 187 | 1 | 18 | 7 | 166 | 1 |
-| spacing, shortest spacing in cycles | 20 | 22 | 18 | 20 | 20 | 20 | 18 |
-| run times: steps, codes, spacing | 1134, 1295, 889 s | 1086, 1248, 866 s | 1137, 1281, 902 s | 1110, 1296, 933 s | 1071, 1206, 896 s | 1053, 1233, 1089 s | 1139, 1265, 1141 s |
+| steps, codes not exact of 14 | 0 | 5 (steps up read 4, 2, 27, 4 and 1 low) | 0 | 0 | 0 | 0 | 2 (255 read 254 twice) |
+| steps, lowest top plate | -0.313 V | -0.314 V | -0.295 V | -0.331 V | -0.312 V | -0.326 V | -0.312 V |
+| codes, codes not exact of 16 | 1 (8 one high) | 0 | 4 (8, 36, 65, 69 one high) | 0 | 3 (8, 36, 69 one high) | 3 (8, 36, 69 one high) | 0 |
+| codes, lowest top plate | -0.195 V | -0.204 V | -0.184 V | -0.210 V | -0.177 V | -0.192 V | -0.194 V |
+| spacing, step up error at 34, 30, 27 and 24 cycles | 0 | 0 | 0 | 0 | 0 | 0 | 1 |
+| spacing, step up error at 22 cycles | 0 | 12 | 0 | 0 | 0 | 0 | 1 |
+| spacing, step up error at 20 cycles | 0 | 101 | 0 | 0 | 0 | 17 | 1 |
+| spacing, step up error at 18 cycles | 56 | 186 | 0 | 25 | 51 | 187 | 0 |
+| spacing, shortest spacing in cycles | 20 | 24 | 18 | 20 | 20 | 22 | 18 |
+| run times: steps, codes, spacing | 1130, 1292, 1311 s | 1053, 1260, 1220 s | 1125, 1296, 1271 s | 1141, 1320, 1309 s | 1086, 1253, 1274 s | 1009, 1249, 1251 s | 1121, 1306, 1386 s |
 
-Every step down converted exactly. The steps deck ran on 4edbece with uncommitted make targets and documents, the codes deck on 4edbece, and the spacing deck on 8c0fe61 (1f0221d at ss_cold_bcs and ff_hot_wcs). The datasheet gives 22 cycles between starts for a full-scale step within 1 LSB. The codes not exact are listed in signoff/pending (codes_after_step, step_up_ff_hot_wcs), and the lowest top plate (top_plate_dip). make writes the table to build/crossings/robustness.md.
+Every step down converted exactly. The codes deck ran on dd80770 at tt, ss_cold, ff_hot and ss_cold_high and on ed64d08 at the other crossings, the steps deck on ed64d08 and, at ss_cold_bcs and ff_hot_wcs, on 7bddc1d, and the spacing deck on 7bddc1d, each with uncommitted documents; between those commits the analog circuit did not change, only the wake count and convert's stimulus. With the class-AB reference a full-scale step up needs 24 cycles between starts at ss_cold, where the class-A one needed 22, so the datasheet gives 24 cycles and convert steps up at 24. The steps and codes decks still convert 22 cycles apart, below that spacing, and the steps deck's misses at ss_cold are steps up at 22 cycles. The codes not exact are listed in signoff/pending (codes_after_step, step_up_ff_hot_wcs, steps_below_spacing), and the lowest top plate (top_plate_dip). make writes the table to build/crossings/robustness.md.
 
 ### The comparator alone
 
-`make comparator_seeds` drives the comparator alone, from its schematic, with its inputs through 2 kOhm onto 3 pF and its clock through a kit buffer as in the macro, through 200 decisions at overdrives drawn from 0.2 to 60 mV, log-uniform with a random sign, by benches/comparator_steps.py for each of the seeds 1 to 10. With the limited copy all 70 runs, ten seeds at seven corners and crossings, ran their 402 us through, in 51 to 90 s each and 82 CPU minutes in all (on 1f0221d). With the kit's build seed 1 stops at tt at 26.08 us and at ff_hot on its first clock edge (2.0015 us). make check runs a deck of 50 decisions drawn with seed 1 at tt, ss_cold and ff_hot side by side with the limited copy; with the kit's build the same check stops at ff_hot.
+`make comparator_seeds` drives the comparator alone, from its schematic, with its inputs through 2 kOhm onto 3 pF and its clock through a kit buffer as in the macro, through 200 decisions at overdrives drawn from 0.2 to 60 mV, log-uniform with a random sign, by benches/comparator_steps.py for each of the seeds 1 to 10. With the limited copy all 70 runs, ten seeds at seven corners and crossings, ran their 402 us through, in 45 to 85 s each and 72 CPU minutes in all (on 7bddc1d and e6db95e with uncommitted documents; the comparator has not changed since 1f0221d). With the kit's build seed 1 stops at tt at 26.08 us and at ff_hot on its first clock edge (2.0015 us). make check runs a deck of 50 decisions drawn with seed 1 at tt, ss_cold and ff_hot side by side with the limited copy; with the kit's build the same check stops at ff_hot.
 
 ## Tree
 
