@@ -56,7 +56,7 @@ Timing
    * - next sampling edge for a full-scale step within 1 LSB
      - e0 + 24 cycles
    * - ready after pd falls or rst_n rises
-     - 25 cycles (2 to synchronise, 23 to wake)
+     - 28 cycles (2 to synchronise, 26 to wake)
 
 A start sampled during a conversion is ignored, so starts must be at least 18
 cycles apart. A step of the input between two samples pushes its charge
@@ -79,10 +79,10 @@ valid. Its trial code stays on the bottom plates, which follow vrefp down to
 vss as the buffer turns off, until the first clock edge in power-down clears
 it. A reset acts in the same way. data[7:0]
 keeps the last code. After pd falls, or after rst_n rises with pd low, the
-logic waits 2 clock cycles to synchronise the release and 23 more for the
-bias, the buffer and the common mode to settle, then raises ready. The 23
+logic waits 2 clock cycles to synchronise the release and 26 more for the
+bias, the buffer and the common mode to settle, then raises ready. The 26
 cycles hold the slowest analog wake time over the corners and crossings
-(29.7 us, pd release to vrefp within 0.1 LSB) and half of it again. A start
+(34.0 us, pd release to vrefp within 0.1 LSB) and half of it again. A start
 that arrives earlier is held and taken once ready rises. The first conversion
 after wake is valid. The clock may be stopped while pd is high.
 
@@ -148,15 +148,15 @@ Characteristics
 ---------------
 
 The figures come from the signoff run that .ci/run made on a clean clone of
-commit e1b791c (2026-12-25), at the corners tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C,
+commit e6db95e (2026-12-26), at the corners tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C,
 passives wcs) and ff_hot (1.32 V, 70 C, passives bcs). Extracted means a
 whole-circuit run with the DAC array extracted from its drawn layout
 (capacitance only) and every other cell from its schematic with estimated
 wire loads. Schematic means a run of the block alone. Model means the
 real-number model with its parameters from that run's block runs at the same
 corner. The comparator's noise in the model is an estimate from .noise, since
-ngspice has no periodic noise analysis. The pictures were drawn from the CI
-run of be7dfc9, whose figures are the same, since no cell has changed since.
+ngspice has no periodic noise analysis. The pictures were drawn from the same
+CI run.
 
 .. list-table::
    :header-rows: 1
@@ -181,32 +181,32 @@ run of be7dfc9, whose figures are the same, since no cell has changed since.
      - extracted
    * - Largest residue error before the LSB decision, eight levels
      - 0.05 LSB
-     - 0.05 LSB
-     - 0.20 LSB
+     - 0.06 LSB
+     - 0.19 LSB
      - 
      - extracted
-   * - Code error of a full-scale step up, 22 cycles after a conversion of code 0
+   * - Code error of a full-scale step up, 24 cycles after a conversion of code 0
      - 0 LSB
      - 0 LSB
-     - 0 LSB
+     - 1 LSB
      - 
      - extracted
    * - Analog power at 10 kS/s
-     - 4.69 uW
-     - 2.70 uW
-     - 9.45 uW
+     - 1.60 uW
+     - 0.92 uW
+     - 3.36 uW
      - 8 uW at tt
      - extracted
    * - Analog supply current in power-down
-     - 12.5 nA
-     - 1.0 nA
-     - 157.5 nA
+     - 14.9 nA
+     - 1.5 nA
+     - 167.6 nA
      - 300 nA
      - extracted
    * - pd release to the first valid code
-     - 55.0 us
-     - 55.0 us
-     - 55.0 us
+     - 91.0 us
+     - 91.0 us
+     - 91.0 us
      - 100 us
      - extracted
    * - Comparator offset, sigma of 40 samples
@@ -223,45 +223,45 @@ run of be7dfc9, whose figures are the same, since no cell has changed since.
      - extracted
    * - Reference buffer phase margin, worst load state and supply, loop
        loaded on both sides of the break
-     - 74.6 deg
-     - 76.6 deg
-     - 67.2 deg
+     - 76.4 deg
+     - 81.6 deg
+     - 68.8 deg
      - 60 deg
      - schematic
    * - Bias start-up to within 5 %, worst supply
-     - 3.4 us
-     - 4.1 us
-     - 2.5 us
+     - 8.0 us
+     - 17.6 us
+     - 4.9 us
      - 20 us
      - schematic
    * - SNDR, 4096 samples, 103 cycles at 251.5 Hz
-     - 49.70 dB
-     - 49.70 dB
+     - 49.67 dB
      - 49.65 dB
+     - 49.55 dB
      - 45 dB
      - model
    * - ENOB
      - 7.96
      - 7.96
-     - 7.95
+     - 7.94
      - 
      - model
    * - SFDR
      - 69.6 dB
-     - 68.9 dB
-     - 69.4 dB
+     - 68.5 dB
+     - 69.7 dB
      - 
      - model
    * - Largest DNL, code density of a slow ramp
-     - 0.15 LSB
+     - 0.17 LSB
      - 0.21 LSB
      - 0.24 LSB
      - 
      - model
    * - Largest INL, endpoint line
-     - 0.17 LSB
-     - 0.17 LSB
      - 0.14 LSB
+     - 0.19 LSB
+     - 0.17 LSB
      - 
      - model
    * - Missing codes
@@ -291,20 +291,21 @@ Power
      - At 10 kS/s, tt
      - Source
    * - Analog (vdd): bias, reference buffer and divider, comparator, DAC charge, drivers
-     - 4.69 uW
+     - 1.60 uW
      - extracted, convert bench
    * - Control logic (vddd)
-     - 1.35 uW
+     - 1.40 uW
      - flow bench, typical Liberty, an estimate from set activities
    * - Control logic leakage
-     - 39 nW
+     - 40 nW
      - flow bench, typical Liberty
    * - Analog supply in power-down
-     - 15 nW (12.5 nA)
+     - 18 nW (14.9 nA)
      - extracted, sleep bench
 
-The logic's figure is the routed sar_control (196 cells, 3186 um2) at
-500 kHz. Most of it is the clock, which runs through every idle cycle of the
+Of the analog 1.60 uW, the bias takes 0.24 uW, the reference buffer 1.02 uW
+and the divider 0.30 uW. The logic's figure is the routed sar_control (200
+cells, 3284 um2) at 500 kHz. Most of it is the clock, which runs through every idle cycle of the
 frame.
 
 Model
@@ -338,17 +339,17 @@ with no window.
      - 2.343 pF
      - 1.925 pF
    * - Analog wake time, pd release to vrefp within 0.1 LSB
-     - 6.6 us
-     - 10.1 us
-     - 4.2 us
+     - 19.0 us
+     - 34.0 us
+     - 10.5 us
    * - vrefp error at the MSB's decision, input at code 0
-     - 0.006 mV
-     - 0.001 mV
-     - 0.008 mV
+     - 0.216 mV
+     - -0.001 mV
+     - 0.541 mV
    * - vrefp error at the next trial's decision
-     - 0.009 mV
-     - -0.008 mV
-     - 0.008 mV
+     - 0.178 mV
+     - -0.291 mV
+     - 0.522 mV
    * - Comparator nominal offset
      - -0.003 mV
      - 0.003 mV
@@ -370,7 +371,7 @@ Wake and matching
 The wake bench sleeps the macro with the clock stopped, releases pd at
 170 us with start held, and takes the first valid code at the centre of code
 255. The model's block run puts vrefp within 0.1 LSB of its final value
-6.6 us after pd_a falls at tt and 10.1 us at ss_cold, inside the 16 us of the
+19.0 us after pd_a falls at tt and 34.0 us at ss_cold, inside the 52 us of the
 wake count.
 
 .. image:: wake.png
@@ -385,7 +386,7 @@ Control logic
 sar_control is hardened on sg13g2_stdcell by the kit's stock OpenROAD flow at
 500 kHz, with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty and a
 5 % derate. The routed design has no routing or design-rule violation, and
-its worst slack is 0.127 ns. The comparator
+its worst slack is 0.113 ns. The comparator
 clock comes from the clock gate sg13g2_lgcp_1 on the inverted clock, so it is
 high only in the low half of each evaluating cycle.
 

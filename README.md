@@ -19,43 +19,59 @@ The input is sampled on the bottom plates of a binary-weighted DAC of 256 cap_cm
 
 ## Results
 
-Every figure below comes from `signoff run` on signoff/pavoc.toml and signoff/dac_array.toml as `.ci/run` ran them on a clean clone of commit e1b791c on 2026-12-25, with an empty HOME and shared/ beside the clone. The run took 1381 s on 8 cores and ended with SIGNOFF PASS for both configurations. Every figure equals that of the CI run of be7dfc9, since no cell has changed since. The DAC array in that run is extracted from its drawn layout (Magic, capacitance only); every other cell is simulated from its schematic with estimated wire loads. Figures marked model come from the real-number model with its parameters from that run's block runs at the same corner.
+Every figure below comes from `signoff run` on signoff/pavoc.toml and signoff/dac_array.toml as `.ci/run` ran them on a clean clone of commit e6db95e on 2026-12-26, with an empty HOME and shared/ beside the clone. The run took 1475 s on 8 cores and ended with SIGNOFF PASS for both configurations. The DAC array in that run is extracted from its drawn layout (Magic, capacitance only); every other cell is simulated from its schematic with estimated wire loads. Figures marked model come from the real-number model with its parameters from that run's block runs at the same corner.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
 | levels_typical: largest code error of eight levels | 0 LSB at tt | 0 | | | met |
 | levels: largest code error of eight levels | 1 LSB | 0 | 0 | 0 | met |
-| max_residue_error_lsb, eight levels before the LSB decision (design figure, aim 0.35) | | 0.048 | 0.050 | 0.196 | |
+| max_residue_error_lsb, eight levels before the LSB decision (design figure, aim 0.35) | | 0.048 | 0.055 | 0.194 | |
 | midscale_error_lsb, codes 127 and 128 (design figure) | | 0 | 0 | 0 | |
-| step_error_lsb, full-scale step up 22 cycles after a conversion of code 0 (design figure) | | 0 | 0 | 0 | |
-| kick_128_mv, kick_255_mv (design figures, budget line 0.2 mV) | | 0.26, 0.91 | 0.19, 0.59 | 0.29, 1.06 | open (pending) |
-| vrefp_excursion_mv, 5 us after a conversion, the full-scale step included (design figure) | | 455 | 186 | 533 | |
-| top_min_v, lowest top plate (design figure) | | -0.228 V | -0.235 V | -0.218 V | open (pending) |
-| active_power at 10 kS/s | 8 uW at tt | 4.69 uW | 2.70 uW | 9.45 uW | met |
+| step_error_lsb, full-scale step up 24 cycles after a conversion of code 0 (design figure) | | 0 | 0 | 1 | |
+| kick_128_mv, kick_255_mv (design figures, budget line 0.2 mV, aim 0.4 mV) | | 0.34, 1.31 | 0.25, 0.97 | 0.37, 1.49 | open (pending) |
+| vrefp_excursion_mv, 5 us after a conversion, the full-scale step included (design figure) | | 411 | 201 | 445 | |
+| top_min_v, lowest top plate (design figure, aim -0.1 V) | | -0.224 V | -0.234 V | -0.214 V | open (pending) |
+| active_power at 10 kS/s | 8 uW at tt | 1.60 uW | 0.92 uW | 3.36 uW | met |
 | comparator_offset, sigma of 40 samples | 2 mV | 1.334 mV | | | met |
 | comparator_offset_stretch | 1.2 mV | 1.334 mV | | | missed (stretch, pending) |
 | dac_major_carry, worst of 30 samples, extracted array | 0.5 LSB | 0.149 LSB | | | met |
-| wake_time, pd release to the first valid code | 100 us | 55.0 us | 55.0 us | 55.0 us | met |
-| sleep_current, analog supply | 300 nA | 12.5 nA | 1.0 nA | 157.5 nA | met |
-| buffer_phase_margin, smallest of four load states, loop loaded on both sides | 60 deg | 74.6 deg | 76.6 deg | 67.2 deg | met |
-| buffer_phase_margin_supply, worst of both supply ends | 60 deg | | 76.6 deg | 67.2 deg | met |
-| loop_gain_db, smallest of four load states (design figure) | | 65.0 dB | 65.1 dB | 64.1 dB | |
-| bias_startup, to within 5 % | 20 us | 3.37 us | 4.14 us | 2.55 us | met |
-| bias_startup_supply, worst of both supply ends | 20 us | | 4.14 us | 2.55 us | met |
-| model_sndr, 4096 samples, 103 cycles at 251.5 Hz (model) | 45 dB | 49.70 dB | 49.70 dB | 49.65 dB | met |
-| model_sndr_stretch (model) | 48 dB | 49.70 dB | 49.70 dB | 49.65 dB | met |
-| model_sndr_supply, worst of both supply ends (model) | 45 dB | | 49.67 dB | 49.65 dB | met |
-| enob, sfdr_db (model, design figures) | | 7.96, 69.6 dB | 7.96, 68.9 dB | 7.95, 69.4 dB | |
-| dnl_max_lsb, inl_max_lsb, missing codes, ramp of 8192 samples (model, design figures) | | 0.15, 0.17, 0 | 0.21, 0.17, 0 | 0.24, 0.14, 0 | |
+| wake_time, pd release to the first valid code (aim 70 us) | 100 us | 91.0 us | 91.0 us | 91.0 us | met (aim pending) |
+| sleep_current, analog supply | 300 nA | 14.9 nA | 1.5 nA | 167.6 nA | met |
+| buffer_phase_margin, smallest of four load states, loop loaded on both sides | 60 deg | 76.4 deg | 81.6 deg | 69.2 deg | met |
+| buffer_phase_margin_supply, worst of both supply ends | 60 deg | | 81.6 deg | 68.8 deg | met |
+| loop_gain_db, smallest of four load states (design figure) | | 64.8 dB | 64.5 dB | 64.0 dB | |
+| bias_startup, to within 5 % | 20 us | 8.04 us | 17.61 us | 3.51 us | met |
+| bias_startup_supply, worst of both supply ends | 20 us | | 17.61 us | 4.92 us | met |
+| vrefp error at the decision after the trial that follows a rejected MSB, block run (design figure, aim 0.31 mV) | | 0.18 mV | -0.29 mV | 0.52 mV | open at ff_hot (pending) |
+| model_sndr, 4096 samples, 103 cycles at 251.5 Hz (model) | 45 dB | 49.67 dB | 49.65 dB | 49.55 dB | met |
+| model_sndr_stretch (model) | 48 dB | 49.67 dB | 49.65 dB | 49.55 dB | met |
+| model_sndr_supply, worst of both supply ends (model) | 45 dB | | 49.65 dB | 49.54 dB | met |
+| enob, sfdr_db (model, design figures) | | 7.96, 69.6 dB | 7.96, 68.5 dB | 7.94, 69.7 dB | |
+| dnl_max_lsb, inl_max_lsb, missing codes, ramp of 8192 samples (model, design figures) | | 0.17, 0.14, 0 | 0.21, 0.19, 0 | 0.24, 0.17, 0 | |
 | model_agreement, eight levels of the convert bench on the model and on the transistors | 1 LSB | 0 | 0 | 0 | met |
 | logic_bench, failed checks (Icarus, around the model) | 0 | 0 | | | met |
 | logic_reset, unknown outputs after reset (Icarus) | 0 | 0 | | | met |
-| flow_slack, worst setup or hold slack, slow and fast corners with a 5 % derate | 0 ns | 0.127 ns | | | met |
+| flow_slack, worst setup or hold slack, slow and fast corners with a 5 % derate | 0 ns | 0.113 ns | | | met |
 | flow_violations, routed | 0 | 0 | | | met |
-| logic_leakage, typical Liberty | reported | 38.9 nW | | | reported |
+| logic_leakage, typical Liberty | reported | 39.7 nW | | | reported |
 | DAC array: DRC errors, LVS, area | 0, match | 0, match, 6543 um2 | | | met |
 
-The power at ss_cold and ff_hot is printed by the same bench; the row holds at tt only. The codes of the eight levels (0, 36, 73, 109, 146, 182, 219, 255), of 127 and 128 and of the full-scale step came out exactly at every corner, on the transistors, and the eight levels also on the model. The routed control logic has 196 cells on 3186 um2 and draws an estimated 1.35 uW at 10 kS/s (flow bench, set activities), so the macro takes about 6.0 uW at tt. The four planted faults were caught: startup_open (bias_startup gave no value at ss_cold), groups_swapped (model_sndr fell to 16.6 dB), ready_one_cycle_late (18 failed checks in the logic bench) and, in dac_array.toml, unit_on_wrong_bus (LVS). The open items, each with its reason, are in signoff/pending, which `make test` prints. The shortest start spacing for a full-scale step, the steps and codes decks, the crossings and the comparator over ten seeds come from runs outside CI with the limited copy of PSP (Simulations outside the sign-off, Crossings, Steps, codes and spacing, The comparator alone).
+The power at ss_cold and ff_hot is printed by the same bench; the row holds at tt only. The codes of the eight levels (0, 36, 73, 109, 146, 182, 219, 255) and of 127 and 128 came out exactly at every corner, on the transistors, and the eight levels also on the model; the full-scale step read 254 at ff_hot. The four planted faults were caught. The open items, each with its reason, are in signoff/pending, which `make test` prints. The shortest start spacing for a full-scale step, the steps and codes decks, the crossings and the comparator over ten seeds come from runs outside CI with the limited copy of PSP (Simulations outside the sign-off, Crossings, Steps, codes and spacing, The comparator alone).
+
+### Power
+
+The analog power at tt is split from buffer_loop's operating point in the tracking state (bias and divider on supplies of their own) and convert's frame at 10 kS/s, both in the CI run above. The logic figure is the flow bench's estimate from set activities at the typical Liberty.
+
+| part | current at tt | power at tt |
+|---|---|---|
+| bias_ref | 0.20 uA | 0.24 uW |
+| ref_buffer: first stage (0.2 uA) and output stage's sink (0.65 uA) | 0.85 uA | 1.02 uW |
+| ref_divider | 0.25 uA | 0.30 uW |
+| comparator, switches, DAC charge and the kit drivers (the rest of convert's figure) | | 0.03 uW |
+| analog in all (convert) | | 1.60 uW |
+| sar_control at 500 kHz (flow estimate, 200 cells) | | 1.40 uW |
+
+The class-A reference took 4.69 uW, of which its output stage's 3.3 uA was most.
 
 ## Ports
 
@@ -73,7 +89,7 @@ The power at ss_cold and ff_hot is printed by the same bench; the row holds at t
 | valid | output | high for one cycle when data is new |
 | ready | output | high once the wake time has elapsed |
 
-A conversion takes 17 clock cycles. The rising edge that takes start opens the common-mode switches (the sampling instant) and sets the MSB trial, which the input gates release half a cycle later. Each bit takes two cycles: the trial is set on a rising edge and the comparator evaluates in the low half of the next cycle, so vrefp has 3 us to recover from each trial (4 us from the MSB). The edge that ends a conversion closes the common-mode switches while the bottom plates still hold the final code, and the input gates take them back to vin half a cycle later. A start that arrives during a conversion is ignored, so starts must be at least 18 cycles apart, and at least 24 cycles apart for a full-scale step between two samples to convert within 1 LSB. The code is cleared only by the first clock edge in power-down and replaced by the MSB trial at the next sampling edge. After pd falls, or rst_n rises with pd low, ready rises after 2 synchroniser cycles and 23 wake cycles (50 us), which hold the slowest analog wake time over the corners and crossings (29.7 us) and half of it again. A start that arrives earlier waits for ready. pd raised during a conversion abandons it, and no valid follows. pd or rst_n closes the common-mode switches at once but leaves the code on the bottom plates until a clock edge, so the plates follow vrefp down with the buffer.
+A conversion takes 17 clock cycles. The rising edge that takes start opens the common-mode switches (the sampling instant) and sets the MSB trial, which the input gates release half a cycle later. Each bit takes two cycles: the trial is set on a rising edge and the comparator evaluates in the low half of the next cycle, so vrefp has 3 us to recover from each trial (4 us from the MSB). The edge that ends a conversion closes the common-mode switches while the bottom plates still hold the final code, and the input gates take them back to vin half a cycle later. A start that arrives during a conversion is ignored, so starts must be at least 18 cycles apart, and at least 24 cycles apart for a full-scale step between two samples to convert within 1 LSB. The code is cleared only by the first clock edge in power-down and replaced by the MSB trial at the next sampling edge. After pd falls, or rst_n rises with pd low, ready rises after 2 synchroniser cycles and 26 wake cycles (56 us in all), which hold the slowest analog wake time over the corners and crossings (34.0 us) and half of it again. A start that arrives earlier waits for ready. pd raised during a conversion abandons it, and no valid follows. pd or rst_n closes the common-mode switches at once but leaves the code on the bottom plates until a clock edge, so the plates follow vrefp down with the buffer.
 
 ## Building and testing
 
@@ -105,26 +121,26 @@ One bench at one corner runs with `signoff sim signoff/pavoc.toml BENCH --corner
 
 The benches are plain ngspice decks in benches/. Each drives vin through 1 kOhm, the clock and control inputs with 5 ns edges through a source resistance, and vref_in from the corner's vref through 10 kOhm, and ramps the supplies from 0 V so that the circuit powers up with rst_n low. Run times are wall-clock seconds of one ngspice thread in the CI run above.
 
-The CPU minutes are the sums of the wall-clock times of the runs in the CI run above, each of one ngspice or Icarus thread (the flow's on 2 cores), read from their run folders. The sign-off runs took about 93 CPU minutes in all, and the whole `.ci/run`, with the build and `make check`, 96 CPU minutes of user and system time (/usr/bin/time), so a machine of 2 cores needs about 50 minutes. In `make check` the comparator alone through 50 decisions took 13 to 14 s at each of tt, ss_cold and ff_hot, side by side with the limited copy.
+The CPU minutes are the sums of the wall-clock times of the runs in the CI run above, each of one ngspice or Icarus thread (the flow's on 2 cores), read from their run folders. The sign-off runs took about 91 CPU minutes in all, and the whole `.ci/run`, with the build and `make check`, 99 CPU minutes of user and system time (/usr/bin/time), so a machine of 2 cores needs about 50 minutes. In `make check` the comparator alone through 50 decisions took 13 to 14 s at each of tt, ss_cold and ff_hot, side by side with the limited copy.
 
 | bench | what it runs | runs | time a run | CPU minutes |
 |---|---|---|---|---|
-| convert | whole ADC with sar_control through d_cosim: reset, wake, code 0, a full-scale step to code 255 22 cycles later, then every 38 us the levels downwards from 255 with 128 and 127 among them, the last (code 36) alone in a 100 us frame at 10 kS/s for the power (520 us); then its own block runs and the eight levels on the model | 3 corners | 888 to 931 s | 45.4 |
-| wake | whole ADC: sleep with the clock stopped, then pd release with start held, at the centre of code 255 | 3 corners | 340 to 351 s | 17.3 |
-| offset | comparator on the real DAC and hold loads, successive-approximation search in one transient, with kickback and decision time | 40 samples | 12 to 14 s | 8.6 |
-| model | block runs at the corner, then the model on the sine and the ramp in Icarus | 3 corners and both supply ends of ss_cold and ff_hot | 66 to 81 s | 8.4 |
-| faults | the rows of the three planted faults at every corner | 3 | 140 s in all | 6.2 |
-| sleep | whole ADC in power-down, supply current averaged over 40 us of a transient | 3 corners | 72 to 84 s | 3.9 |
-| flow | sar_control through the stock OpenROAD flow on 2 cores, then its timing, checks and power | 1 | 68 s | 2.3 |
-| bias_start | bias_ref from pd release against a copy held on by nodeset | 3 corners and both supply ends | 4 to 5 s | 0.5 |
-| buffer_loop | loop gain of buffer, divider and load in four states, by double injection at the amplifier's input | 3 corners and both supply ends | 2 to 4 s | 0.3 |
+| convert | whole ADC with sar_control through d_cosim: reset, wake, code 0, a full-scale step to code 255 24 cycles later, then every 38 us the levels downwards from 255 with 128 and 127 among them, the last (code 36) alone in a 100 us frame at 10 kS/s for the power (552 us); then its own block runs and the eight levels on the model | 3 corners | 946 to 973 s | 47.8 |
+| wake | whole ADC: sleep with the clock stopped, then pd release with start held, at the centre of code 255 | 3 corners | 308 to 311 s | 15.5 |
+| offset | comparator on the real DAC and hold loads, successive-approximation search in one transient, with kickback and decision time | 40 samples | 13 to 16 s | 9.5 |
+| model | block runs at the corner, then the model on the sine and the ramp in Icarus | 3 corners and both supply ends of ss_cold and ff_hot | 75 to 82 s | 9.1 |
+| sleep | whole ADC in power-down, supply current averaged over 40 us of a transient | 3 corners | 69 to 83 s | 3.9 |
+| faults | the rows of the three planted faults at every corner | 3 | 152 s in all | 2.5 |
+| flow | sar_control through the stock OpenROAD flow on 2 cores, then its timing, checks and power | 1 | 64 s | 2.1 |
+| bias_start | bias_ref from pd release against a copy held on by nodeset | 3 corners and both supply ends | 3 s | 0.3 |
+| buffer_loop | loop gain of buffer, divider and load in four states, by double injection at the amplifier's input, and the current split in the tracking state | 3 corners and both supply ends | 1 to 3 s | 0.2 |
 | dac_dnl | dac_array alone, group capacitances by AC current, DNL at the major carries | 30 samples | under 1 s | 0.1 |
 | logic | sar_control testbench in Icarus around the model (256 checks) | 1 | under 1 s | 0 |
-| dac_array.toml | DRC, LVS, extraction and dac_major_carry of the drawn array, with its fault | 1 | 14 s in all | 0.3 |
+| dac_array.toml | DRC, LVS, extraction and dac_major_carry of the drawn array, with its fault | 1 | about 12 s in all | 0.2 |
 
 The benches' own measurements (the offset search and its decision time, the DNL arithmetic, the code read-out that convert and wake share, the wake bench's first valid code, convert's residue errors, kicks, step error, vrefp excursion and lowest top plate, the steps deck's read-out of fourteen conversions and its lowest top plate, and buffer_loop's margin by double injection) are checked by `tests/bench_cases.py` against the cases in tests/cases/. Each case runs its bench at the typical corner with stand-ins for the comparator, the DAC array or the whole macro, and names the figures the bench must print, or must leave out for a broken input. A case that fails and is listed in tests/known_misses is printed without failing the check. The steps deck's cases run a stand-in macro whose fourteen codes are given: all right, the input below the range read as 1, the step up and the step down read in swapped order, the first conversion without a valid, and dips of the top plate in both orders with a deeper one before the first sample, which the deck leaves out. The codes deck, written by the same generator with its read-out, has no cases of its own. buffer_loop's cases run a linear stand-in, a two-pole amplifier driving a divider whose tap drives an 8 nF input, whose margin of 45.28 deg follows from its three poles; the bench reads 45.27 deg, and the former break at the amplifier's input, kept as a deck of its own in tests/cases, reads 69.94 deg, the margin without the input's pole.
 
-The convert bench takes about 15 minutes a corner against the plan's 6-minute budget, since every transistor of the nine dac_switch cells and the kit buffers is simulated with PSP models. The faults check reruns the row of each planted fault at every corner and took 140 s: tests/faults/startup_open.patch disconnects the start-up device of bias_ref and fails bias_startup, tests/faults/groups_swapped.patch draws the array with the b6 and b5 groups exchanged and fails model_sndr, and tests/faults/ready_one_cycle_late.patch raises the wake count by one cycle and fails logic_bench. signoff/dac_array.toml checks the drawn array in the same CI run: the kit's KLayout DRC deck (0 errors, 6 s), LVS against the schematic with its ring of dummies (match), Magic's capacitance extraction, and dac_major_carry over 30 samples on the extracted array (worst 0.149 LSB). Its planted fault tests/faults/unit_on_wrong_bus.patch joins one unit of the drawn array to the wrong group's bus, and LVS catches it.
+The convert bench takes about 16 minutes a corner against the plan's 6-minute budget, since every transistor of the nine dac_switch cells and the kit buffers is simulated with PSP models. The faults check reruns the row of each planted fault at every corner and took 152 s: tests/faults/startup_open.patch disconnects the start-up device of bias_ref and fails bias_startup, tests/faults/groups_swapped.patch draws the array with the b6 and b5 groups exchanged and fails model_sndr, and tests/faults/ready_one_cycle_late.patch raises the wake count by one cycle and fails logic_bench. signoff/dac_array.toml checks the drawn array in the same CI run: the kit's KLayout DRC deck (0 errors, 6 s), LVS against the schematic with its ring of dummies (match), Magic's capacitance extraction, and dac_major_carry over 30 samples on the extracted array (worst 0.149 LSB). Its planted fault tests/faults/unit_on_wrong_bus.patch joins one unit of the drawn array to the wrong group's bus, and LVS catches it.
 
 Noise is simulated nowhere in a transient: the comparator's noise in the model is an estimate from .noise. Every cell but the DAC array is simulated from its schematic with estimated wire loads; the array is extracted from its drawn layout.
 
@@ -147,7 +163,7 @@ It then clocks sar_control at 1.99972 us, so that a 50-cycle frame gives 10,001.
 
 ### Control logic
 
-sar_control's comparator clock comes from the kit's clock gate sg13g2_lgcp_1 on the inverted clock with eval as its gate, which Icarus and Verilator simulate from the kit's Verilog. The logic testbench (tests/sar_control_tb.sv, run by `make logic`) drives sar_control around the model at the nominal parameters of tests/cases/model_nominal.par, which are the plan's design values typed in by hand (7.6 fF units, a 150 fF top-plate parasitic, vrefp 0.8 V, no leakage), not block runs. It checks the codes of twelve levels, eight decisions a conversion at their instants, valid, ready exactly 25 edges after each release, pd_a during a conversion, a start during wake, pd and reset in a conversion, asserted and released on a rising edge, on a falling edge and between edges, sleep with the clock stopped, and unknown outputs from reset on. tests/logic_modes.py runs the same mode changes on pavoc_logic alone in ngspice, with its kit buffers and d_cosim, and tests/sar_control_gates_tb.sv changes rst_n or pd in one assignment with the rising clock on the RTL (`make logic_edges`) and on the routed netlist (`make logic_gates`). In the whole-circuit co-simulation a reset that falls in one analog step with a rising clock edge is lost, because d_cosim drops the outputs of the first of two input changes replayed in one step; the case tests/cases/reset_on_edge shows it as a listed miss, and signoff/pending holds it as a tool item.
+sar_control's comparator clock comes from the kit's clock gate sg13g2_lgcp_1 on the inverted clock with eval as its gate, which Icarus and Verilator simulate from the kit's Verilog. The logic testbench (tests/sar_control_tb.sv, run by `make logic`) drives sar_control around the model at the nominal parameters of tests/cases/model_nominal.par, which are the plan's design values typed in by hand (7.6 fF units, a 150 fF top-plate parasitic, vrefp 0.8 V, no leakage), not block runs. It checks the codes of twelve levels, eight decisions a conversion at their instants, valid, ready exactly 28 edges after each release, pd_a during a conversion, a start during wake, pd and reset in a conversion, asserted and released on a rising edge, on a falling edge and between edges, sleep with the clock stopped, and unknown outputs from reset on. tests/logic_modes.py runs the same mode changes on pavoc_logic alone in ngspice, with its kit buffers and d_cosim, and tests/sar_control_gates_tb.sv changes rst_n or pd in one assignment with the rising clock on the RTL (`make logic_edges`) and on the routed netlist (`make logic_gates`). In the whole-circuit co-simulation a reset that falls in one analog step with a rising clock edge is lost, because d_cosim drops the outputs of the first of two input changes replayed in one step; the case tests/cases/reset_on_edge shows it as a listed miss, and signoff/pending holds it as a tool item.
 
 flow/ takes sar_control through the kit's stock OpenROAD flow (flow/run.sh, with flow/config.mk and flow/constraint.sdc) at 500 kHz, with CORNERS = slow fast, the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty and a 5 % derate. sg13g2_lgcp_1 is taken out of the platform's dont_use list. flow/report.tcl reads the routed design again with both corners and prints worst_slack_ns (setup and hold), violations (routing DRC, antenna, and max slew, capacitance and fanout at both corners) and the cell count and area. flow/power.tcl prints leakage_nw and logic_power_uw at the typical Liberty, the latter an estimate from set activities.
 
