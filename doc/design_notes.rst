@@ -947,6 +947,16 @@ Wake time of the class-AB reference
    3 to 7 dB of loop gain and up to 2.9 mV of systematic offset. The 70 us
    aim is missed.
 
+Time step stops on the class-AB reference
+   With the kit's build of PSP, convert at the crossing ss_cold_bcs stopped
+   with a time step too small at 162.111 us (signoff sim on 7bddc1d), where
+   it stopped at 276.129 us with the class-A reference, and the model bench's
+   wake block run at ss_cold_bcs, run by hand on the candidate netlist,
+   stopped at 0.44 us on vref_in. Both ran through with the limited copy of
+   PSP, convert with every level exact (make crossings on ed64d08) and the
+   wake block in 16.9 us. They are the kit model's failure of psp_nan_step
+   (signoff/pending).
+
 Operating point of the trial block run
    At ss_cold and 1.32 V the trial block run's operating point converged,
    for some orders of the same netlist, with fb 5 mV above vref_in and vrefp
