@@ -12,7 +12,9 @@ rref vref_src vref_in 10k
 * step_cycles later (the shortest start spacing of the datasheet), then every 38 us the
 * levels downwards from code 255, with the mid-scale codes 128 and 127 among them. The last
 * start (code 36) opens one 100 us frame of the 10 ks/s rate, which holds that conversion
-* alone. Each start falls between clock edges and is sampled 1 us later.
+* alone. Each start falls between clock edges and is sampled 1 us later. The first start
+* must come after ready, 28 clock cycles after reset (59 us), or it waits and the starts
+* no longer match their sampling edges.
 .param first_start=62u step_cycles=24
 .param step_start={first_start + 2u*step_cycles} train_start={step_start + 38u}
 .param last_start={train_start + 8*38u}
