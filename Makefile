@@ -1,3 +1,5 @@
+.DELETE_ON_ERROR:
+
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK = ihp-sg13g2
@@ -7,7 +9,7 @@ CELLS := comparator dac_array dac_switch cm_switch hold_cap bias_ref ref_buffer 
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 SUBCKTS := $(CELLS:%=build/cells/%.subckt.spice)
 
-.PHONY: all netlists cosim layout plots schematics convert logic flow logic_edges logic_gates check test crossings spacing codes clean
+.PHONY: all netlists cosim layout plots decks convert logic flow logic_edges logic_gates check test crossings spacing codes clean
 .PHONY: limited diagnostic equality settings steps comparator_seeds comparator_check robustness
 .PHONY: build/tests/gates_routed_tb
 
@@ -44,15 +46,16 @@ build/cosim/pavoc_cosim.so: rtl/pavoc_cosim.sv rtl/sar_control.sv rtl/kit_cells.
 	  || { tail -20 vlnggen.log; exit 1; }
 	mv build/cosim/sg13g2_stdcell.so $@
 
-# the drawn DAC array, from one Magic script with the kit's cap_cmim generator
+# the drawn blocks, each from one Magic script with the kit's device generators
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-layout: build/gds/dac_array.gds
+DRAWN := dac_array comparator
+layout: $(DRAWN:%=build/gds/%.gds)
 
-build/gds/dac_array.gds: layout/dac_array.tcl
+build/gds/%.gds: layout/%.tcl
 	@mkdir -p $(@D) && rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/dac_array.tcl < /dev/null > build/gds/dac_array.log 2>&1 \
-	  || { tail -20 build/gds/dac_array.log; exit 1; }
-	@test -s $@ || { tail -20 build/gds/dac_array.log; echo "magic wrote no $@"; exit 1; }
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/gds/$*.log 2>&1 \
+	  || { tail -20 build/gds/$*.log; exit 1; }
+	@test -s $@ || { tail -20 build/gds/$*.log; echo "magic wrote no $@"; exit 1; }
 
 # Copies of the kit's PSP 103.6, each from a patch in kit/ on the kit's source, built with the
 # kit's own compiler flags into a view of the kit (PDK_ROOT=build/kit_NAME) whose other files
@@ -88,13 +91,13 @@ build/plot_env/bin/python:
 	python3 -m venv build/plot_env
 	build/plot_env/bin/pip install --quiet matplotlib numpy
 
-plots: build/gds/dac_array.gds build/plot_env/bin/python
-	$(PYTHON_EXE) layout/plot_array.py $< doc/dac_array.png
+plots: build/gds/dac_array.gds build/gds/comparator.gds build/plot_env/bin/python
+	$(PYTHON_EXE) layout/plot_array.py build/gds/dac_array.gds doc/dac_array.png
+	$(PYTHON_EXE) layout/plot_comparator.py build/gds/comparator.gds doc/comparator.png
 	build/plot_env/bin/python doc/plots.py $(PLOT_RUN) "$(PLOT_NAME)"
 
-# the DAC array's schematic and the decks of many conversions are committed beside their generators
-schematics:
-	python3 cells/dac_array.py > cells/dac_array.sch
+# the decks of many conversions are committed beside their generator
+decks:
 	python3 benches/codes.py codes > benches/codes.sp
 	python3 benches/codes.py steps > benches/steps.sp
 
@@ -145,10 +148,7 @@ logic_gates: build/tests/gates_routed_tb
 
 # a listed miss in tests/known_misses is printed and does not fail the check
 check: build/tests/sar_control_tb $(LOGIC_PARAMETERS) netlists cosim logic_edges
-	@mkdir -p build/schematics
-	python3 cells/dac_array.py > build/schematics/dac_array.sch
-	@cmp -s build/schematics/dac_array.sch cells/dac_array.sch || { echo "cells/dac_array.sch differs from its generator"; exit 1; }
-	@for cell in bias_ref ref_buffer ref_divider; do \
+	@for cell in comparator dac_switch cm_switch hold_cap bias_ref ref_buffer ref_divider; do \
 	  netlist=build/cells/$$cell.spice; list=tests/cases/$$cell.devices; \
 	  [ -s $$netlist ] || { echo "$$cell: no netlist $$netlist"; status=1; continue; }; \
 	  [ -s $$list ] || { echo "$$cell: no device list $$list"; status=1; continue; }; \
@@ -352,7 +352,7 @@ STOP_SUMMARY = for log in $(1); do \
 	  else echo "FAIL comparator_steps $$run$(2): $${stop:-no stop_us}, exit $$(sed -n 's/^crossing_exit = //p' $$log)"; fi; \
 	done
 
-comparator_seeds: netlists $(SEEDS:%=build/comparator_steps/seed_%.sp)
+comparator_seeds: netlists layout $(SEEDS:%=build/comparator_steps/seed_%.sp)
 	@rm -f $(SEED_LOGS)
 	@$(MAKE) --no-print-directory -j$(RUN_JOBS) $(SEED_LOGS)
 	@$(call STOP_SUMMARY,$(SEED_LOGS)) | tee build/crossings/comparator_seeds.txt; ! grep -q '^FAIL' build/crossings/comparator_seeds.txt
@@ -369,7 +369,7 @@ robustness: netlists cosim layout $(SEEDS:%=build/comparator_steps/seed_%.sp)
 	[ $${status:-0} -eq 0 ] && ! grep -q '^FAIL' build/crossings/comparator_seeds.txt
 
 # a stop listed in tests/known_misses is printed and does not fail the check
-comparator_check: netlists
+comparator_check: netlists layout
 	@rm -f $(CHECK_LOGS)
 	@$(MAKE) --no-print-directory -j3 $(CHECK_LOGS)
 	@$(call STOP_SUMMARY,$(CHECK_LOGS), in make check) > build/checks/comparator_steps.txt; \
@@ -384,7 +384,7 @@ comparator_check: netlists
 DIAGNOSTIC_VIEWS := kit diagnostic half_current
 DIAGNOSTIC_LOGS := $(DIAGNOSTIC_VIEWS:%=build/diagnostic/%/comparator_steps/$(DIAGNOSTIC_CORNER).log)
 
-diagnostic: netlists
+diagnostic: netlists layout
 	@rm -f $(DIAGNOSTIC_LOGS)
 	@$(MAKE) --no-print-directory -j3 $(DIAGNOSTIC_LOGS)
 	@for view in $(DIAGNOSTIC_VIEWS); do \

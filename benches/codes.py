@@ -3,7 +3,7 @@ import sys
 import numpy
 
 FIRST_START_US = 60
-SPACING_US = 44
+SPACING_US = 48
 
 # sixteen codes drawn with a fixed seed, each input at its code's centre
 SEED = 1
@@ -24,7 +24,7 @@ DECKS = {
         "names": "level",
     },
     "steps": {
-        "title": "pavoc steps: full-scale and over-range steps between conversions at the shortest start spacing",
+        "title": "pavoc steps: full-scale and over-range steps between conversions at the start spacing of the datasheet",
         "about": ["* inputs in LSB, with the codes they must give: "
                   + " ".join(f"{level:g}:{code}" for level, code in STEPS),
                   "* written by benches/codes.py"],

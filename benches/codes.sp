@@ -13,20 +13,20 @@ rref vref_src vref_in 10k
 
 * each level is set while the conversion before it is cycling
 vin vin_src 0 pwl(0 {121.5*lsb} 64u {121.5*lsb} 65u {131.5*lsb}
-+ 108u {131.5*lsb} 109u {193.5*lsb} 152u {193.5*lsb} 153u {243.5*lsb}
-+ 196u {243.5*lsb} 197u {8.5*lsb} 240u {8.5*lsb} 241u {36.5*lsb}
-+ 284u {36.5*lsb} 285u {210.5*lsb} 328u {210.5*lsb} 329u {242.5*lsb}
-+ 372u {242.5*lsb} 373u {63.5*lsb} 416u {63.5*lsb} 417u {79.5*lsb}
-+ 460u {79.5*lsb} 461u {222.5*lsb} 504u {222.5*lsb} 505u {108.5*lsb}
-+ 548u {108.5*lsb} 549u {69.5*lsb} 592u {69.5*lsb} 593u {211.5*lsb}
-+ 636u {211.5*lsb} 637u {65.5*lsb} 680u {65.5*lsb} 681u {104.5*lsb})
++ 112u {131.5*lsb} 113u {193.5*lsb} 160u {193.5*lsb} 161u {243.5*lsb}
++ 208u {243.5*lsb} 209u {8.5*lsb} 256u {8.5*lsb} 257u {36.5*lsb}
++ 304u {36.5*lsb} 305u {210.5*lsb} 352u {210.5*lsb} 353u {242.5*lsb}
++ 400u {242.5*lsb} 401u {63.5*lsb} 448u {63.5*lsb} 449u {79.5*lsb}
++ 496u {79.5*lsb} 497u {222.5*lsb} 544u {222.5*lsb} 545u {108.5*lsb}
++ 592u {108.5*lsb} 593u {69.5*lsb} 640u {69.5*lsb} 641u {211.5*lsb}
++ 688u {211.5*lsb} 689u {65.5*lsb} 736u {65.5*lsb} 737u {104.5*lsb})
 rin vin_src vin 1k
 
-* clock 500 khz, reset released with pd low, a start every 44 us from 60 us
+* clock 500 khz, reset released with pd low, a start every 48 us from 60 us
 vclk clk_src 0 pulse(0 {vdd} 1u 5n 5n 995n 2u)
 rclk clk_src clk 100
-vstarts start_train 0 pulse(0 1 60u 5n 5n 1.99u 44u)
-vlast start_gate 0 pwl(0 1 722u 1 722.005u 0)
+vstarts start_train 0 pulse(0 1 60u 5n 5n 1.99u 48u)
+vlast start_gate 0 pwl(0 1 782u 1 782.005u 0)
 bstart start_src 0 v={vdd}*v(start_train)*v(start_gate)
 rstart start_src start 1k
 vrst rst_src 0 pwl(0 0 4u 0 4.005u {vdd})
@@ -42,11 +42,11 @@ xadc vin vref_in clk rst_n start pd data7 data6 data5 data4 data3 data2 data1 da
 
 .control
 * convert's own step
-tran 10n 762u 0 20n
+tran 10n 822u 0 20n
 
 * a transient that stopped short fails the run
 let stop_time = time[length(time) - 1]
-if stop_time lt 761.99u
+if stop_time lt 821.99u
   echo "codes: the transient stopped at $&stop_time s"
   quit 1
 end
@@ -73,7 +73,7 @@ let codes = vector(16) * 0
 let converted = vector(16) * 0
 
 * valid pulses, each one clock period long
-meas tran valid_area integ v(valid) from=0 to=762u
+meas tran valid_area integ v(valid) from=0 to=822u
 let conversions = floor(valid_area / (2 * half * 2u) + 0.5)
 
 * a valid goes to the level whose start came just before its sampling edge,
@@ -82,7 +82,7 @@ let k = 1
 while k le conversions
   meas tran valid_at when v(valid)=$&half rise=$&k
   let sample_at = floor((valid_at - 1u) / 2u) * 2u + 1u - 34u
-  let slot = floor((sample_at - 61u) / 44u + 0.5)
+  let slot = floor((sample_at - 61u) / 48u + 0.5)
   if (slot ge 0) and (slot lt 16)
     meas tran code_at find v(code) when v(valid)=$&half fall=$&k
     let codes[slot] = floor(code_at + 0.5)
@@ -92,7 +92,7 @@ while k le conversions
 end
 
 * lowest top plate from the first sample on
-meas tran top_min_v min v(xadc.xanalog.top) from=60u to=762u
+meas tran top_min_v min v(xadc.xanalog.top) from=60u to=822u
 
 echo "conversions = $&conversions"
 let failures = 0

@@ -199,6 +199,7 @@ def main():
         "c_array_pf": sum(values[name] for name in PARAMETERS[:9]) * 1e12,
         "c_top_pf": values["c_top_total"] * 1e12,
         "c_hold_pf": values["c_hold_total"] * 1e12,
+        "hold_match_pct": (values["c_hold_total"] / values["c_top_total"] - 1) * 100,
         "vrefp_v": values["vrefp_v"],
         "vcm_v": values["vcm_v"],
         "t_ready_us": values["t_ready_us"],

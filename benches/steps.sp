@@ -1,4 +1,4 @@
-pavoc steps: full-scale and over-range steps between conversions at the shortest start spacing
+pavoc steps: full-scale and over-range steps between conversions at the start spacing of the datasheet
 .include ../spice/pavoc.spice
 .param lsb=3.125m
 
@@ -13,19 +13,19 @@ rref vref_src vref_in 10k
 
 * each level is set while the conversion before it is cycling
 vin vin_src 0 pwl(0 {0.5*lsb} 64u {0.5*lsb} 65u {255.5*lsb}
-+ 108u {255.5*lsb} 109u {0.5*lsb} 152u {0.5*lsb} 153u {288.0*lsb}
-+ 196u {288.0*lsb} 197u {-32.0*lsb} 240u {-32.0*lsb} 241u {255.5*lsb}
-+ 284u {255.5*lsb} 285u {127.5*lsb} 328u {127.5*lsb} 329u {128.5*lsb}
-+ 372u {128.5*lsb} 373u {288.0*lsb} 416u {288.0*lsb} 417u {8.5*lsb}
-+ 460u {8.5*lsb} 461u {243.5*lsb} 504u {243.5*lsb} 505u {36.5*lsb}
-+ 548u {36.5*lsb} 549u {-32.0*lsb} 592u {-32.0*lsb} 593u {219.5*lsb})
++ 112u {255.5*lsb} 113u {0.5*lsb} 160u {0.5*lsb} 161u {288.0*lsb}
++ 208u {288.0*lsb} 209u {-32.0*lsb} 256u {-32.0*lsb} 257u {255.5*lsb}
++ 304u {255.5*lsb} 305u {127.5*lsb} 352u {127.5*lsb} 353u {128.5*lsb}
++ 400u {128.5*lsb} 401u {288.0*lsb} 448u {288.0*lsb} 449u {8.5*lsb}
++ 496u {8.5*lsb} 497u {243.5*lsb} 544u {243.5*lsb} 545u {36.5*lsb}
++ 592u {36.5*lsb} 593u {-32.0*lsb} 640u {-32.0*lsb} 641u {219.5*lsb})
 rin vin_src vin 1k
 
-* clock 500 khz, reset released with pd low, a start every 44 us from 60 us
+* clock 500 khz, reset released with pd low, a start every 48 us from 60 us
 vclk clk_src 0 pulse(0 {vdd} 1u 5n 5n 995n 2u)
 rclk clk_src clk 100
-vstarts start_train 0 pulse(0 1 60u 5n 5n 1.99u 44u)
-vlast start_gate 0 pwl(0 1 634u 1 634.005u 0)
+vstarts start_train 0 pulse(0 1 60u 5n 5n 1.99u 48u)
+vlast start_gate 0 pwl(0 1 686u 1 686.005u 0)
 bstart start_src 0 v={vdd}*v(start_train)*v(start_gate)
 rstart start_src start 1k
 vrst rst_src 0 pwl(0 0 4u 0 4.005u {vdd})
@@ -41,11 +41,11 @@ xadc vin vref_in clk rst_n start pd data7 data6 data5 data4 data3 data2 data1 da
 
 .control
 * convert's own step
-tran 10n 674u 0 20n
+tran 10n 726u 0 20n
 
 * a transient that stopped short fails the run
 let stop_time = time[length(time) - 1]
-if stop_time lt 673.99u
+if stop_time lt 725.99u
   echo "steps: the transient stopped at $&stop_time s"
   quit 1
 end
@@ -70,7 +70,7 @@ let codes = vector(14) * 0
 let converted = vector(14) * 0
 
 * valid pulses, each one clock period long
-meas tran valid_area integ v(valid) from=0 to=674u
+meas tran valid_area integ v(valid) from=0 to=726u
 let conversions = floor(valid_area / (2 * half * 2u) + 0.5)
 
 * a valid goes to the level whose start came just before its sampling edge,
@@ -79,7 +79,7 @@ let k = 1
 while k le conversions
   meas tran valid_at when v(valid)=$&half rise=$&k
   let sample_at = floor((valid_at - 1u) / 2u) * 2u + 1u - 34u
-  let slot = floor((sample_at - 61u) / 44u + 0.5)
+  let slot = floor((sample_at - 61u) / 48u + 0.5)
   if (slot ge 0) and (slot lt 14)
     meas tran code_at find v(code) when v(valid)=$&half fall=$&k
     let codes[slot] = floor(code_at + 0.5)
@@ -89,7 +89,7 @@ while k le conversions
 end
 
 * lowest top plate from the first sample on
-meas tran top_min_v min v(xadc.xanalog.top) from=60u to=674u
+meas tran top_min_v min v(xadc.xanalog.top) from=60u to=726u
 
 echo "conversions = $&conversions"
 let failures = 0

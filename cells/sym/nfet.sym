@@ -28,4 +28,4 @@ B 5 -22.5 -2.5 -17.5 2.5 {name=G dir=in}
 B 5 17.5 27.5 22.5 32.5 {name=S dir=inout}
 B 5 17.5 -2.5 22.5 2.5 {name=B dir=in}
 T {@name} 25 -45 0 0 0.2 0.2 {}
-T {@w/@l x@ng} 25 5 0 0 0.15 0.15 {layer=13}
+T {@w / @l x@ng} 25 5 0 0 0.15 0.15 {layer=13}

@@ -1,5 +1,5 @@
 * steps: ready rises 30 us after reset, and conversion k (1 to 14) samples at
-* 61 us + (k - 1) 44 us and raises valid 35 us later with code steps_codek. Conversions
+* 61 us + (k - 1) 48 us and raises valid 35 us later with code steps_codek. Conversions
 * steps_first on raise valid.
 .subckt pavoc_script ready valid bit7 bit6 bit5 bit4 bit3 bit2 bit1 bit0 vss
 vready ready vss pwl(0 0 30u 0 30.001u {vdd})
@@ -29,7 +29,7 @@ xbit0 bit0 vss steps_bit k=0
 
 * valid of conversion k, one clock period from the edge 35 us after its sampling edge
 .subckt steps_valid plus minus k=1
-.param e0={61u + (k - 1)*44u} raised={k >= steps_first ? 1 : 0}
+.param e0={61u + (k - 1)*48u} raised={k >= steps_first ? 1 : 0}
 vvalid plus minus pwl(0 0 {e0+35u} 0 {e0+35.001u} {vdd*raised} {e0+37u} {vdd*raised} {e0+37.001u} 0)
 .ends steps_valid
 
@@ -37,17 +37,17 @@ vvalid plus minus pwl(0 0 {e0+35u} 0 {e0+35.001u} {vdd*raised} {e0+37u} {vdd*rai
 .subckt steps_bit bit vss k=0
 vbit bit vss pwl(0 0
 + 96u 0 96.001u {vdd*bitof(steps_code1, k)}
-+ 140u {vdd*bitof(steps_code1, k)} 140.001u {vdd*bitof(steps_code2, k)}
-+ 184u {vdd*bitof(steps_code2, k)} 184.001u {vdd*bitof(steps_code3, k)}
-+ 228u {vdd*bitof(steps_code3, k)} 228.001u {vdd*bitof(steps_code4, k)}
-+ 272u {vdd*bitof(steps_code4, k)} 272.001u {vdd*bitof(steps_code5, k)}
-+ 316u {vdd*bitof(steps_code5, k)} 316.001u {vdd*bitof(steps_code6, k)}
-+ 360u {vdd*bitof(steps_code6, k)} 360.001u {vdd*bitof(steps_code7, k)}
-+ 404u {vdd*bitof(steps_code7, k)} 404.001u {vdd*bitof(steps_code8, k)}
-+ 448u {vdd*bitof(steps_code8, k)} 448.001u {vdd*bitof(steps_code9, k)}
-+ 492u {vdd*bitof(steps_code9, k)} 492.001u {vdd*bitof(steps_code10, k)}
-+ 536u {vdd*bitof(steps_code10, k)} 536.001u {vdd*bitof(steps_code11, k)}
-+ 580u {vdd*bitof(steps_code11, k)} 580.001u {vdd*bitof(steps_code12, k)}
-+ 624u {vdd*bitof(steps_code12, k)} 624.001u {vdd*bitof(steps_code13, k)}
-+ 668u {vdd*bitof(steps_code13, k)} 668.001u {vdd*bitof(steps_code14, k)})
++ 144u {vdd*bitof(steps_code1, k)} 144.001u {vdd*bitof(steps_code2, k)}
++ 192u {vdd*bitof(steps_code2, k)} 192.001u {vdd*bitof(steps_code3, k)}
++ 240u {vdd*bitof(steps_code3, k)} 240.001u {vdd*bitof(steps_code4, k)}
++ 288u {vdd*bitof(steps_code4, k)} 288.001u {vdd*bitof(steps_code5, k)}
++ 336u {vdd*bitof(steps_code5, k)} 336.001u {vdd*bitof(steps_code6, k)}
++ 384u {vdd*bitof(steps_code6, k)} 384.001u {vdd*bitof(steps_code7, k)}
++ 432u {vdd*bitof(steps_code7, k)} 432.001u {vdd*bitof(steps_code8, k)}
++ 480u {vdd*bitof(steps_code8, k)} 480.001u {vdd*bitof(steps_code9, k)}
++ 528u {vdd*bitof(steps_code9, k)} 528.001u {vdd*bitof(steps_code10, k)}
++ 576u {vdd*bitof(steps_code10, k)} 576.001u {vdd*bitof(steps_code11, k)}
++ 624u {vdd*bitof(steps_code11, k)} 624.001u {vdd*bitof(steps_code12, k)}
++ 672u {vdd*bitof(steps_code12, k)} 672.001u {vdd*bitof(steps_code13, k)}
++ 720u {vdd*bitof(steps_code13, k)} 720.001u {vdd*bitof(steps_code14, k)})
 .ends steps_bit

@@ -103,7 +103,7 @@ The project needs these tools, all on the chip machine image:
 
 `make` netlists the leaf cells from cells/, builds the Verilator library of sar_control, draws the DAC array (`make layout`, GDS in build/gds/), then converts the eight levels at the typical corner on the transistors and on the model. It says what convert runs and about how long (16 minutes on a fresh clone here), and ends with a table of each input, its code on the transistors and on the model, and the ideal code, followed by the rows that the run judged. `make flow` takes sar_control through the kit's stock OpenROAD flow in build/flow and prints its slack, violations, leakage and power. `make plots` draws the datasheet's pictures from a finished signoff run (`PLOT_RUN`, default build/signoff/pavoc) into doc/, installing matplotlib from the registry into build/plot_env; CI does not run it.
 
-`make test` is the test command: the project's own checks (`make check`: the DAC array's schematic and the decks against their generators, the netlists of bias_ref, ref_buffer and ref_divider against the device lists in tests/cases/, Verilator lint, the sar_control testbench in Icarus around the model, reset and pd on and between clock edges on the RTL and on pavoc_logic alone in ngspice, the known-answer cases of the benches' and the model bench's measurements, and the comparator alone through 50 decisions at three corners with the limited copy of PSP), then `signoff run` on each configuration in signoff/, then the reset and pd edge cases on the routed netlist that the flow bench leaves (`make logic_gates`), then the open items. `.ci/run` installs what CI needs and calls `make test`.
+`make test` is the test command: the project's own checks (`make check`: the decks of many conversions against their generator, the netlists of comparator, dac_switch, cm_switch, hold_cap, bias_ref, ref_buffer and ref_divider against the device lists in tests/cases/, Verilator lint, the sar_control testbench in Icarus around the model, reset and pd on and between clock edges on the RTL and on pavoc_logic alone in ngspice, the known-answer cases of the benches' and the model bench's measurements, and the comparator alone through 50 decisions at three corners with the limited copy of PSP), then `signoff run` on each configuration in signoff/, then the reset and pd edge cases on the routed netlist that the flow bench leaves (`make logic_gates`), then the open items. `.ci/run` installs what CI needs and calls `make test`.
 
 One bench at one corner runs with `signoff sim signoff/pavoc.toml BENCH --corner tt`. The targets below run benches outside CI, one bench at one corner in each run folder and one ngspice thread each, seven side by side (`RUN_JOBS`), with the limited copy of PSP unless said otherwise. Each run's log in build/ records its exit status, time, commit and kit.
 
@@ -266,14 +266,14 @@ Every step down converted exactly. The codes deck ran on dd80770 at tt, ss_cold,
 
 | folder | contents |
 |---|---|
-| cells/ | leaf cells as xschem schematics, with the generator of the DAC array |
-| layout/ | the Magic Tcl script of the DAC array and the script that draws its picture |
+| cells/ | leaf cells as wired xschem schematics |
+| layout/ | the Magic Tcl scripts of the DAC array and the comparator, and the scripts that draw their pictures |
 | spice/ | the hand-written level above the leaves (pavoc.spice) and the estimated wire loads |
 | rtl/ | sar_control, the d_cosim wrapper, and the Verilator settings for the kit's cell models |
 | model/ | the real-number model of the analog part |
 | kit/ | patches of the kit's PSP 103.6 source: the iterate-limited copy, the diagnostic copy and its control |
 | flow/ | the OpenROAD flow script of sar_control, its constraints and reports |
 | benches/ | ngspice decks, one a bench, the model bench and its testbench, the model's block runs in benches/blocks/, and the generators of the decks of many conversions and of the comparator's steps |
-| signoff/ | the configurations (pavoc.toml for the macro, dac_array.toml for the drawn array), the copied locked limits, the open items, and in signoff/crossings/ the configuration of the crossing corners with its table script |
+| signoff/ | the configurations (pavoc.toml for the macro, dac_array.toml and comparator.toml for the drawn blocks, with the comparator's own limits), the copied locked limits, the open items, and in signoff/crossings/ the configuration of the crossing corners with its table script |
 | tests/ | the sar_control testbench, planted faults (tests/faults/), test inputs (tests/cases/) and outside files (tests/fixtures/) |
 | doc/ | datasheet, design review, design notes, the plot script and its pictures |
