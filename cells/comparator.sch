@@ -22,7 +22,7 @@ T {resets hold dm and dp at vss while clk is low} 420 -295 0 0 0.3 0.3 {}
 T {second stage} 440 -60 0 0 0.4 0.4 {}
 T {precharge of x and y while clk is low} 440 65 0 0 0.3 0.3 {}
 T {latch} 440 175 0 0 0.3 0.3 {}
-T {stage pair 4u/2u: its offset and the kick both fell with width} 440 305 0 0 0.3 0.3 {}
+T {stage pair 3u/2u: the kick fell with its width, the decision time rose} 440 305 0 0 0.3 0.3 {}
 T {the foot sits one vgs up until a decision,} 440 415 0 0 0.3 0.3 {}
 T {so the latch trips later and its own} 440 445 0 0 0.3 0.3 {}
 T {mismatch counts less} 440 475 0 0 0.3 0.3 {}
@@ -336,12 +336,12 @@ C {sym/nfet.sym} 120 -280 0 1 {name=Mreset_p w=0.3u l=0.13u ng=1 as=0.102p ad=0.
 C {sym/pfet.sym} -260 80 2 1 {name=Mpre_x w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {sym/pfet.sym} -80 80 2 0 {name=Mlatch_px w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u}
 C {sym/nfet.sym} -80 220 0 1 {name=Mlatch_nx w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {sym/nfet.sym} -120 320 0 0 {name=Mstage_x w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {sym/nfet.sym} -120 320 0 0 {name=Mstage_x w=3u l=2u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u}
 C {sym/nfet.sym} -260 460 0 0 {name=Mdrop_x w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {sym/pfet.sym} 260 80 2 0 {name=Mpre_y w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {sym/pfet.sym} 80 80 2 1 {name=Mlatch_py w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u}
 C {sym/nfet.sym} 80 220 0 0 {name=Mlatch_ny w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {sym/nfet.sym} 120 320 0 1 {name=Mstage_y w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {sym/nfet.sym} 120 320 0 1 {name=Mstage_y w=3u l=2u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u}
 C {sym/nfet.sym} 260 460 0 1 {name=Mdrop_y w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {sym/nfet.sym} -20 460 0 0 {name=Mfoot w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {sym/nfet.sym} -20 560 0 0 {name=Msink w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u}

@@ -4,7 +4,7 @@ set pair_fingers 4
 set pair_length 2.0
 
 # second-stage pair, finger width in um, two fingers a side
-set stage_width 2.0
+set stage_width 1.5
 
 # routing in um
 set track_pitch 0.41
@@ -12,44 +12,46 @@ set track_margin 0.5
 set drain_x 6.955
 set edge_x 10.8
 
-# risers on metal3: net, x and the channels joined
-# Nets without a twin rise on both sides of the axis, so that each twin sees the same neighbours.
+# risers on metal3: net, x and the channels joined, or single tracks as channel:track
+# Nets without a twin rise on the axis or on both sides of it, so that each twin sees the same
+# neighbours.
 set risers {
     vss     -10.7 {ch0 ch1 ch2 ch4}
     vss      10.7 {ch0 ch1 ch2 ch4}
     vdd     -10.1 {ch0 ch3}
     vdd      10.1 {ch0 ch3}
-    xb       -9.6 {ch0 ch1 ch2 ch3 ch4}
-    yb        9.6 {ch0 ch1 ch2 ch3 ch4}
+    xb       -9.3 {ch0 ch1 ch2 ch3 ch4}
+    yb        9.3 {ch0 ch1 ch2 ch3 ch4}
     qb       -6.5 {ch2 ch3 ch4}
     q         6.5 {ch2 ch3 ch4}
-    dm       -4.4 {ch1 ch2}
-    dp        4.4 {ch1 ch2}
     clk      -3.6 {ch2 ch3}
     clk       3.6 {ch2 ch3}
-    clkb     -2.8 {ch1 ch2 ch3 ch4}
-    clkb      2.8 {ch1 ch2 ch3 ch4}
-    x        -2.0 {ch1 ch2 ch3}
-    y         2.0 {ch1 ch2 ch3}
+    clkb     -2.8 {ch2 ch3 ch4}
+    clkb      2.8 {ch2 ch3 ch4}
+    x      -4.475 {ch2:x ch3}
+    y       4.475 {ch2:y ch3}
     foot     -1.2 {ch2 ch3 ch4}
     foot      1.2 {ch2 ch3 ch4}
-    switched -0.6 {ch1 ch3}
-    switched  0.6 {ch1 ch3}
+    switched  0.0 {ch1 ch3}
     out       0.0 {ch3 ch4}
 }
 
-# tracks of each channel, top first
+# tracks of each channel, top first, with - for an empty track
 # Contacts of the row above reach the upper tracks and gates of the row below the lower ones,
-# with a shield between, so that their stubs never meet. Twins such as dm/dp share a track, each
-# half on its own side, and twins that cross the axis lie between the same neighbours. Supply
-# tracks named vss.2 and so on are shields.
+# so that their stubs never meet. Twins such as dm/dp share a track, each half on its own side.
+# x and y change tracks at the axis in channel 2, so that each of the two lines there carries
+# one half of each and both see the same neighbours. tail rises from channel 1 and switched
+# falls from it, both on the axis, so an empty track keeps the two risers apart.
 set channels {
     ch0 {vdd vss xb/yb}
-    ch1 {stop tail switched vss dm/dp dm.2/dp.2 xb/yb vss.2 x y vss.3 clkb}
-    ch2 {dm/dp sx/sy foot x/y vss x.2 y.2 vss.2 xb/yb clkb clk q qb}
-    ch3 {out clkb switched vdd x/y xb/yb qb/q vdd.2 x.2/y.2 xb.2/yb.2 vdd.3 q.2 qb.2 foot clk}
-    ch4 {vss xb/yb qb/q foot sink out clkb}
+    ch1 {tail - switched stop - dm/dp - xb/yb}
+    ch2 {sx/sy vss foot - x/y - - y.2/x.2 xb/yb - clkb clk q qb}
+    ch3 {vdd switched clkb out qb/q xb/yb x/y xb.2/yb.2 q.2 qb.2 foot clk}
+    ch4 {qb/q xb/yb foot sink vss out clkb}
 }
+
+# tracks drawn as two halves, each ending on its own riser, to keep them clear of the middle
+set split_tracks {{ch2 vss}}
 
 proc um {value} { return "[format %.3f $value]um" }
 
@@ -185,8 +187,9 @@ proc channel {name top} {
 }
 
 proc touch {channel net x} {
-    global reach
+    global reach split_tracks
     set key "$channel $net"
+    if {$key in $split_tracks} { lappend key [expr {$x < 0 ? "left" : "right"}] }
     if {[dict exists $reach $key]} {
         lassign [dict get $reach $key] low high
         dict set reach $key [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
@@ -256,7 +259,7 @@ proc riser {net x channels {low ""}} {
     set ys {}
     dict for {key y} $track_y {
         lassign $key channel name
-        if {$channel in $channels && [regsub {\.[0-9]+$} $name ""] eq $net} {
+        if {($channel in $channels && [regsub {\.[0-9]+$} $name ""] eq $net) || "$channel:$name" in $channels} {
             via2 $x $y
             touch $channel $name $x
             lappend ys $y
@@ -450,13 +453,18 @@ tap tap_cl psd -9.2 $y_c
 tap tap_cr psd 9.2 $y_c
 wire tap_cl ch2 {vss} - {}
 wire tap_cr ch2 {vss} - {}
-wire reset_m ch2 {dm vss} ch1 {clkb}
+wire reset_m ch2 {vss -} ch1 {-}
 wire drop_x ch2 {vss foot} ch1 {xb}
-wire latch_nx ch2 {x sx} ch1 {y}
-wire stage ch2 {foot sx foot sy foot} ch1 {dm.2 dm.2 dp.2 dp.2}
-wire latch_ny ch2 {sy y} ch1 {x}
+wire latch_nx ch2 {x sx} ch1 {-}
+# the stage gates of each side joined over their pads, one stub a side
+wire stage ch2 {foot sx foot sy foot} ch1 {dm - - dp}
+set pad [dict get $devices stage pad]
+foreach {first second} {0 1 3 2} {
+    rect m1 [gate_x stage $first] [expr {$pad - 0.08}] [gate_x stage $second] [expr {$pad + 0.08}]
+}
+wire latch_ny ch2 {sy y} ch1 {-}
 wire drop_y ch2 {foot vss} ch1 {yb}
-wire reset_p ch2 {vss dp} ch1 {clkb}
+wire reset_p ch2 {- vss} ch1 {-}
 
 # row D, pmos: precharge, latch, buffers, nor gates, tail switch and inverters
 set row_d {
@@ -481,13 +489,13 @@ wire tap_dl ch3 {vdd} - {}
 wire tap_dr ch3 {vdd} - {}
 wire out_p ch3 {out vdd} ch2 {qb}
 wire norqb_p ch3 {qb - vdd} ch2 {q xb}
-wire buf_px ch3 {vdd xb} ch2 {x.2}
+wire buf_px ch3 {vdd xb} ch2 {-}
 wire latch_px ch3 {vdd x} ch2 {y.2}
 wire pre_x ch3 {x vdd} ch2 {clk}
 wire tail ch3 {switched vdd} ch2 {clkb}
 wire pre_y ch3 {vdd y} ch2 {clk}
 wire latch_py ch3 {y vdd} ch2 {x.2}
-wire buf_py ch3 {yb vdd} ch2 {y.2}
+wire buf_py ch3 {yb vdd} ch2 {-}
 wire norq_p ch3 {vdd - q} ch2 {yb qb}
 wire ck_p ch3 {vdd clkb} ch2 {clk}
 
@@ -517,12 +525,71 @@ wire tap_el ch4 {vss} - {}
 wire tap_er ch4 {vss} - {}
 wire out_n ch4 {out vss} ch3 {qb.2}
 wire norqb_n ch4 {vss qb vss} ch3 {xb.2 q.2}
-wire buf_nx ch4 {xb vss} ch3 {x.2}
+wire buf_nx ch4 {xb vss} ch3 {x}
 wire foot ch4 {foot sink} ch3 {foot}
 wire sink ch4 {sink vss} ch3 {clk}
-wire buf_ny ch4 {vss yb} ch3 {y.2}
+wire buf_ny ch4 {vss yb} ch3 {y}
 wire norq_n ch4 {vss q vss} ch3 {qb.2 yb.2}
 wire ck_n ch4 {vss clkb} ch3 {clk}
+
+# the reset drains take dm and dp straight from the channel 1 track
+# The vias sit a little below the contact, clear of the gate pad just above it, and the riser
+# steps inwards to keep off the reset gate's own riser.
+foreach {net name side} {dm reset_m -1 dp reset_p 1} {
+    set contact [contact_x $name [expr {$side < 0 ? 1 : 0}]]
+    set x [expr {$contact - $side * 0.345}]
+    set y [expr {$y_c - 0.1}]
+    rect m2 [expr {min($x, $contact) - 0.15}] [expr {$y - 0.15}] [expr {max($x, $contact) + 0.15}] [expr {$y + 0.15}]
+    via1 $contact $y
+    via2 $x $y
+    riser $net $x {ch1} [expr {$y - 0.15}]
+}
+
+# latch and reset gates on risers from channel 2
+# The reset gates step outwards on metal2 to keep their clkb risers away from dm and dp.
+foreach {name track shift} {latch_ny x.2 0 latch_nx y.2 0 reset_m clkb -0.5 reset_p clkb 0.5} {
+    set gate [gate_x $name 0]
+    set x [expr {$gate + $shift}]
+    set pad [dict get $devices $name pad]
+    set y [expr {$pad + 0.35}]
+    rect m1 [expr {$gate - 0.13}] [expr {$pad - 0.08}] [expr {$gate + 0.13}] $y
+    if {$shift == 0} {
+        rect m2 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
+    } else {
+        rect m2 [expr {min($x, $gate) - 0.15}] [expr {$y - 0.15}] [expr {max($x, $gate) + 0.15}] [expr {$y + 0.15}]
+    }
+    via1 $gate $y
+    via2 $x $y
+    via2 $x [track ch2 $track]
+    touch ch2 $track $x
+    rect m3 [expr {$x - 0.1}] [expr {[track ch2 $track] - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}]
+}
+
+# x and y change lines at the axis, each over a metal4 bridge on the line it leaves
+foreach {from to start end} {x x.2 -1.8 0.6 y.2 y -0.6 1.8} {
+    set y1 [track ch2 $from]
+    set y2 [track ch2 $to]
+    rect m3 [expr {$start - 0.2}] [expr {$y1 - 0.2}] [expr {$start + 0.2}] [expr {$y1 + 0.2}]
+    via2 $start $y1
+    via3 $start $y1
+    touch ch2 $from $start
+    rect m4 [expr {$start - 0.15}] [expr {$y1 - 0.1}] [expr {$end + 0.15}] [expr {$y1 + 0.1}]
+    via3 $end $y1
+    via2 $end $y2
+    rect m3 [expr {$end - 0.1}] [expr {min($y1, $y2) - 0.15}] [expr {$end + 0.1}] [expr {max($y1, $y2) + 0.15}]
+    touch ch2 $to $end
+}
+
+# the buffer gates sit right under the x and y risers
+foreach name {buf_px buf_py} {
+    set x [gate_x $name 0]
+    set pad [dict get $devices $name pad]
+    set y [expr {$pad + 0.25}]
+    rect m1 [expr {$x - 0.13}] [expr {$pad - 0.08}] [expr {$x + 0.13}] $y
+    rect m2 [expr {$x - 0.25}] [expr {$y - 0.15}] [expr {$x + 0.25}] [expr {$y + 0.15}]
+    via1 $x $y
+    via2 $x $y
+}
 
 # risers and tracks
 foreach {net x joined} $risers {

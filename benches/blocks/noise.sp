@@ -9,10 +9,12 @@ model blocks: comparator input-referred noise from its first stage
 
 vdd vdd 0 {vdd}
 
-* integration time: clock edge to the first latch node below vdd/2, at zero input
+* integration time: clock edge to the first latch node below vdd/2, at half an LSB
+* At zero input the latch can hang at its metastable point for the whole pulse.
 vclk clk 0 pulse(0 {vdd} 100n 5n 5n 595n 1.2u)
 vinput input 0 {vcm}
-xfree clk input input out_free vdd 0 comparator
+vinput_p input_p 0 {vcm+1.5625m}
+xfree clk input_p input out_free vdd 0 comparator
 xout out_free 0 cparasitic c=5f
 
 * The forced copy has its clock high and its latch held in precharge, so the tail stays on.
