@@ -92,8 +92,8 @@ build/plot_env/bin/python:
 	build/plot_env/bin/pip install --quiet matplotlib numpy
 
 plots: build/gds/dac_array.gds build/gds/comparator.gds build/plot_env/bin/python
-	$(PYTHON_EXE) layout/plot_array.py build/gds/dac_array.gds doc/dac_array.png
-	$(PYTHON_EXE) layout/plot_comparator.py build/gds/comparator.gds doc/comparator.png
+	$(PYTHON_EXE) layout/plot_layout.py dac_array build/gds/dac_array.gds doc/dac_array.png
+	$(PYTHON_EXE) layout/plot_layout.py comparator build/gds/comparator.gds doc/comparator.png
 	build/plot_env/bin/python doc/plots.py $(PLOT_RUN) "$(PLOT_NAME)"
 
 # the decks of many conversions are committed beside their generator

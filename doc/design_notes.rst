@@ -1057,6 +1057,87 @@ Offset sigma after the array's ring was added
    holds, and the stretch row is listed as missed with its figure. Sample 22's
    time step was met only on the schematic array, which CI does not run.
 
+Input pair for the stretch row
+   The pair was widened at its 2 um length, as a longer pair kicks harder for
+   the same area. Each candidate ran the offset bench over 40 samples at tt and
+   convert at tt, ss_cold and ff_hot, with the schematic comparator on the
+   extracted array (signoff sim on fd85e86 with the sizes changed, kit build of
+   PSP). The bound was convert's kicks on the same view before the resizing,
+   kick_255_mv 1.31, 0.97 and 1.49 mV and kick_128_mv 0.34, 0.25 and 0.37 mV at
+   tt, ss_cold and ff_hot (CI run of e6db95e).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Input pair, second-stage pair
+        - Offset sigma
+        - kick_255_mv, tt, ss_cold, ff_hot
+        - kick_128_mv, tt, ss_cold, ff_hot
+      * - 4u/2u, 1u/2u (before)
+        - 1.334 mV
+        - 1.31, 0.97, 1.49
+        - 0.34, 0.25, 0.37
+      * - 6u/2u, 1u/2u
+        - 1.126 mV (39 samples)
+        - not run
+        - not run
+      * - 6u/2u, 2u/2u
+        - 1.064 mV
+        - 1.49, 1.07, 1.60
+        - 0.41, 0.29, 0.43
+      * - 5u/2u, 2u/2u
+        - 1.161 mV
+        - 1.35, stopped, 1.47
+        - 0.36, stopped, 0.39
+      * - 8u/2u, 2u/2u
+        - 0.930 mV
+        - not run
+        - not run
+      * - 4u/2u, 2u/2u
+        - 1.295 mV
+        - 1.19, 0.82, 1.37
+        - 0.32, 0.21, 0.34
+      * - 5u/2u, 4u/2u
+        - 1.145 mV
+        - 1.14, 0.73 (limited copy), 1.41
+        - 0.31, 0.19 (limited copy), 0.34
+      * - 6u/2u, 4u/2u
+        - 1.046 mV
+        - 1.25, stopped, 1.54
+        - 0.35, stopped, 0.38
+
+   A wider input pair kicked harder at every corner, by about 0.15 mV at tt
+   for each um of width. A wider second-stage pair lowered the kick instead,
+   by 0.12 to 0.15 mV from 1u to 2u with the 4u pair and by 0.06 to 0.21 mV
+   from 2u to 4u with the 5u pair, and it lowered the offset a little, since
+   its own offset is divided by the first stage's gain. Why the second stage
+   lowers the kick was not probed. 5u/2u with the 4u/2u second stage was the
+   widest pair whose kicks stayed under the bound at tt and ff_hot, and at
+   ss_cold, where its convert stopped with the kit's build (below), the
+   limited copy of PSP gave 0.73 and 0.19 mV. Drawn, it decided too slowly
+   (Comparator layout), and the second stage became 3u/2u.
+
+   Failures on the way:
+
+   - 6u/2u with the 1u/2u second stage: sample 31 of the offset bench stopped
+     with a time step too small on the kit clock buffer's inner node at
+     11.6 us, with the kit's build of PSP. The same seed ran through with
+     every other sizing.
+   - 6u/2u with the 2u/2u second stage: at ss_cold the model's leakage block
+     run found its operating point only through ngspice's transient fallback,
+     and convert's command refused it. Code 255 read 254 at ff_hot.
+   - 5u/2u with the 2u/2u second stage: convert at ss_cold stopped with a time
+     step too small at 368.2 us on a node of the logic's comparator input
+     buffer, with the kit's build.
+   - 5u/2u and 6u/2u with the 4u/2u second stage: convert at ss_cold stopped
+     at 462.2 us with the kit's build, with no node named.
+   - Half of the kick at trial 255 is the top plate's rise through vrefp, not
+     the mismatch of hold_cap, which is already matched within 0.1 % without
+     the shared loads (dac_dnl). hold_cap 1.5 % smaller (units of 9.2 um in
+     place of 9.27 um) with the 6u/2u pair lowered kick_255_mv by only 0.02 mV
+     at tt and ff_hot and kick_128_mv by 0.02 mV, so the match is no lever
+     for this kick, and hold_cap stays as it was.
+
 DAC and switches
 ----------------
 
@@ -1120,3 +1201,57 @@ hold_cap in the array's own configuration
    of its bench on the schematic, so dac_major_carry failed in dac_array.toml
    once dac_dnl loaded the hold node. That configuration includes hold_cap as a
    plain subcircuit instead, while pavoc.toml keeps it in its library.
+
+Comparator layout
+-----------------
+
+Decision time of the first drawing
+   layout/comparator.tcl first drew every routing channel with vss and vdd
+   shield tracks between neighbours, and x, y and the first-stage outputs dm
+   and dp on several tracks each. With the 5u/2u pair and the 4u/2u second
+   stage the extracted comparator decided at half an LSB in 240.8 ns at
+   ss_cold and 233.9 ns at ss_cold_bcs (comparator.toml), against 200 ns, and
+   141.7 ns at tt, where the schematic took 104 to 111 ns. x and y carried
+   16.7 fF of wiring each, 6.7 fF of it to vss, and dm and dp 6.9 fF.
+   Deleting one net's extracted capacitors from the netlist and running the
+   deck again at ss_cold gave 204 ns without those of x and y and 207 ns
+   without those of dm and dp, and 230 to 248 ns for each of the others
+   (drain_m and drain_p, xb and yb, clkb, foot, q and qb, the tail stack).
+   Three attempts:
+
+   1. The latch, its buffers and the NOR latch at twice the width: 236.7 ns.
+      The time is spent discharging x and y through the second stage, which
+      a stronger latch does not shorten.
+   2. The first stage's current limiter at 7 um in place of 10 um: 195.1 ns,
+      but the offset deck's common-mode kick at ss_cold doubled (1.46 to
+      2.94 mV), which the limiter is there to prevent.
+   3. The shield tracks removed, x and y crossing once on the axis with a
+      Metal4 bridge each, and dm and dp on one track each: x and y 7.9 fF,
+      dm and dp 4.0 fF, and 205.2 ns at ss_cold, 198.0 ns at ss_cold_bcs.
+
+   The routing of the third attempt is kept, with the second-stage pair at
+   3u/2u in place of 4u/2u, which lowers the load on dm and dp: 188.7 ns at
+   ss_cold, 181.5 ns at ss_cold_bcs and 115.6 ns at tt. With the first drawing
+   the 2u/2u second stage had given 207.9 ns. The twins stay within 1 % of
+   each other (x and y 7.88 and 7.80 fF), and inp and inm within 0.7 %.
+
+Block runs of the model with the larger comparator
+   With the 5u/2u pair and the 4u/2u second stage at ss_cold (schematic,
+   limited copy of PSP), the noise block run found no decision of its free
+   comparator within the 595 ns of its clock pulse, because both inputs sat
+   on one node and the latch could hang at its metastable point. The free
+   comparator now sees half an LSB, the decision row's overdrive, and its
+   integration time is taken there.
+
+   At ss_cold and 1.32 V (and with the 6u/2u pair at 1.08 V) the leakage
+   block run found its operating point only through ngspice's transient
+   fallback, which the model bench refuses: the tail stack floats between off
+   devices in reset. A nodeset of the four tail nodes at the common mode lets
+   the DC solver converge. Run by hand on the same schematic netlist with the
+   limited copy, it moved none of the 18 leakage figures at ff_hot by more
+   than 1 %, and at tt two of them by 5 % and 13 % (-23.9 against -25.0 pA
+   and -9.5 against -10.8 pA) and the others by under 2 %. At ss_cold and
+   1.32 V the figures from the fallback's point and from the nodeset's
+   differed by up to a factor of two at some points of the sweep (up to
+   68 pA apart), because the floating tail keeps some of its history through
+   the first period.

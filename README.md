@@ -142,7 +142,7 @@ The benches' own measurements (the offset search and its decision time, the DNL 
 
 The convert bench takes about 16 minutes a corner against the plan's 6-minute budget, since every transistor of the nine dac_switch cells and the kit buffers is simulated with PSP models. The faults check reruns the row of each planted fault at every corner and took 152 s: tests/faults/startup_open.patch disconnects the start-up device of bias_ref and fails bias_startup, tests/faults/groups_swapped.patch draws the array with the b6 and b5 groups exchanged and fails model_sndr, and tests/faults/ready_one_cycle_late.patch raises the wake count by one cycle and fails logic_bench. signoff/dac_array.toml checks the drawn array in the same CI run: the kit's KLayout DRC deck (0 errors, 6 s), LVS against the schematic with its ring of dummies (match), Magic's capacitance extraction, and dac_major_carry over 30 samples on the extracted array (worst 0.149 LSB). Its planted fault tests/faults/unit_on_wrong_bus.patch joins one unit of the drawn array to the wrong group's bus, and LVS catches it.
 
-Noise is simulated nowhere in a transient: the comparator's noise in the model is an estimate from .noise. Every cell but the DAC array is simulated from its schematic with estimated wire loads; the array is extracted from its drawn layout.
+Noise is simulated nowhere in a transient: the comparator's noise in the model is an estimate from .noise. Every cell but the DAC array and the comparator is simulated from its schematic with estimated wire loads; those two are extracted from their drawn layouts.
 
 ### Real-number model
 
@@ -260,7 +260,7 @@ Every step down converted exactly. The codes deck ran on dd80770 at tt, ss_cold,
 
 ### The comparator alone
 
-`make comparator_seeds` drives the comparator alone, from its schematic, with its inputs through 2 kOhm onto 3 pF and its clock through a kit buffer as in the macro, through 200 decisions at overdrives drawn from 0.2 to 60 mV, log-uniform with a random sign, by benches/comparator_steps.py for each of the seeds 1 to 10. With the limited copy all 70 runs, ten seeds at seven corners and crossings, ran their 402 us through, in 45 to 85 s each and 72 CPU minutes in all (on 7bddc1d and e6db95e with uncommitted documents; the comparator has not changed since 1f0221d). With the kit's build seed 1 stops at tt at 26.08 us and at ff_hot on its first clock edge (2.0015 us). make check runs a deck of 50 decisions drawn with seed 1 at tt, ss_cold and ff_hot side by side with the limited copy; with the kit's build the same check stops at ff_hot.
+`make comparator_seeds` drives the comparator alone, extracted from its layout, with its inputs through 2 kOhm onto 3 pF and its clock through a kit buffer as in the macro, through 200 decisions at overdrives drawn from 0.2 to 60 mV, log-uniform with a random sign, by benches/comparator_steps.py for each of the seeds 1 to 10. With the limited copy all 70 runs, ten seeds at seven corners and crossings, ran their 402 us through, in 45 to 85 s each and 72 CPU minutes in all (on 7bddc1d and e6db95e with uncommitted documents; the comparator has not changed since 1f0221d). With the kit's build seed 1 stops at tt at 26.08 us and at ff_hot on its first clock edge (2.0015 us). make check runs a deck of 50 decisions drawn with seed 1 at tt, ss_cold and ff_hot side by side with the limited copy; with the kit's build the same check stops at ff_hot.
 
 ## Tree
 
