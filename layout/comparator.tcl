@@ -280,7 +280,7 @@ tech unlock *
 # bottom ones, which keeps the two inputs' wiring equal.
 set finger_pitch [expr {$pair_length + 0.38}]
 set outer [expr {$pair_fingers / 2.0 * $finger_pitch}]
-set row_offset [expr {($pair_width + 1.4) / 2.0}]
+set row_offset [expr {($pair_width + 1.7) / 2.0}]
 set pad_offset [expr {$pair_width / 2.0 + 0.22}]
 set dummy_x [expr {$outer + 0.64 + $pair_length / 2.0 + 0.19}]
 set dummy_contact [expr {$dummy_x + $pair_length / 2.0 + 0.19}]
@@ -319,8 +319,6 @@ foreach row {0 1} {
     }
 
     # sources on the middle track, drains of inp above and of inm below
-    # Each input bus then runs beside the other side's drain, which offsets the pair's own
-    # gate-drain capacitance in the differential kick.
     for {set index 0} {$index <= $pair_fingers} {incr index} {
         set x [contact_x $name $index]
         if {$index % 2} {
@@ -341,13 +339,29 @@ foreach row {0 1} {
     via2 [expr {-$drain_x}] [expr {$y - $drain_offset}]
     via2 0 $y
 
-    # input buses, each ending on its own strap
-    rect m2 [expr {-$input_x - 0.1}] [expr {$y + $pad_offset - 0.1}] \
-        [expr {[tcl::mathfunc::max {*}[dict get $bus_reach "$row inm"]] + 0.15}] [expr {$y + $pad_offset + 0.1}]
-    rect m2 [expr {[tcl::mathfunc::min {*}[dict get $bus_reach "$row inp"]] - 0.15}] [expr {$y - $pad_offset - 0.1}] \
-        [expr {$input_x + 0.1}] [expr {$y - $pad_offset + 0.1}]
-    via2 [expr {-$input_x}] [expr {$y + $pad_offset}]
-    via2 $input_x [expr {$y - $pad_offset}]
+    # input buses on metal5, each ending on its own strap
+    # The gates rise straight to metal5, so that no input runs beside a drain or tail track.
+    # The landings below reach away from the drain tracks for their minimum area, and the rows
+    # stand 0.3 um further apart to keep the inner ones clear of each other.
+    foreach {net sign} {inm -1 inp 1} {
+        set bus_y [expr {$y - $sign * $pad_offset}]
+        set xs [dict get $bus_reach "$row $net"]
+        foreach x $xs {
+            set outer_y [expr {$bus_y - $sign * 0.4}]
+            rect m2 [expr {$x - 0.15}] [expr {$bus_y + $sign * 0.1}] [expr {$x + 0.15}] $outer_y
+            rect m3 [expr {$x - 0.15}] [expr {$bus_y + $sign * 0.1}] [expr {$x + 0.15}] $outer_y
+            rect m4 [expr {$x - 0.15}] [expr {$bus_y + $sign * 0.15}] [expr {$x + 0.15}] $outer_y
+            via2 $x $bus_y
+            via3 $x $bus_y
+            via4 $x $bus_y
+        }
+        set inner [expr {$sign > 0 ? [tcl::mathfunc::min {*}$xs] - 0.15 : [tcl::mathfunc::max {*}$xs] + 0.15}]
+        rect m5 $inner [expr {$bus_y - 0.15}] [expr {$sign * ($input_x + 0.15)}] [expr {$bus_y + 0.15}]
+        set x [expr {$sign * $input_x}]
+        rect m4 [expr {$x - 0.15}] [expr {$bus_y + $sign * 0.15}] [expr {$x + 0.15}] [expr {$bus_y - $sign * 0.4}]
+        via3 $x $bus_y
+        via4 $x $bus_y
+    }
 
     # dummies, every terminal on the well tie
     # They stand apart from the rows' diffusion, because a dummy that shared a drain would
@@ -426,14 +440,16 @@ wire cascode_p ch1 {- dp} ch0 {vss}
 rect m1 [expr {[contact_x stop_x 1] - 0.13}] [expr {$y_b - 0.08}] [expr {[contact_x limit 0] + 0.13}] [expr {$y_b + 0.08}]
 
 # pair drains land on the cascode sources, the tail on channel 1
+# All three risers run on past the top input bus, so that each crosses as many inm buses as
+# inp ones.
 foreach side {-1 1} {
     set x [expr {$side * $drain_x}]
-    rect m3 [expr {$x - 0.1}] [expr {$y_b - 0.15}] [expr {$x + 0.1}] [expr {$pair_y + $row_offset + $drain_offset + 0.15}]
+    rect m3 [expr {$x - 0.1}] [expr {$y_b - 0.15}] [expr {$x + 0.1}] [expr {$top_bus + 0.35}]
     rect m2 [expr {$x - 0.15}] [expr {$y_b - 0.3}] [expr {$x + 0.15}] [expr {$y_b + 0.3}]
     via1 $x $y_b
     via2 $x $y_b
 }
-rect m3 -0.1 [expr {[track ch1 tail] - 0.15}] 0.1 [expr {$pair_y + $row_offset + 0.15}]
+rect m3 -0.1 [expr {[track ch1 tail] - 0.15}] 0.1 [expr {$top_bus + 0.35}]
 via2 0 [track ch1 tail]
 touch ch1 tail 0
 
