@@ -30,13 +30,11 @@ xanalog vin vref_in smp cm comp_clk pd_a d7 d6 d5 d4 d3 d2 d1 d0 comp vdd 0 pavo
 * The beta multiplier also has a solution with no current, and the comparator's output
 * latch has no defined state with both inputs idle. At ss_cold and 1.32 V the reference's
 * operating point converged, for some orders of the netlist, with fb 5 mV above vref_in,
-* a point that the transient leaves within 2 us, so the trial waits 6 us. The comparator's
-* tail stack floats between off devices in reset, and without a start near the common mode
-* the DC solver found no point for the extracted comparator at ss_cold.
+* a point that the transient leaves within 2 us, so the trial waits 6 us. With the extracted
+* comparator at ss_cold the DC solver needs more than its default 100 iterations.
 .nodeset v(xanalog.xbias.vn)=0.2 v(xanalog.ibias)={vdd-0.45}
 .nodeset v(xanalog.xcomparator.q)=0 v(xanalog.xcomparator.qb)={vdd}
-.nodeset v(xanalog.xcomparator.tail)={0.8*vref} v(xanalog.xcomparator.switched)={0.8*vref}
-+ v(xanalog.xcomparator.limit)={0.8*vref} v(xanalog.xcomparator.stop)={0.8*vref}
+.option itl1=1000
 
 .control
 save v(vdd) v(smp) v(vin) v(xanalog.vrefp)
