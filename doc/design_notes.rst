@@ -1245,13 +1245,35 @@ Block runs of the model with the larger comparator
 
    At ss_cold and 1.32 V (and with the 6u/2u pair at 1.08 V) the leakage
    block run found its operating point only through ngspice's transient
-   fallback, which the model bench refuses: the tail stack floats between off
-   devices in reset. A nodeset of the four tail nodes at the common mode lets
-   the DC solver converge. Run by hand on the same schematic netlist with the
-   limited copy, it moved none of the 18 leakage figures at ff_hot by more
-   than 1 %, and at tt two of them by 5 % and 13 % (-23.9 against -25.0 pA
-   and -9.5 against -10.8 pA) and the others by under 2 %. At ss_cold and
-   1.32 V the figures from the fallback's point and from the nodeset's
-   differed by up to a factor of two at some points of the sweep (up to
-   68 pA apart), because the floating tail keeps some of its history through
-   the first period.
+   fallback, which the model bench refuses, and with the drawn comparator so
+   did the trial block run at ss_cold and both block runs at the crossings
+   ss_cold_high and ss_cold_bcs. A first mend set nodesets on the
+   comparator's tail stack, which floats between off devices in reset. It
+   let the leakage run converge on the schematic, but it picked another of
+   the tail's DC points: run by hand with the limited copy, two of the 18
+   leakage figures at tt moved by 5 % and 13 % (-23.9 against -25.0 pA and
+   -9.5 against -10.8 pA), and at ss_cold and 1.32 V some moved by up to a
+   factor of two, because the floating tail keeps some of its history
+   through the first period. With the extracted comparator the trial run
+   still failed with nodesets on every comparator node at the schematic's
+   solution. It converges without the extracted devices' pre_layout=0, and
+   with it once the DC solver may take 1000 Newton iterations in place of
+   100. Both block runs now set itl1=1000 and no nodeset on the tail. Run by
+   hand on the same extracted netlists at tt, the trial figures and all 18
+   leakage figures were the same with and without the limit, and at
+   ss_cold_high and ss_cold_bcs both runs then converged directly.
+
+Kick of the drawn comparator
+   With the routing above, convert's kicks on the extracted comparator were
+   kick_255_mv 1.51, 1.11 and 1.67 mV and kick_128_mv 0.39, 0.28 and 0.42 mV
+   at tt, ss_cold and ff_hot (signoff sim on 4e491c8, kit build), against
+   1.22, 0.82 and 1.41 mV and 0.34, 0.22 and 0.37 mV for the same sizes on
+   the schematic (fd85e86 with the sizes changed). The offset deck's
+   common-mode kick at tt was 0.456 mV against 0.176 mV. Each input bus ran
+   on Metal2 beside the other device's drain track, meant to cancel the
+   pair's gate-drain capacitance in the differential kick, and each input
+   coupled about 3.6 fF to the pair's drains and tail. Those nodes swing by
+   hundreds of mV when the comparator fires, and the whole circuit's
+   differential kick follows the common-mode kick through vrefp. The gates
+   now rise to input buses on Metal5: about 1.3 fF to the drains and tail,
+   and a common-mode kick of 0.258 mV at tt.

@@ -24,10 +24,8 @@ xout out 0 cparasitic c=5f
 * the output latch has no defined state with both inputs idle
 .nodeset v(xcomparator.q)=0 v(xcomparator.qb)={vdd}
 
-* The tail stack floats between off devices in reset, and at ss and 1.32 V the DC solver
-* found no point for it without a start near the inputs' common mode.
-.nodeset v(xcomparator.tail)={vcm} v(xcomparator.switched)={vcm} v(xcomparator.limit)={vcm}
-+ v(xcomparator.stop)={vcm}
+* the extracted comparator at ss_cold needs more than the default 100 DC iterations
+.option itl1=1000
 
 .control
 save v(vdd) i(vtop_sense) i(vhold_sense)
