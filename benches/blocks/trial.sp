@@ -10,14 +10,14 @@ rref vref_source vref_in 10k
 vin vin_source 0 {1.6*vref/256/2}
 rin vin_source vin 1k
 
-* 6 us of tracking from the operating point, cm open and msb trial set at 6 us, input gates
-* open at 7 us, the msb rejected and code 64 set at 12 us, as sar_control steps them
+* 30 us of tracking from the operating point, cm open and msb trial set at 30 us, input
+* gates open at 31 us, the msb rejected and code 64 set at 36 us, as sar_control steps them
 vpd pd_a 0 0
-vsmp smp 0 pwl(0 {vdd} 7u {vdd} 7.005u 0)
-vcm cm 0 pwl(0 {vdd} 6u {vdd} 6.005u 0)
-vd7 d7 0 pwl(0 0 6u 0 6.005u {vdd} 12u {vdd} 12.005u 0)
+vsmp smp 0 pwl(0 {vdd} 31u {vdd} 31.005u 0)
+vcm cm 0 pwl(0 {vdd} 30u {vdd} 30.005u 0)
+vd7 d7 0 pwl(0 0 30u 0 30.005u {vdd} 36u {vdd} 36.005u 0)
 vclk comp_clk 0 0
-vd6 d6 0 pwl(0 0 12u 0 12.005u {vdd})
+vd6 d6 0 pwl(0 0 36u 0 36.005u {vdd})
 vd5 d5 0 0
 vd4 d4 0 0
 vd3 d3 0 0
@@ -30,8 +30,10 @@ xanalog vin vref_in smp cm comp_clk pd_a d7 d6 d5 d4 d3 d2 d1 d0 comp vdd 0 pavo
 * The beta multiplier also has a solution with no current, and the comparator's output
 * latch has no defined state with both inputs idle. At ss_cold and 1.32 V the reference's
 * operating point converged, for some orders of the netlist, with fb 5 mV above vref_in,
-* a point that the transient leaves within 2 us, so the trial waits 6 us. With the extracted
-* comparator at ss_cold the DC solver needs more than its default 100 iterations.
+* a point that the transient leaves within 2 us. With the extracted comparator at ss_cold and
+* 1.32 V the DC solver finds no point at all, and the trial waits 30 us so that the reference
+* settles from the transient fallback's. At ss_cold and 1.08 V more than the default 100 DC
+* iterations are needed.
 .nodeset v(xanalog.xbias.vn)=0.2 v(xanalog.ibias)={vdd-0.45}
 .nodeset v(xanalog.xcomparator.q)=0 v(xanalog.xcomparator.qb)={vdd}
 .option itl1=1000
@@ -39,13 +41,13 @@ xanalog vin vref_in smp cm comp_clk pd_a d7 d6 d5 d4 d3 d2 d1 d0 comp vdd 0 pavo
 .control
 save v(vdd) v(smp) v(vin) v(xanalog.vrefp)
 * the ringing of vrefp needs a fine step, and the error is read on a steep slope
-tran 2n 15.2u
+tran 2n 39.2u
 let supply = v(vdd)
 let half = supply[0] / 2
 * the drift is vrefp's move over the last microsecond of tracking
-meas tran vrefp_start avg v(xanalog.vrefp) from=4.5u to=5u
-meas tran vrefp_tracking avg v(xanalog.vrefp) from=5.5u to=6u
-meas tran vin_sampled find v(vin) at=6u
+meas tran vrefp_start avg v(xanalog.vrefp) from=28.5u to=29u
+meas tran vrefp_tracking avg v(xanalog.vrefp) from=29.5u to=30u
+meas tran vin_sampled find v(vin) at=30u
 meas tran gates_open when v(smp)=$&half fall=1
 * sar_control clocks the comparator for the msb 4 us after the gates open, and for every
 * later trial 3 us after the rising edge that sets it
