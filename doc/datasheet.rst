@@ -139,8 +139,10 @@ instant that moves with the stimulus. For simulations with other stimuli,
 use the copy of the kit's PSP with limited iterates that make limited builds
 into build/kit_limited. Set PDK_ROOT to that folder for the run, or load its
 libs.tech/ngspice/osdi/psp103.osdi in place of the kit's line in the start-up
-file, from a folder that has no other .spiceinit. Where both finish, it gives
-the kit build's figures (README, Simulations outside the sign-off). Keep
+file, from a folder that has no other .spiceinit. Where both finish, it gave
+the kit build's figures on the class-A reference with the schematic
+comparator (README, Simulations outside the sign-off); that comparison was
+not repeated on the drawn comparator. Keep
 reltol at 1e-4 or tighter, since ngspice's default of 1e-3 moved codes by up
 to 4 LSB, and a maximum step of 20 ns or less.
 
@@ -148,11 +150,13 @@ Characteristics
 ---------------
 
 The figures come from the signoff run that .ci/run made on a clean clone of
-commit e6db95e (2026-12-26), at the corners tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C,
+commit c58c3a3 (2026-12-26), at the corners tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C,
 passives wcs) and ff_hot (1.32 V, 70 C, passives bcs). Extracted means a
-whole-circuit run with the DAC array extracted from its drawn layout
-(capacitance only) and every other cell from its schematic with estimated
-wire loads. Schematic means a run of the block alone. Model means the
+whole-circuit run with the DAC array and the comparator extracted from their
+drawn layouts (capacitance only) and every other cell from its schematic with
+estimated wire loads. Schematic means a run of the block alone, and
+comparator, extracted means the extracted comparator alone on the DAC array
+and hold_cap. Model means the
 real-number model with its parameters from that run's block runs at the same
 corner. The comparator's noise in the model is an estimate from .noise, since
 ngspice has no periodic noise analysis. The pictures were drawn from the same
@@ -182,19 +186,19 @@ CI run.
    * - Largest residue error before the LSB decision, eight levels
      - 0.05 LSB
      - 0.06 LSB
-     - 0.19 LSB
+     - 0.17 LSB
      - 
      - extracted
    * - Code error of a full-scale step up, 24 cycles after a conversion of code 0
      - 0 LSB
      - 0 LSB
-     - 1 LSB
+     - 0 LSB
      - 
      - extracted
    * - Analog power at 10 kS/s
-     - 1.60 uW
-     - 0.92 uW
-     - 3.36 uW
+     - 1.61 uW
+     - 0.93 uW
+     - 3.37 uW
      - 8 uW at tt
      - extracted
    * - Analog supply current in power-down
@@ -210,11 +214,17 @@ CI run.
      - 100 us
      - extracted
    * - Comparator offset, sigma of 40 samples
-     - 1.33 mV
+     - 1.17 mV
      - 
      - 
      - 2 mV
-     - schematic
+     - comparator, extracted
+   * - Comparator decision at 1.56 mV from its clock's rising edge
+     - 113.7 ns
+     - 185.3 ns
+     - 83.9 ns
+     - 200 ns
+     - comparator, extracted
    * - DAC DNL at the major carries, worst of 30 samples
      - 0.15 LSB
      - 
@@ -235,33 +245,33 @@ CI run.
      - 20 us
      - schematic
    * - SNDR, 4096 samples, 103 cycles at 251.5 Hz
-     - 49.67 dB
-     - 49.65 dB
-     - 49.55 dB
+     - 49.60 dB
+     - 49.54 dB
+     - 49.36 dB
      - 45 dB
      - model
    * - ENOB
-     - 7.96
-     - 7.96
+     - 7.95
      - 7.94
+     - 7.91
      - 
      - model
    * - SFDR
-     - 69.6 dB
      - 68.5 dB
-     - 69.7 dB
+     - 68.3 dB
+     - 67.8 dB
      - 
      - model
    * - Largest DNL, code density of a slow ramp
-     - 0.17 LSB
+     - 0.18 LSB
+     - 0.18 LSB
      - 0.21 LSB
-     - 0.24 LSB
      - 
      - model
    * - Largest INL, endpoint line
-     - 0.14 LSB
-     - 0.19 LSB
-     - 0.17 LSB
+     - 0.13 LSB
+     - 0.16 LSB
+     - 0.22 LSB
      - 
      - model
    * - Missing codes
@@ -291,7 +301,7 @@ Power
      - At 10 kS/s, tt
      - Source
    * - Analog (vdd): bias, reference buffer and divider, comparator, DAC charge, drivers
-     - 1.60 uW
+     - 1.61 uW
      - extracted, convert bench
    * - Control logic (vddd)
      - 1.40 uW
@@ -303,8 +313,9 @@ Power
      - 18 nW (14.9 nA)
      - extracted, sleep bench
 
-Of the analog 1.60 uW, the bias takes 0.24 uW, the reference buffer 1.02 uW
-and the divider 0.30 uW. The logic's figure is the routed sar_control (200
+Of the analog 1.61 uW, the bias takes 0.24 uW, the reference buffer 1.02 uW,
+the divider 0.30 uW and the comparator 0.02 uW (226 fJ a decision and 2.9 nA
+with its clock low). The logic's figure is the routed sar_control (200
 cells, 3284 um2) at 500 kHz. Most of it is the clock, which runs through every idle cycle of the
 frame.
 
@@ -331,33 +342,33 @@ with no window.
      - 2.220 pF
      - 1.849 pF
    * - Top-plate node, whole
-     - 2.132 pF
-     - 2.321 pF
-     - 1.944 pF
+     - 2.142 pF
+     - 2.331 pF
+     - 1.954 pF
    * - Hold node, whole
-     - 2.134 pF
-     - 2.343 pF
-     - 1.925 pF
+     - 2.144 pF
+     - 2.353 pF
+     - 1.935 pF
    * - Analog wake time, pd release to vrefp within 0.1 LSB
      - 19.0 us
      - 34.0 us
      - 10.5 us
    * - vrefp error at the MSB's decision, input at code 0
      - 0.216 mV
-     - -0.001 mV
+     - 0.002 mV
      - 0.541 mV
    * - vrefp error at the next trial's decision
      - 0.178 mV
-     - -0.291 mV
-     - 0.522 mV
+     - -0.288 mV
+     - 0.523 mV
    * - Comparator nominal offset
-     - -0.003 mV
-     - 0.003 mV
-     - 0.007 mV
+     - 0.246 mV
+     - 0.175 mV
+     - 0.458 mV
    * - Comparator noise, an estimate from .noise
-     - 165 uV
-     - 114 uV
-     - 211 uV
+     - 141 uV
+     - 148 uV
+     - 183 uV
 
 .. image:: spectrum.png
    :width: 80 %
@@ -402,3 +413,21 @@ straps along the columns only. layout/dac_array.tcl draws it in Magic, and
 
 .. image:: dac_array.png
    :width: 60 %
+
+Layout of the comparator
+------------------------
+
+The comparator is drawn by layout/comparator.tcl in Magic from the kit's
+device generators, 21.7 by 37.1 um (805 um2, signoff's LVS figure). The
+input pair (5u/2u a device) is split into four fingers a device in two rows,
+ABBA over BAAB, with a dummy finger at each row end, in an n-well of its own
+inside a vdd tie ring and a vss guard ring. The inputs leave the gates on
+Metal5, away from the pair's drain and tail tracks. The two halves are mirror
+images about the vertical axis, and the tail capacitor sits on the axis. The
+extracted wiring adds 7.12 and 7.08 fF to inp and inm. comparator.toml checks
+the layout with the kit's DRC deck and LVS, and holds the decision at half an
+LSB within 200 ns at every corner and crossing on the extracted comparator,
+loaded by the DAC array and hold_cap.
+
+.. image:: comparator.png
+   :width: 40 %

@@ -564,6 +564,15 @@ Codes one high after a full-scale step
    (ff_hot, ff_hot_low and ss_cold_bcs), with slow and fast devices alike.
    Not mended here.
 
+   With the drawn comparator and the deck 24 cycles apart (make codes on
+   180a1d7 with the limited copy), codes 8 and 36 read 9 and 37 at every
+   corner and crossing, and at ff_hot, ff_hot_low and ss_cold_bcs codes 108,
+   69, 65 and 104 also read one high (131 too at ff_hot_low), where the
+   schematic comparator had given them exactly. The misses are no longer
+   tied to a step down. Every one is one code high, and the drawn
+   comparator kicks more than its schematic (Kick of the drawn comparator),
+   which may be the cause; no probe was run to show it. Not mended here.
+
 Steps between conversions at the shortest spacing
    The steps deck converts fourteen inputs 22 cycles apart from reset: code
    centres with full-scale steps both ways, mid-scale codes, and inputs 0.1 V

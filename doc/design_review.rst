@@ -364,9 +364,15 @@ design or the drawn comparator.
      - The comparator's offset sigma is 1.33 mV over 40 samples, above the
        1.2 mV stretch row, and the comparator is not drawn.
      - medium
-     - Open. The pair is sized for the stretch and drawn after the
-       reference's second design.
-     - comparator_offset_stretch (pending offset_stretch)
+     - The input pair is 5u/2u and the second-stage pair 3u/2u (design
+       notes, Input pair for the stretch row). layout/comparator.tcl draws
+       the pair as four fingers a device in two rows, ABBA over BAAB, with a
+       dummy at each row end, in its own well inside a guard ring, the two
+       halves mirrored and Ctail on the axis. Every bench of pavoc.toml
+       simulates the extracted comparator. The offset sigma over 40 samples
+       at tt is 1.173 mV on it (signoff sim of offset on 180a1d7, and the CI run of edc58b4).
+     - comparator_offset_stretch; comparator.toml (DRC, LVS with the planted
+       input_finger_swapped, comparator_decision)
    * - G6
      - The leaf schematics are grids of devices joined by net labels, and
        bias_ref and ref_buffer are typed out by a script though they are not
@@ -375,9 +381,11 @@ design or the drawn comparator.
      - bias_ref, ref_buffer and ref_divider are wired schematics drawn in
        their topology, with repeated units as vector instances, and their
        script is gone. make check compares each netlist with a device list of
-       names, nets, models, widths and lengths. The other leaves follow with
-       the drawn comparator.
-     - make's netlisting; the check of each netlist against its schematic
+       names, nets, models, widths and lengths. comparator, dac_switch,
+       cm_switch and hold_cap followed, and dac_array is one vector instance
+       a group, so its generator is gone. No script writes a leaf.
+     - make's netlisting; the check of seven netlists against their device
+       lists; LVS of dac_array and of comparator against their schematics
    * - G7
      - The control logic draws an estimated 1.35 to 1.40 uW, about a quarter
        of the macro's power, because the clock runs through the idle cycles of
@@ -486,17 +494,23 @@ comparator. No requirement was eased.
      - A longer input pair raises the kick: at 15.2 um2 a device, 4u/3.8u
        kicks 1.90 mV at tt against 0.93 mV for 4u/2u.
      - medium
-     - For the comparator's resizing: the area grows in width, bounded by
-       kick_255_mv at every corner.
-     - comparator_offset_stretch; convert's kick_255_mv
+     - The pair grew in width only, 4u/2u to 5u/2u. Seven sizings were
+       compared on the schematic view: each um of pair width added about
+       0.15 mV to kick_255_mv at tt, and a wider second-stage pair took
+       kick off again. With 5u/2u and 3u/2u the schematic kicks 1.22, 0.82 and 1.41 mV (kick_255_mv) and 0.34, 0.22 and 0.37 mV (kick_128_mv) at tt, ss_cold and ff_hot,
+       under the figures of the old sizing at every corner (design notes,
+       Input pair for the stretch row).
+     - comparator_offset_stretch; convert's kick_255_mv and kick_128_mv
    * - H5
      - The CPU table rested on the faster of two runs of the same benches,
        and a drawn comparator's configuration would run its 40 offset
        samples a second time.
      - medium
      - The README's bench table gives the CPU minutes of the clean-clone CI
-       run. The offset rows move into the comparator's own limits when it is
-       drawn.
+       run. The offset rows stay in the locked pavoc limits, where the
+       comparator's layout key makes the offset bench run its 40 samples
+       once on the extracted comparator. comparator.toml holds only the
+       decision time at half an LSB, in the project's own limits.
      - the README's bench table
 
 Review of the sign-off made true
@@ -623,15 +637,49 @@ reference's second design and the drawn comparator. No requirement was eased.
        runs were made on it at every corner and crossing with the limited
        copy: offset, buffer_loop, bias_start, wake, convert and the model
        bench at the four crossings, the steps, codes and spacing decks, and
-       the comparator alone over ten seeds. Every run went to its end. The
-       drawn comparator repeats them.
+       the comparator alone over ten seeds. Every run went to its end. With
+       the drawn comparator they were made again on 180a1d7 and edc58b4 with the limited copy, the steps
+       and codes decks at the datasheet's 24 cycles, and every run went to
+       its end. The steps deck gave every code exactly, the codes deck read
+       two to seven of its sixteen codes one high at every corner and
+       crossing (codes_one_high), the spacing deck's shortest spacings were
+       those of the schematic comparator, and the comparator alone ran 70 of
+       70 seeds and corners through.
      - the README's Crossings and Steps, codes and spacing sections
+   * - K3
+     - A wider pair kicks harder, so the stretch row and a kick no worse than
+       before may not both hold by width alone, and a kick compared from the
+       schematic to the extracted cell can read better from the change of
+       view alone.
+     - medium
+     - The kicks were compared on one view at a time. On the schematic, the
+       5u/2u pair with the 3u/2u second stage kicks 1.22, 0.82 and 1.41 mV
+       (kick_255_mv) and 0.34, 0.22 and 0.37 mV (kick_128_mv) at tt, ss_cold
+       and ff_hot, under the old sizing's 1.31, 0.97, 1.49 and 0.34, 0.25,
+       0.37 mV. The lever was the second stage's width, not the match of
+       hold_cap, which moved the kick by 0.02 mV for 1.5 %. On the extracted comparator (CI run) the kicks are 1.17, 0.78 and 1.35 mV and 0.32, 0.20 and 0.35 mV, under the resized schematic's at every corner, once the input buses had moved to Metal5; with the first routing they had been 1.51, 1.11 and 1.67 mV and 0.39, 0.28 and 0.42 mV.
+     - convert's kicks on the schematic and on the extracted comparator
+       (design notes, Input pair for the stretch row and Kick of the drawn
+       comparator)
    * - K4
      - Nine comparator runs of 402 us in make check would take 12 to 14 CPU
-       minutes once they run through.
+       minutes once they run through, and the comparator's configuration
+       would repeat the array's checks if it listed the array.
      - medium
      - make check runs 50 decisions of seed 1 at tt, ss_cold and ff_hot side
        by side with the limited copy, and the sweeps outside CI run seven
-       side by side. The parts of K4 on the comparator's own configuration
-       wait for the drawn comparator.
-     - the comparator check of make check, with its time in the README
+       side by side. comparator.toml includes the DAC array and hold_cap as
+       plain subcircuits. convert at tt took 959 s on the extracted
+       comparator against 955 s on its schematic (eight runs side by side),
+       before pavoc.toml took the layout key.
+     - the comparator check of make check, with its time in the README; the
+       README's bench table
+   * - K5
+     - A decision-time row at 0.5 us sits at the offset deck's own horizon,
+       so a comparator three times slower passes.
+     - medium
+     - comparator.toml's own limits hold the decision at half an LSB within
+       200 ns at every corner and at the four crossings, on the extracted
+       comparator: 113.7 ns at tt, 185.3 ns at ss_cold, 83.9 ns at ff_hot and 88.3 to 178.1 ns at the crossings. The first drawing took 240.8 ns at ss_cold and was
+       redrawn (design notes, Decision time of the first drawing).
+     - comparator.toml's comparator_decision

@@ -19,21 +19,22 @@ The input is sampled on the bottom plates of a binary-weighted DAC of 256 cap_cm
 
 ## Results
 
-Every figure below comes from `signoff run` on signoff/pavoc.toml and signoff/dac_array.toml as `.ci/run` ran them on a clean clone of commit e6db95e on 2026-12-26, with an empty HOME and shared/ beside the clone. The run took 1475 s on 8 cores and ended with SIGNOFF PASS for both configurations. The DAC array in that run is extracted from its drawn layout (Magic, capacitance only); every other cell is simulated from its schematic with estimated wire loads. Figures marked model come from the real-number model with its parameters from that run's block runs at the same corner.
+Every figure below comes from `signoff run` on signoff/pavoc.toml, signoff/dac_array.toml and signoff/comparator.toml as `.ci/run` ran them on a clean clone of commit c58c3a3 on 2026-12-26, with an empty HOME and shared/ beside the clone. The run took 1679 s on 8 cores and ended with SIGNOFF PASS for the three configurations. The DAC array and the comparator in that run are extracted from their drawn layouts (Magic, capacitance only); every other cell is simulated from its schematic with estimated wire loads. Figures marked model come from the real-number model with its parameters from that run's block runs at the same corner.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
 | levels_typical: largest code error of eight levels | 0 LSB at tt | 0 | | | met |
 | levels: largest code error of eight levels | 1 LSB | 0 | 0 | 0 | met |
-| max_residue_error_lsb, eight levels before the LSB decision (design figure, aim 0.35) | | 0.048 | 0.055 | 0.194 | |
+| max_residue_error_lsb, eight levels before the LSB decision (design figure, aim 0.35) | | 0.049 | 0.055 | 0.173 | |
 | midscale_error_lsb, codes 127 and 128 (design figure) | | 0 | 0 | 0 | |
-| step_error_lsb, full-scale step up 24 cycles after a conversion of code 0 (design figure) | | 0 | 0 | 1 | |
-| kick_128_mv, kick_255_mv (design figures, budget line 0.2 mV, aim 0.4 mV) | | 0.34, 1.31 | 0.25, 0.97 | 0.37, 1.49 | open (pending) |
-| vrefp_excursion_mv, 5 us after a conversion, the full-scale step included (design figure) | | 411 | 201 | 445 | |
-| top_min_v, lowest top plate (design figure, aim -0.1 V) | | -0.224 V | -0.234 V | -0.214 V | open (pending) |
-| active_power at 10 kS/s | 8 uW at tt | 1.60 uW | 0.92 uW | 3.36 uW | met |
-| comparator_offset, sigma of 40 samples | 2 mV | 1.334 mV | | | met |
-| comparator_offset_stretch | 1.2 mV | 1.334 mV | | | missed (stretch, pending) |
+| step_error_lsb, full-scale step up 24 cycles after a conversion of code 0 (design figure) | | 0 | 0 | 0 | |
+| kick_128_mv, kick_255_mv (design figures, budget line 0.2 mV, aim 0.4 mV) | | 0.32, 1.17 | 0.20, 0.78 | 0.35, 1.35 | open (pending) |
+| vrefp_excursion_mv, 5 us after a conversion, the full-scale step included (design figure) | | 411 | 201 | 444 | |
+| top_min_v, lowest top plate (design figure, aim -0.1 V) | | -0.219 V | -0.229 V | -0.209 V | open (pending) |
+| active_power at 10 kS/s | 8 uW at tt | 1.61 uW | 0.93 uW | 3.37 uW | met |
+| comparator_offset, sigma of 40 samples, extracted comparator | 2 mV | 1.173 mV | | | met |
+| comparator_offset_stretch | 1.2 mV | 1.173 mV | | | met (stretch) |
+| comparator_decision, at 1.56 mV from the comparator clock, extracted comparator (comparator.toml, own limit; 178.1 ns at the crossing ss_cold_bcs) | 200 ns | 113.7 ns | 185.3 ns | 83.9 ns | met |
 | dac_major_carry, worst of 30 samples, extracted array | 0.5 LSB | 0.149 LSB | | | met |
 | wake_time, pd release to the first valid code (aim 70 us) | 100 us | 91.0 us | 91.0 us | 91.0 us | met (aim pending) |
 | sleep_current, analog supply | 300 nA | 14.9 nA | 1.5 nA | 167.6 nA | met |
@@ -43,11 +44,12 @@ Every figure below comes from `signoff run` on signoff/pavoc.toml and signoff/da
 | bias_startup, to within 5 % | 20 us | 8.04 us | 17.61 us | 3.51 us | met |
 | bias_startup_supply, worst of both supply ends | 20 us | | 17.61 us | 4.92 us | met |
 | vrefp error at the decision after the trial that follows a rejected MSB, block run (design figure, aim 0.31 mV) | | 0.18 mV | -0.29 mV | 0.52 mV | open at ff_hot (pending) |
-| model_sndr, 4096 samples, 103 cycles at 251.5 Hz (model) | 45 dB | 49.67 dB | 49.65 dB | 49.55 dB | met |
-| model_sndr_stretch (model) | 48 dB | 49.67 dB | 49.65 dB | 49.55 dB | met |
-| model_sndr_supply, worst of both supply ends (model) | 45 dB | | 49.65 dB | 49.54 dB | met |
-| enob, sfdr_db (model, design figures) | | 7.96, 69.6 dB | 7.96, 68.5 dB | 7.94, 69.7 dB | |
-| dnl_max_lsb, inl_max_lsb, missing codes, ramp of 8192 samples (model, design figures) | | 0.17, 0.14, 0 | 0.21, 0.19, 0 | 0.24, 0.17, 0 | |
+| model_sndr, 4096 samples, 103 cycles at 251.5 Hz (model) | 45 dB | 49.60 dB | 49.54 dB | 49.36 dB | met |
+| model_sndr_stretch (model) | 48 dB | 49.60 dB | 49.54 dB | 49.36 dB | met |
+| model_sndr_supply, worst of both supply ends (model) | 45 dB | | 49.54 dB | 49.36 dB | met |
+| enob, sfdr_db (model, design figures) | | 7.95, 68.5 dB | 7.94, 68.3 dB | 7.91, 67.8 dB | |
+| dnl_max_lsb, inl_max_lsb, missing codes, ramp of 8192 samples (model, design figures) | | 0.18, 0.13, 0 | 0.18, 0.16, 0 | 0.21, 0.22, 0 | |
+| hold_match_pct, hold node against the top-plate node with the comparator and cm_switch (model's block run, design figure, within 2 %) | | 0.06 % | 0.93 % | -0.98 % | |
 | model_agreement, eight levels of the convert bench on the model and on the transistors | 1 LSB | 0 | 0 | 0 | met |
 | logic_bench, failed checks (Icarus, around the model) | 0 | 0 | | | met |
 | logic_reset, unknown outputs after reset (Icarus) | 0 | 0 | | | met |
@@ -55,8 +57,9 @@ Every figure below comes from `signoff run` on signoff/pavoc.toml and signoff/da
 | flow_violations, routed | 0 | 0 | | | met |
 | logic_leakage, typical Liberty | reported | 39.7 nW | | | reported |
 | DAC array: DRC errors, LVS, area | 0, match | 0, match, 6543 um2 | | | met |
+| comparator: DRC errors, LVS, area | 0, match | 0, match, 805 um2 | | | met |
 
-The power at ss_cold and ff_hot is printed by the same bench; the row holds at tt only. The codes of the eight levels (0, 36, 73, 109, 146, 182, 219, 255) and of 127 and 128 came out exactly at every corner, on the transistors, and the eight levels also on the model; the full-scale step read 254 at ff_hot. The four planted faults were caught. The open items, each with its reason, are in signoff/pending, which `make test` prints. The shortest start spacing for a full-scale step, the steps and codes decks, the crossings and the comparator over ten seeds come from runs outside CI with the limited copy of PSP (Simulations outside the sign-off, Crossings, Steps, codes and spacing, The comparator alone).
+The power at ss_cold and ff_hot is printed by the same bench; the row holds at tt only. The codes of the eight levels (0, 36, 73, 109, 146, 182, 219, 255) and of 127 and 128 came out exactly at every corner, on the transistors, and the eight levels also on the model, and so did the full-scale step. The five planted faults were caught. The drawn comparator has a nominal offset of 0.25, 0.17 and 0.46 mV at tt, ss_cold and ff_hot (the model's block runs), against a few uV on its schematic, from what is left of the layout's asymmetry (design notes, Comparator layout). The open items, each with its reason, are in signoff/pending, which `make test` prints. The shortest start spacing for a full-scale step, the steps and codes decks, the crossings and the comparator over ten seeds come from runs outside CI with the limited copy of PSP (Simulations outside the sign-off, Crossings, Steps, codes and spacing, The comparator alone).
 
 ### Power
 
@@ -67,8 +70,9 @@ The analog power at tt is split from buffer_loop's operating point in the tracki
 | bias_ref | 0.20 uA | 0.24 uW |
 | ref_buffer: first stage (0.2 uA) and output stage's sink (0.65 uA) | 0.85 uA | 1.02 uW |
 | ref_divider | 0.25 uA | 0.30 uW |
-| comparator, switches, DAC charge and the kit drivers (the rest of convert's figure) | | 0.03 uW |
-| analog in all (convert) | | 1.60 uW |
+| comparator: 226 fJ a decision at 80,000 decisions a second, and 2.9 nA with its clock low (offset bench, extracted) | | 0.02 uW |
+| switches, DAC charge and the kit drivers (the rest of convert's figure) | | 0.03 uW |
+| analog in all (convert) | | 1.61 uW |
 | sar_control at 500 kHz (flow estimate, 200 cells) | | 1.40 uW |
 
 The class-A reference took 4.69 uW, of which its output stage's 3.3 uA was most.
@@ -101,7 +105,7 @@ The project needs these tools, all on the chip machine image:
 - OpenROAD with Yosys and OpenROAD-flow-scripts under `$FLOW_HOME`, for the control logic's flow.
 - Python 3 with numpy, for the model bench's spectrum and code density.
 
-`make` netlists the leaf cells from cells/, builds the Verilator library of sar_control, draws the DAC array (`make layout`, GDS in build/gds/), then converts the eight levels at the typical corner on the transistors and on the model. It says what convert runs and about how long (16 minutes on a fresh clone here), and ends with a table of each input, its code on the transistors and on the model, and the ideal code, followed by the rows that the run judged. `make flow` takes sar_control through the kit's stock OpenROAD flow in build/flow and prints its slack, violations, leakage and power. `make plots` draws the datasheet's pictures from a finished signoff run (`PLOT_RUN`, default build/signoff/pavoc) into doc/, installing matplotlib from the registry into build/plot_env; CI does not run it.
+`make` netlists the leaf cells from cells/, builds the Verilator library of sar_control, draws the DAC array and the comparator (`make layout`, GDS in build/gds/), then converts the eight levels at the typical corner on the transistors and on the model. It says what convert runs and about how long (16 minutes on a fresh clone here), and ends with a table of each input, its code on the transistors and on the model, and the ideal code, followed by the rows that the run judged. `make flow` takes sar_control through the kit's stock OpenROAD flow in build/flow and prints its slack, violations, leakage and power. `make plots` draws the datasheet's pictures from a finished signoff run (`PLOT_RUN`, default build/signoff/pavoc) into doc/, installing matplotlib from the registry into build/plot_env; CI does not run it.
 
 `make test` is the test command: the project's own checks (`make check`: the decks of many conversions against their generator, the netlists of comparator, dac_switch, cm_switch, hold_cap, bias_ref, ref_buffer and ref_divider against the device lists in tests/cases/, Verilator lint, the sar_control testbench in Icarus around the model, reset and pd on and between clock edges on the RTL and on pavoc_logic alone in ngspice, the known-answer cases of the benches' and the model bench's measurements, and the comparator alone through 50 decisions at three corners with the limited copy of PSP), then `signoff run` on each configuration in signoff/, then the reset and pd edge cases on the routed netlist that the flow bench leaves (`make logic_gates`), then the open items. `.ci/run` installs what CI needs and calls `make test`.
 
@@ -121,26 +125,29 @@ One bench at one corner runs with `signoff sim signoff/pavoc.toml BENCH --corner
 
 The benches are plain ngspice decks in benches/. Each drives vin through 1 kOhm, the clock and control inputs with 5 ns edges through a source resistance, and vref_in from the corner's vref through 10 kOhm, and ramps the supplies from 0 V so that the circuit powers up with rst_n low. Run times are wall-clock seconds of one ngspice thread in the CI run above.
 
-The CPU minutes are the sums of the wall-clock times of the runs in the CI run above, each of one ngspice or Icarus thread (the flow's on 2 cores), read from their run folders. The sign-off runs took about 91 CPU minutes in all, and the whole `.ci/run`, with the build and `make check`, 99 CPU minutes of user and system time (/usr/bin/time), so a machine of 2 cores needs about 50 minutes. In `make check` the comparator alone through 50 decisions took 13 to 14 s at each of tt, ss_cold and ff_hot, side by side with the limited copy.
+The CPU minutes are the sums of the wall-clock times of the runs in the CI run above, each of one ngspice or Icarus thread (the flow's on 2 cores), read from their run folders. While that CI run went, ten ngspice runs of make robustness and make crossings shared the 8 cores at the lowest scheduling priority. The sign-off runs took about 108 CPU minutes in all, and the whole `.ci/run`, with the build and `make check`, 117 CPU minutes of user and system time (/usr/bin/time), so a machine of 2 cores needs about 60 minutes. In `make check` the comparator alone through 50 decisions took 15 to 17 s at each of tt, ss_cold and ff_hot, side by side with the limited copy.
 
 | bench | what it runs | runs | time a run | CPU minutes |
 |---|---|---|---|---|
-| convert | whole ADC with sar_control through d_cosim: reset, wake, code 0, a full-scale step to code 255 24 cycles later, then every 38 us the levels downwards from 255 with 128 and 127 among them, the last (code 36) alone in a 100 us frame at 10 kS/s for the power (552 us); then its own block runs and the eight levels on the model | 3 corners | 946 to 973 s | 47.8 |
-| wake | whole ADC: sleep with the clock stopped, then pd release with start held, at the centre of code 255 | 3 corners | 308 to 311 s | 15.5 |
-| offset | comparator on the real DAC and hold loads, successive-approximation search in one transient, with kickback and decision time | 40 samples | 13 to 16 s | 9.5 |
-| model | block runs at the corner, then the model on the sine and the ramp in Icarus | 3 corners and both supply ends of ss_cold and ff_hot | 75 to 82 s | 9.1 |
-| sleep | whole ADC in power-down, supply current averaged over 40 us of a transient | 3 corners | 69 to 83 s | 3.9 |
-| faults | the rows of the three planted faults at every corner | 3 | 152 s in all | 2.5 |
-| flow | sar_control through the stock OpenROAD flow on 2 cores, then its timing, checks and power | 1 | 64 s | 2.1 |
+| convert | whole ADC with sar_control through d_cosim: reset, wake, code 0, a full-scale step to code 255 24 cycles later, then every 38 us the levels downwards from 255 with 128 and 127 among them, the last (code 36) alone in a 100 us frame at 10 kS/s for the power (552 us); then its own block runs and the eight levels on the model | 3 corners | 978 to 1035 s | 50.7 |
+| model | block runs at the corner, then the model on the sine and the ramp in Icarus | 3 corners and both supply ends of ss_cold and ff_hot | 136 to 160 s | 17.0 |
+| wake | whole ADC: sleep with the clock stopped, then pd release with start held, at the centre of code 255 | 3 corners | 304 to 329 s | 15.9 |
+| offset | extracted comparator on the real DAC and hold loads, successive-approximation search in one transient, with kickback and decision time | 40 samples | 16 to 19 s | 11.5 |
+| faults | the rows of the three planted faults at every corner | 3 | 283 s in all | 4.7 |
+| sleep | whole ADC in power-down, supply current averaged over 40 us of a transient | 3 corners | 67 to 82 s | 3.7 |
+| comparator.toml | DRC, LVS, extraction and comparator_decision of the drawn comparator at seven corners, with its fault | 1 | 16 to 22 s a corner, about 30 s for the rest | 2.6 |
+| flow | sar_control through the stock OpenROAD flow on 2 cores, then its timing, checks and power | 1 | 68 s | 1.1 |
 | bias_start | bias_ref from pd release against a copy held on by nodeset | 3 corners and both supply ends | 3 s | 0.3 |
-| buffer_loop | loop gain of buffer, divider and load in four states, by double injection at the amplifier's input, and the current split in the tracking state | 3 corners and both supply ends | 1 to 3 s | 0.2 |
+| buffer_loop | loop gain of buffer, divider and load in four states, by double injection at the amplifier's input, and the current split in the tracking state | 3 corners and both supply ends | 1 to 2 s | 0.2 |
 | dac_dnl | dac_array alone, group capacitances by AC current, DNL at the major carries | 30 samples | under 1 s | 0.1 |
 | logic | sar_control testbench in Icarus around the model (256 checks) | 1 | under 1 s | 0 |
 | dac_array.toml | DRC, LVS, extraction and dac_major_carry of the drawn array, with its fault | 1 | about 12 s in all | 0.2 |
 
 The benches' own measurements (the offset search and its decision time, the DNL arithmetic, the code read-out that convert and wake share, the wake bench's first valid code, convert's residue errors, kicks, step error, vrefp excursion and lowest top plate, the steps deck's read-out of fourteen conversions and its lowest top plate, and buffer_loop's margin by double injection) are checked by `tests/bench_cases.py` against the cases in tests/cases/. Each case runs its bench at the typical corner with stand-ins for the comparator, the DAC array or the whole macro, and names the figures the bench must print, or must leave out for a broken input. A case that fails and is listed in tests/known_misses is printed without failing the check. The steps deck's cases run a stand-in macro whose fourteen codes are given: all right, the input below the range read as 1, the step up and the step down read in swapped order, the first conversion without a valid, and dips of the top plate in both orders with a deeper one before the first sample, which the deck leaves out. The codes deck, written by the same generator with its read-out, has no cases of its own. buffer_loop's cases run a linear stand-in, a two-pole amplifier driving a divider whose tap drives an 8 nF input, whose margin of 45.28 deg follows from its three poles; the bench reads 45.27 deg, and the former break at the amplifier's input, kept as a deck of its own in tests/cases, reads 69.94 deg, the margin without the input's pole.
 
-The convert bench takes about 16 minutes a corner against the plan's 6-minute budget, since every transistor of the nine dac_switch cells and the kit buffers is simulated with PSP models. The faults check reruns the row of each planted fault at every corner and took 152 s: tests/faults/startup_open.patch disconnects the start-up device of bias_ref and fails bias_startup, tests/faults/groups_swapped.patch draws the array with the b6 and b5 groups exchanged and fails model_sndr, and tests/faults/ready_one_cycle_late.patch raises the wake count by one cycle and fails logic_bench. signoff/dac_array.toml checks the drawn array in the same CI run: the kit's KLayout DRC deck (0 errors, 6 s), LVS against the schematic with its ring of dummies (match), Magic's capacitance extraction, and dac_major_carry over 30 samples on the extracted array (worst 0.149 LSB). Its planted fault tests/faults/unit_on_wrong_bus.patch joins one unit of the drawn array to the wrong group's bus, and LVS catches it.
+The convert bench takes about 16 minutes a corner against the plan's 6-minute budget, since every transistor of the nine dac_switch cells and the kit buffers is simulated with PSP models. The faults check reruns the row of each planted fault at every corner and took 283 s: tests/faults/startup_open.patch disconnects the start-up device of bias_ref and fails bias_startup, tests/faults/groups_swapped.patch draws the array with the b6 and b5 groups exchanged and fails model_sndr, and tests/faults/ready_one_cycle_late.patch raises the wake count by one cycle and fails logic_bench. signoff/dac_array.toml checks the drawn array in the same CI run: the kit's KLayout DRC deck (0 errors, 6 s), LVS against the schematic with its ring of dummies (match), Magic's capacitance extraction, and dac_major_carry over 30 samples on the extracted array (worst 0.149 LSB). Its planted fault tests/faults/unit_on_wrong_bus.patch joins one unit of the drawn array to the wrong group's bus, and LVS catches it.
+
+signoff/comparator.toml checks the drawn comparator the same way: the kit's DRC deck, LVS against the schematic (the four dummy fingers, whose terminals are all on vdd, are dropped), Magic's capacitance extraction, and one row in the project's own limits (signoff/comparator.limits.toml), comparator_decision, the decision at half an LSB (1.56 mV) within 200 ns of the comparator clock at the three corners and the four crossings, from benches/offset.sp on the extracted comparator with the DAC array and hold_cap included as plain subcircuits, so that the array's checks run once. The specification's offset rows stay in pavoc.toml, whose offset bench runs its 40 samples on the extracted comparator. The planted fault tests/faults/input_finger_swapped.patch takes the gate of one inm finger from the inp bus, and LVS catches it.
 
 Noise is simulated nowhere in a transient: the comparator's noise in the model is an estimate from .noise. Every cell but the DAC array and the comparator is simulated from its schematic with estimated wire loads; those two are extracted from their drawn layouts.
 
@@ -175,7 +182,7 @@ To simulate the macro with it, set `PDK_ROOT` to the view for the run (`PDK_ROOT
 
 `make diagnostic` builds two more copies into views of their own, runs the comparator_steps deck of seed 1 at ff_hot with each and with the kit's build, and prints each stop. kit/psp103_diagnostic.patch prints every evaluation with a terminal beyond -0.5 V or 1.8 V and every current, charge or derivative that is not finite, and kit/psp103_half_current.patch halves the channel current, so its stop must move, which shows that the view's copy is the one loaded.
 
-The limited copy was run beside the kit's build on every bench of pavoc.toml at tt, and on convert, wake and the model bench at ss_cold and ff_hot (`make equality`, started on 7733738; the later commits up to 4edbece, which some runs started on, changed only make targets, documents, the decks outside pavoc.toml, and the model bench's arguments, whose default is convert's deck). Where both finish, the figures are those of the kit's build within each bench's own numerical resolution. These runs were made on the class-A reference and were not repeated on the class-AB one. As in the sign-off, the DAC array is extracted from its layout and every other cell is simulated from its schematic, and the model bench's figures are the model's. Times are one ngspice thread, eight runs side by side.
+The limited copy was run beside the kit's build on every bench of pavoc.toml at tt, and on convert, wake and the model bench at ss_cold and ff_hot (`make equality`, started on 7733738; the later commits up to 4edbece, which some runs started on, changed only make targets, documents, the decks outside pavoc.toml, and the model bench's arguments, whose default is convert's deck). Where both finish, the figures are those of the kit's build within each bench's own numerical resolution. These runs were made on the class-A reference and the schematic comparator, and were not repeated on the class-AB reference or the drawn comparator. As in the sign-off then, the DAC array was extracted from its layout and every other cell simulated from its schematic, and the model bench's figures are the model's. Times are one ngspice thread, eight runs side by side.
 
 | bench | corner | figures | equal to every printed digit | largest differences | seconds, kit's build / limited copy |
 |---|---|---|---|---|---|
@@ -194,7 +201,7 @@ convert at ff_hot exits 1 with either build because `signoff sim --corner` judge
 
 ### Simulator settings
 
-No option that loads every node is taken. Each setting that a bench takes was run against ngspice's own value, or a tighter one for a tolerance, at tt and ss_cold with the limited copy (`make settings`, on 4edbece with uncommitted make targets and documents, 8c0fe61 and 1f0221d), and compared with the same bench as it stands on the limited copy, with the array extracted and the other cells from their schematics. The bound is: the same codes, residue errors within 0.05 LSB, kicks within 0.1 mV and power within 1 %. These runs, too, were made on the class-A reference and not repeated on the class-AB one.
+No option that loads every node is taken. Each setting that a bench takes was run against ngspice's own value, or a tighter one for a tolerance, at tt and ss_cold with the limited copy (`make settings`, on 4edbece with uncommitted make targets and documents, 8c0fe61 and 1f0221d), and compared with the same bench as it stands on the limited copy, with the array extracted and the other cells from their schematics. The bound is: the same codes, residue errors within 0.05 LSB, kicks within 0.1 mV and power within 1 %. These runs, too, were made on the class-A reference and the schematic comparator, and not repeated on the class-AB reference or the drawn comparator.
 
 | setting | bench | run against | result | seconds, tt and ss_cold (as it stands: 936 and 902 for convert) |
 |---|---|---|---|---|
@@ -210,57 +217,58 @@ convert keeps its 20 ns step because with the kit's build the default step stopp
 
 ### Crossings
 
-`make crossings` ran each bench of the table once, with no mismatch and the DAC array extracted, at the crossings that the specification's ranges allow, with the limited copy of PSP: offset, buffer_loop and bias_start on dd80770, and wake, convert and the model bench on ed64d08 with uncommitted documents (the later commits change documents only). A figure marked exit 1 comes from a run whose signoff sim exited 1: at ff_hot_wcs convert's levels_typical, a row of tt alone, was judged there and missed by the one code below.
+`make crossings` ran each bench of the table once, with no mismatch and the DAC array and the comparator extracted, at the crossings that the specification's ranges allow, with the limited copy of PSP: wake and convert at ff_hot_low and ff_hot_wcs on 180a1d7, convert at ss_cold_high and ss_cold_bcs and every other bench on edc58b4, each with uncommitted documents. Between those commits the circuit did not change, only the leakage and trial block runs, whose first runs at ss_cold_high and ss_cold_bcs found no operating point (design notes, Block runs of the model with the larger comparator). The trial block run's longer tracking of c58c3a3 is not in these runs. Every run went to its end and every row that they judged was met.
 
 | bench | figure | ss_cold_high (ss, 1.32 V, 0 C, wcs) | ff_hot_low (ff, 1.08 V, 70 C, bcs) | ss_cold_bcs (ss, 1.08 V, 0 C, bcs) | ff_hot_wcs (ff, 1.32 V, 70 C, wcs) |
 |---|---|---|---|---|---|
-| offset | nominal offset | -0.004 mV | 0.009 mV | 0.010 mV | -0.005 mV |
-| offset | decision time at 1.56 mV | 71.3 ns | 82.5 ns | 113.8 ns | 63.4 ns |
+| offset | nominal offset | 0.197 mV | 0.374 mV | 0.190 mV | 0.449 mV |
+| offset | decision time at 1.56 mV | 106.0 ns | 118.3 ns | 178.1 ns | 88.3 ns |
 | buffer_loop | phase margin, worst load state, loaded on both sides | 81.7 deg | 68.8 deg | 71.6 deg | 80.1 deg |
 | buffer_loop | loop gain | 65.9 dB | 62.4 dB | 63.9 dB | 64.7 dB |
 | bias_start | start-up to within 5 % | 13.26 us | 4.92 us | 9.85 us | 5.56 us |
-| wake | pd release to the first valid code | 91.0 us | 91.0 us | 91.0 us | 91.0 us (code 255 read 254) |
-| convert | largest code error of eight levels | 0 LSB | 0 LSB | 0 LSB | 1 LSB (code 255 read 254) |
-| convert | step_error_lsb, full-scale step up at 22 cycles | 0 | 0 | 0 | 1 |
-| convert | max_residue_error_lsb | 0.075 | 0.125 | 0.120 | 0.281 |
-| convert | kick_128_mv, kick_255_mv | 0.44, 1.72 | 0.25, 0.93 | 0.25, 0.87 | 0.38, 1.47 |
-| convert | vrefp_excursion_mv | 401 | 399 | 193 | 447 |
-| convert | top_min_v | -0.247 V | -0.207 V | -0.225 V | -0.229 V |
-| convert | analog power at 10 kS/s | 1.21 uW | 2.53 uW | 1.51 uW | 2.15 uW |
-| convert | code_diff_lsb, model against transistors | 0 | 0 | 0 | 1 |
-| model | sndr_db (model) | 49.58 dB | 49.53 dB | 49.64 dB | 49.58 dB |
-| model | dnl_max_lsb, inl_max_lsb (model) | 0.24, 0.23 | 0.17, 0.17 | 0.28, 0.23 | 0.18, 0.17 |
-| model's block runs | analog wake time, pd_a release to vrefp within 0.1 LSB | 29.6 us | 12.0 us | 16.9 us | 17.3 us |
+| wake | pd release to the first valid code (code 255) | 91.0 us | 91.0 us | 91.0 us | 91.0 us |
+| convert | largest code error of eight levels | 0 LSB | 0 LSB | 0 LSB | 0 LSB |
+| convert | step_error_lsb, full-scale step up at 24 cycles | 0 | 0 | 0 | 0 |
+| convert | max_residue_error_lsb | 0.074 | 0.107 | 0.124 | 0.254 |
+| convert | kick_128_mv, kick_255_mv | 0.41, 1.63 | 0.22, 0.84 | 0.18, 0.68 | 0.39, 1.54 |
+| convert | vrefp_excursion_mv | 400 | 398 | 193 | 446 |
+| convert | top_min_v | -0.236 V | -0.202 V | -0.217 V | -0.219 V |
+| convert | analog power at 10 kS/s | 1.23 uW | 2.53 uW | 1.52 uW | 2.17 uW |
+| convert | code_diff_lsb, model against transistors | 0 | 0 | 0 | 0 |
+| model | sndr_db (model) | 49.57 dB | 49.38 dB | 49.46 dB | 49.44 dB |
+| model | dnl_max_lsb, inl_max_lsb (model) | 0.24, 0.22 | 0.23, 0.20 | 0.26, 0.20 | 0.31, 0.22 |
+| model's block runs | analog wake time, pd_a release to vrefp within 0.1 LSB | 29.7 us | 12.0 us | 16.9 us | 17.3 us |
 | model's block runs | vrefp error at the MSB's and the next trial's decision | 0.27, 0.21 mV | 0.20, 0.21 mV | 0.02, 0.00 mV | 0.93, 0.54 mV |
+| model's block runs | hold_match_pct | 0.91 % | -0.98 % | -0.98 % | 0.93 % |
 
-Run times of one ngspice thread, eight runs side by side: offset 14 to 15 s, buffer_loop 6 to 7 s, bias_start 9 to 10 s, wake 290 to 308 s, convert 904 to 952 s, model 230 to 248 s (each with both supply ends of its corner). Every row that the runs judged was met, but for levels_typical at ff_hot_wcs, which holds at tt alone. convert at ss_cold_bcs, which stops with the kit's build (convert_step_ss_cold_bcs), ran through. make writes the same table, with each run's exit status, time and commit, to build/crossings/results.md.
+Run times of one ngspice thread, ten runs side by side on 8 cores: offset 22 to 29 s, buffer_loop 8 to 10 s, bias_start 10 to 11 s, wake 440 to 487 s, convert 1279 to 1341 s, model 273 to 302 s (each with both supply ends of its corner). convert at ss_cold_bcs, which stopped with the kit's build on the schematic comparator (convert_step_ss_cold_bcs), ran through. make writes the same table, with each run's exit status, time and commit, to build/crossings/results.md.
 
 ### Steps, codes and spacing
 
-`make robustness`'s runs (the steps, codes and spacing decks at every corner and crossing, and the comparator alone over ten seeds) ran with the limited copy, no mismatch and the array extracted, eight side by side, and every run went to its end. Each deck converts from reset with convert's 20 ns step, and every input is set while the conversion before it cycles, so that a step reaches the plates when the conversion ends.
+`make robustness`'s runs (the steps, codes and spacing decks at every corner and crossing, and the comparator alone over ten seeds) ran with the limited copy, no mismatch and the array and the comparator extracted, eight to ten side by side, and every run went to its end. Each deck converts from reset with convert's 20 ns step, and every input is set while the conversion before it cycles, so that a step reaches the plates when the conversion ends.
 
-- The steps deck (benches/steps.sp, written by benches/codes.py) converts fourteen inputs 22 cycles apart: code centres with full-scale steps both ways (0, 255, 0), inputs 0.1 V beyond both ends of the range (0.9 V and -0.1 V, which must give 255 and 0) between full-scale codes, the mid-scale codes, and 8, 243, 36 and 219.
-- The codes deck (benches/codes.sp) converts sixteen codes drawn with numpy.random.default_rng(1), 121 131 193 243 8 36 210 242 63 79 222 108 69 211 65 104, 22 cycles apart.
+- The steps deck (benches/steps.sp, written by benches/codes.py) converts fourteen inputs 24 cycles apart, the datasheet's spacing for a full-scale step: code centres with full-scale steps both ways (0, 255, 0), inputs 0.1 V beyond both ends of the range (0.9 V and -0.1 V, which must give 255 and 0) between full-scale codes, the mid-scale codes, and 8, 243, 36 and 219.
+- The codes deck (benches/codes.sp) converts sixteen codes drawn with numpy.random.default_rng(1), 121 131 193 243 8 36 210 242 63 79 222 108 69 211 65 104, 24 cycles apart.
 - The spacing deck (benches/spacing.sp) converts the centres of codes 0 and 255 in turn, with a full-scale step up and a step down at each of 34, 30, 27, 24, 22, 20 and 18 cycles between starts, and prints each code's error and the shortest spacing from which every longer one converts both steps within 1 LSB.
 
 | deck, figure | tt | ss_cold | ff_hot | ss_cold_high | ff_hot_low | ss_cold_bcs | ff_hot_wcs |
 |---|---|---|---|---|---|---|---|
-| steps, codes not exact of 14 | 0 | 5 (steps up read 4, 2, 27, 4 and 1 low) | 0 | 0 | 0 | 0 | 2 (255 read 254 twice) |
-| steps, lowest top plate | -0.313 V | -0.314 V | -0.295 V | -0.331 V | -0.312 V | -0.326 V | -0.312 V |
-| codes, codes not exact of 16 | 1 (8 one high) | 0 | 4 (8, 36, 65, 69 one high) | 0 | 3 (8, 36, 69 one high) | 3 (8, 36, 69 one high) | 0 |
-| codes, lowest top plate | -0.195 V | -0.204 V | -0.184 V | -0.210 V | -0.177 V | -0.192 V | -0.194 V |
-| spacing, step up error at 34, 30, 27 and 24 cycles | 0 | 0 | 0 | 0 | 0 | 0 | 1 |
+| steps, codes not exact of 14 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| steps, lowest top plate | -0.305 V | -0.320 V | -0.289 V | -0.319 V | -0.308 V | -0.321 V | -0.301 V |
+| codes, codes one high of 16 | 2 (8, 36) | 2 (8, 36) | 6 (8, 36, 108, 69, 65, 104) | 2 (8, 36) | 7 (131, 8, 36, 108, 69, 65, 104) | 6 (8, 36, 108, 69, 65, 104) | 3 (8, 36, 65) |
+| codes, lowest top plate | -0.190 V | -0.198 V | -0.180 V | -0.204 V | -0.173 V | -0.187 V | -0.189 V |
+| spacing, step up error at 34, 30, 27 and 24 cycles | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | spacing, step up error at 22 cycles | 0 | 12 | 0 | 0 | 0 | 0 | 1 |
-| spacing, step up error at 20 cycles | 0 | 101 | 0 | 0 | 0 | 17 | 1 |
-| spacing, step up error at 18 cycles | 56 | 186 | 0 | 25 | 51 | 187 | 0 |
+| spacing, step up error at 20 cycles | 0 | 101 | 0 | 0 | 0 | 17 | 0 |
+| spacing, step up error at 18 cycles | 56 | 186 | 0 | 25 | 50 | 187 | 0 |
 | spacing, shortest spacing in cycles | 20 | 24 | 18 | 20 | 20 | 22 | 18 |
-| run times: steps, codes, spacing | 1130, 1292, 1311 s | 1053, 1260, 1220 s | 1125, 1296, 1271 s | 1141, 1320, 1309 s | 1086, 1253, 1274 s | 1009, 1249, 1251 s | 1121, 1306, 1386 s |
+| run times: steps, codes, spacing | 1468, 1726, 2346 s | 1455, 1714, 2310 s | 1593, 1703, 2159 s | 1636, 1789, 2161 s | 1533, 1635, 2090 s | 2111, 1628, 2085 s | 2242, 1692, 1401 s |
 
-Every step down converted exactly. The codes deck ran on dd80770 at tt, ss_cold, ff_hot and ss_cold_high and on ed64d08 at the other crossings, the steps deck on ed64d08 and, at ss_cold_bcs and ff_hot_wcs, on 7bddc1d, and the spacing deck on 7bddc1d, each with uncommitted documents; between those commits the analog circuit did not change, only the wake count and convert's stimulus. With the class-AB reference a full-scale step up needs 24 cycles between starts at ss_cold, where the class-A one needed 22, so the datasheet gives 24 cycles and convert steps up at 24. The steps and codes decks still convert 22 cycles apart, below that spacing, and the steps deck's misses at ss_cold are steps up at 22 cycles. The codes not exact are listed in signoff/pending (codes_after_step, step_up_ff_hot_wcs, steps_below_spacing), and the lowest top plate (top_plate_dip). make writes the table to build/crossings/robustness.md.
+Every step down converted exactly, and at the datasheet's 24 cycles every step up too. The codes deck ran on 180a1d7, the steps deck on 180a1d7 at tt, ss_cold, ff_hot and ss_cold_high, on 62563bc at ff_hot_low and on edc58b4 at ss_cold_bcs and ff_hot_wcs, and the spacing deck on edc58b4, each with uncommitted documents; between those commits the circuit and the decks did not change. The codes read one high are listed in signoff/pending (codes_one_high), and the lowest top plate (top_plate_dip). make writes the table to build/crossings/robustness.md.
 
 ### The comparator alone
 
-`make comparator_seeds` drives the comparator alone, extracted from its layout, with its inputs through 2 kOhm onto 3 pF and its clock through a kit buffer as in the macro, through 200 decisions at overdrives drawn from 0.2 to 60 mV, log-uniform with a random sign, by benches/comparator_steps.py for each of the seeds 1 to 10. With the limited copy all 70 runs, ten seeds at seven corners and crossings, ran their 402 us through, in 45 to 85 s each and 72 CPU minutes in all (on 7bddc1d and e6db95e with uncommitted documents; the comparator has not changed since 1f0221d). With the kit's build seed 1 stops at tt at 26.08 us and at ff_hot on its first clock edge (2.0015 us). make check runs a deck of 50 decisions drawn with seed 1 at tt, ss_cold and ff_hot side by side with the limited copy; with the kit's build the same check stops at ff_hot.
+`make comparator_seeds` drives the comparator alone, extracted from its layout, with its inputs through 2 kOhm onto 3 pF and its clock through a kit buffer as in the macro, through 200 decisions at overdrives drawn from 0.2 to 60 mV, log-uniform with a random sign, by benches/comparator_steps.py for each of the seeds 1 to 10. With the limited copy all 70 runs, ten seeds at seven corners and crossings, ran their 402 us through, in 60 to 99 s each and 85 CPU minutes in all (on edc58b4 and c58c3a3 with uncommitted documents; the comparator has not changed since 180a1d7). make check runs a deck of 50 decisions drawn with seed 1 at tt, ss_cold and ff_hot side by side with the limited copy.
 
 ## Tree
 
