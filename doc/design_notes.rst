@@ -1272,6 +1272,16 @@ Block runs of the model with the larger comparator
    leakage figures were the same with and without the limit, and at
    ss_cold_high and ss_cold_bcs both runs then converged directly.
 
+   The CI run of edc58b4 then failed model_sndr_supply at ss_cold and 1.32 V
+   with the kit's build: the trial run found no operating point there with
+   1000 iterations, nor by hand with 5000 or 20000, and from the transient
+   fallback's point vrefp was still 3.6 mV low and moving 1.4 mV a
+   microsecond at the trial. The trial run now tracks for 30 us in place of
+   6 us, and from that point vrefp is 0.15 mV from the settled wake run with
+   no drift. At tt, where the DC point converges, every trial figure was the
+   same as with 6 us (run by hand on that CI run's netlist), and the model
+   bench's runs took 136 to 160 s in place of 85 to 96 s.
+
 Kick of the drawn comparator
    With the routing above, convert's kicks on the extracted comparator were
    kick_255_mv 1.51, 1.11 and 1.67 mV and kick_128_mv 0.39, 0.28 and 0.42 mV
