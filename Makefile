@@ -91,9 +91,8 @@ build/plot_env/bin/python:
 	python3 -m venv build/plot_env
 	build/plot_env/bin/pip install --quiet matplotlib numpy
 
-plots: build/gds/dac_array.gds build/gds/comparator.gds build/plot_env/bin/python
-	$(PYTHON_EXE) layout/plot_layout.py dac_array build/gds/dac_array.gds doc/dac_array.png
-	$(PYTHON_EXE) layout/plot_layout.py comparator build/gds/comparator.gds doc/comparator.png
+plots: $(DRAWN:%=build/gds/%.gds) build/plot_env/bin/python
+	$(foreach block,$(DRAWN),$(PYTHON_EXE) layout/plot_layout.py $(block) build/gds/$(block).gds doc/$(block).png &&) true
 	build/plot_env/bin/python doc/plots.py $(PLOT_RUN) "$(PLOT_NAME)"
 
 # the decks of many conversions are committed beside their generator
