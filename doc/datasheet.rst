@@ -84,7 +84,9 @@ bias, the buffer and the common mode to settle, then raises ready. The 26
 cycles hold the slowest analog wake time over the corners and crossings
 (34.0 us, pd release to vrefp within 0.1 LSB) and half of it again. A start
 that arrives earlier is held and taken once ready rises. The first conversion
-after wake is valid. The clock may be stopped while pd is high.
+after wake is valid. The clock may be stopped while pd is high. Hold rst_n
+low, or pd high, while the supplies rise, since the logic has no power-on
+reset.
 
 Ports
 -----
@@ -112,7 +114,7 @@ Ports
      - 500 kHz
    * - rst_n
      - input
-     - reset, asynchronous assert
+     - reset, asynchronous assert, held low at power-up unless pd is high
    * - start
      - input
      - conversion request, sampled on the rising edge of clk

@@ -86,7 +86,7 @@ The class-A reference took 4.69 uW, of which its output stage's 3.3 uA was most.
 | vin | input | 0 to 0.8 V, from a source of up to 1 kOhm |
 | vref_in | input | 0.5 V chip reference, gate load only |
 | clk | input | 500 kHz; may be stopped while pd is high |
-| rst_n | input | reset, asynchronous assert |
+| rst_n | input | reset, asynchronous assert, held low at power-up unless pd is high |
 | start | input | conversion request, sampled on the rising edge of clk |
 | pd | input | power-down, high sleeps; acts without a clock |
 | data[7:0] | output | last code, held through sleep |
