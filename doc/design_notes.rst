@@ -1296,3 +1296,18 @@ Kick of the drawn comparator
    differential kick follows the common-mode kick through vrefp. The gates
    now rise to input buses on Metal5: about 1.3 fF to the drains and tail,
    and a common-mode kick of 0.258 mV at tt.
+
+Metal1 beside the dummies
+   Each dummy of the input rows had a Metal1 plate over its source and drain
+   only, 1.11 um wide, with its gate contacts 0.21 um above and below on the
+   same vdd metal. M1.e asks 0.22 um beside a line wider than 0.3 um over a
+   run of more than 1 um, and the eight notches broke it. The kit's KLayout
+   deck (run_drc.py, full rule set) reported nothing there; each gap lay
+   inside one polygon. The plate now covers the dummy from one gate contact
+   to the other. In the extracted comparator (signoff's pex on ecd743c and on
+   this change) drain_m and drain_p each gained 0.04 fF to vdd and inm and
+   inp each 0.03 fF, vdd gained 0.13 fF to vss, and no other capacitor moved
+   by more than 0.001 fF. The offset deck at tt on the extracted comparator
+   (signoff sim, kit build) read an offset of 0.204 mV against 0.203 mV, a
+   decision at half an LSB in 113.70 ns against 113.66 ns, and a common-mode
+   kick of 0.259 mV against 0.258 mV.

@@ -365,17 +365,13 @@ foreach row {0 1} {
 
     # dummies, every terminal on the well tie
     # They stand apart from the rows' diffusion, because a dummy that shared a drain would
-    # not be dropped by LVS.
-    set half [expr {$pair_width / 2.0 - 0.07}]
+    # not be dropped by LVS. One Metal1 plate covers each dummy from its bottom gate contact
+    # to its top one and runs on to the tie ring, so that no gap opens under a gate contact
+    # beside the wide plate (M1.e asks 0.22 um there).
     foreach side {-1 1} {
         set inner [expr {$side * ($dummy_x - $pair_length / 2.0 - 0.19 - 0.13)}]
-        set edge [expr {$side * ($dummy_contact - 0.13)}]
         set tie [expr {$side * ($tie_in + 0.1)}]
-        rect m1 $inner [expr {$y - $half}] [expr {$side * ($dummy_contact + 0.13)}] [expr {$y + $half}]
-        rect m1 $edge [expr {$y - $pad_offset - 0.08}] $tie [expr {$y + $pad_offset + 0.08}]
-        foreach pad {-1 1} {
-            rect m1 [expr {$side * $dummy_x}] [expr {$y + $pad * $pad_offset - 0.08}] $edge [expr {$y + $pad * $pad_offset + 0.08}]
-        }
+        rect m1 $inner [expr {$y - $pad_offset - 0.08}] $tie [expr {$y + $pad_offset + 0.08}]
     }
 }
 
