@@ -623,6 +623,17 @@ Stand-ins of the measurement cases
    the transient (timestep too small), so the stand-ins drive each bit from a
    PWL source of its own.
 
+Time-out of the measurement cases
+   tests/bench_cases.py gave each case 300 s of wall-clock time. The
+   whole-circuit case reset_on_edge, 137 us of transient with d_cosim, ran in
+   under that on the machine of one CI run and in 419 to 432 s on another
+   (ecd743c and d3bfb9d by hand, 18,835 points), so the check failed with no
+   change to the circuit. Each analysis of a case now stops after 500,000
+   points, about ten times the 43,123 of the longest case, and a case that
+   stops there fails; the time-out of 1200 s only ends a hang. With the limit
+   set to 1,000 points by hand, offset_positive and wake_first_valid failed
+   with the stop and the AC cases passed.
+
 Figures of a shortened line
    The first crossings table gave error for every convert figure, because
    signoff prints a bench's figures on one line that it shortens to the first

@@ -33,6 +33,12 @@ NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 TROUBLE = re.compile(r"^\s*error\b|\berror:|timestep too small|aborted|no such vector|failed!", re.I)
 KEYS = {"about", "bench", "replace", "stand_in", "circuit", "expect", "missing", "printed", "fails"}
 
+# A case is limited by a count and not by the machine's speed: ngspice stops each analysis
+# after POINTS points (its 'stop after'), about ten times the 43,123 of the longest case, and
+# a case that stops there fails. The time-out only ends a run that hangs within one point.
+POINTS = 500000
+STOPPED = "condition met: stop"
+
 
 def project_cells():
     with open(ROOT / "signoff" / "pavoc.toml", "rb") as file:
@@ -78,9 +84,15 @@ def build_deck(name, case, folder):
     if removed and not replaced:
         raise ValueError(f"{case['bench']} has no include of {case['replace']}")
 
+    text = "\n".join(deck).splitlines()
+    starts = [index for index, line in enumerate(text) if re.match(r"\s*\.control\b", line, re.I)]
+    if len(starts) != 1:
+        raise ValueError(f"{len(starts)} .control sections, expected one")
+    text.insert(starts[0] + 1, f"stop after {POINTS}")
+
     folder.mkdir(parents=True, exist_ok=True)
     spice_environment(folder)
-    (folder / "run.sp").write_text("\n".join(deck) + "\n")
+    (folder / "run.sp").write_text("\n".join(text) + "\n")
 
 
 def run_case(path, timeout):
@@ -124,6 +136,8 @@ def run_case(path, timeout):
     printed = case.get("printed", [])
     fails = case.get("fails")
     problems = []
+    if STOPPED in log:
+        problems.append(f"stopped after {POINTS} points of one analysis")
     if not expect and not missing and not fails:
         problems.append("the case expects nothing")
 
@@ -169,7 +183,7 @@ def main():
     parser = argparse.ArgumentParser(description="known-answer cases of the benches' own measurements")
     parser.add_argument("cases", nargs="*", help="case names, default all")
     parser.add_argument("--jobs", type=int, default=2)
-    parser.add_argument("--timeout", type=int, default=300)
+    parser.add_argument("--timeout", type=int, default=1200, help="seconds, a guard against a hang")
     arguments = parser.parse_args()
 
     paths = sorted(CASES.glob("*.toml"))

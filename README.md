@@ -143,7 +143,7 @@ The CPU minutes are the sums of the wall-clock times of the runs in the CI run a
 | logic | sar_control testbench in Icarus around the model (256 checks) | 1 | under 1 s | 0 |
 | dac_array.toml | DRC, LVS, extraction and dac_major_carry of the drawn array, with its fault | 1 | about 12 s in all | 0.2 |
 
-The benches' own measurements (the offset search and its decision time, the DNL arithmetic, the code read-out that convert and wake share, the wake bench's first valid code, convert's residue errors, kicks, step error, vrefp excursion and lowest top plate, the steps deck's read-out of fourteen conversions and its lowest top plate, and buffer_loop's margin by double injection) are checked by `tests/bench_cases.py` against the cases in tests/cases/. Each case runs its bench at the typical corner with stand-ins for the comparator, the DAC array or the whole macro, and names the figures the bench must print, or must leave out for a broken input. A case that fails and is listed in tests/known_misses is printed without failing the check. The steps deck's cases run a stand-in macro whose fourteen codes are given: all right, the input below the range read as 1, the step up and the step down read in swapped order, the first conversion without a valid, and dips of the top plate in both orders with a deeper one before the first sample, which the deck leaves out. The codes deck, written by the same generator with its read-out, has no cases of its own. buffer_loop's cases run a linear stand-in, a two-pole amplifier driving a divider whose tap drives an 8 nF input, whose margin of 45.28 deg follows from its three poles; the bench reads 45.27 deg, and the former break at the amplifier's input, kept as a deck of its own in tests/cases, reads 69.94 deg, the margin without the input's pole.
+The benches' own measurements (the offset search and its decision time, the DNL arithmetic, the code read-out that convert and wake share, the wake bench's first valid code, convert's residue errors, kicks, step error, vrefp excursion and lowest top plate, the steps deck's read-out of fourteen conversions and its lowest top plate, and buffer_loop's margin by double injection) are checked by `tests/bench_cases.py` against the cases in tests/cases/. Each case runs its bench at the typical corner with stand-ins for the comparator, the DAC array or the whole macro, and names the figures the bench must print, or must leave out for a broken input. A case that fails and is listed in tests/known_misses is printed without failing the check. Each analysis of a case stops after 500,000 points (ngspice's stop after), and a case that stops there fails; the per-case time-out of 1200 s only ends a run that hangs. The whole-circuit case reset_on_edge takes 420 to 430 s on one core of this project's 8-core machine (runs of ecd743c and d3bfb9d by hand). The steps deck's cases run a stand-in macro whose fourteen codes are given: all right, the input below the range read as 1, the step up and the step down read in swapped order, the first conversion without a valid, and dips of the top plate in both orders with a deeper one before the first sample, which the deck leaves out. The codes deck, written by the same generator with its read-out, has no cases of its own. buffer_loop's cases run a linear stand-in, a two-pole amplifier driving a divider whose tap drives an 8 nF input, whose margin of 45.28 deg follows from its three poles; the bench reads 45.27 deg, and the former break at the amplifier's input, kept as a deck of its own in tests/cases, reads 69.94 deg, the margin without the input's pole.
 
 The convert bench takes about 16 minutes a corner against the plan's 6-minute budget, since every transistor of the nine dac_switch cells and the kit buffers is simulated with PSP models. The faults check reruns the row of each planted fault at every corner and took 283 s: tests/faults/startup_open.patch disconnects the start-up device of bias_ref and fails bias_startup, tests/faults/groups_swapped.patch draws the array with the b6 and b5 groups exchanged and fails model_sndr, and tests/faults/ready_one_cycle_late.patch raises the wake count by one cycle and fails logic_bench. signoff/dac_array.toml checks the drawn array in the same CI run: the kit's KLayout DRC deck (0 errors, 6 s), LVS against the schematic with its ring of dummies (match), Magic's capacitance extraction, and dac_major_carry over 30 samples on the extracted array (worst 0.149 LSB). Its planted fault tests/faults/unit_on_wrong_bus.patch joins one unit of the drawn array to the wrong group's bus, and LVS catches it.
 
