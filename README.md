@@ -59,7 +59,7 @@ Every figure below comes from `signoff run` on signoff/pavoc.toml, signoff/dac_a
 | DAC array: DRC errors, LVS, area | 0, match | 0, match, 6543 um2 | | | met |
 | comparator: DRC errors, LVS, area | 0, match | 0, match, 805 um2 | | | met |
 
-The power at ss_cold and ff_hot is printed by the same bench; the row holds at tt only. The codes of the eight levels (0, 36, 73, 109, 146, 182, 219, 255) and of 127 and 128 came out exactly at every corner, on the transistors, and the eight levels also on the model, and so did the full-scale step. The five planted faults were caught. The drawn comparator has a nominal offset of 0.25, 0.17 and 0.46 mV at tt, ss_cold and ff_hot (the model's block runs), against a few uV on its schematic, from what is left of the layout's asymmetry (design notes, Comparator layout). The open items, each with its reason, are in signoff/pending, which `make test` prints. The shortest start spacing for a full-scale step, the steps and codes decks, the crossings and the comparator over ten seeds come from runs outside CI with the limited copy of PSP (Simulations outside the sign-off, Crossings, Steps, codes and spacing, The comparator alone).
+The power at ss_cold and ff_hot is printed by the same bench; the row holds at tt only. The codes of the eight levels (0, 36, 73, 109, 146, 182, 219, 255) and of 127 and 128 came out exactly at every corner, on the transistors, and the eight levels also on the model, and so did the full-scale step. The five planted faults were caught. The drawn comparator has a nominal offset of 0.25, 0.17 and 0.46 mV at tt, ss_cold and ff_hot (the model's block runs), against a few uV on its schematic, from what is left of the layout's asymmetry (design notes, Comparator layout). The Metal1 over the comparator's dummies has changed since that run (design notes, Metal1 beside the dummies). The clean-clone CI run of 461adf2 on 2026-12-27 gave SIGNOFF PASS for the three configurations and the figures above to their printed digits, except max_residue_error_lsb 0.050 at tt and 0.171 at ff_hot, sfdr_db 68.6 and 68.5 dB at tt and ss_cold, inl_max_lsb 0.15 at ss_cold, comparator_decision 185.4 ns at ss_cold and 178.2 ns at ss_cold_bcs, and the comparator's nominal offset 0.18 mV at ss_cold. That run took 3413 s and 239 CPU minutes of user time on another machine of 8 cores, where each run of a bench took 1.7 to 2.4 times as long as in the table of run times (convert 2186 to 2237 s a corner, offset 28 to 34 s a sample), so a machine of 2 cores of that speed would need about two hours. The open items, each with its reason, are in signoff/pending, which `make test` prints. The shortest start spacing for a full-scale step, the steps and codes decks, the crossings and the comparator over ten seeds come from runs outside CI with the limited copy of PSP (Simulations outside the sign-off, Crossings, Steps, codes and spacing, The comparator alone).
 
 ### Power
 
