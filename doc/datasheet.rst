@@ -427,10 +427,11 @@ inside a vdd tie ring and a vss guard ring. The inputs leave the gates on
 Metal5, away from the pair's drain and tail tracks. The two halves are mirror
 images about the vertical axis, and the tail capacitor sits on the axis. Each
 dummy lies under one Metal1 plate on vdd, from gate contact to gate contact.
-The extracted wiring (signoff's extraction) adds 7.14 and 7.10 fF to inp and
-inm. comparator.toml checks the layout with the kit's DRC deck and LVS, and
-holds the decision at half an LSB within 200 ns at every corner and crossing
-on the extracted comparator, loaded by the DAC array and hold_cap.
+The extracted wiring (signoff's extraction in the CI run of 461adf2) adds 7.14
+and 7.10 fF to inp and inm. comparator.toml checks the layout with the kit's
+DRC deck and LVS, and holds the decision at half an LSB within 200 ns at
+every corner and crossing on the extracted comparator, loaded by the DAC
+array and hold_cap.
 
 .. image:: comparator.png
    :width: 40 %
